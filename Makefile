@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/binquad.toml
 CORNER  ?= typ
-BENCHES := ac noise im3 oob function stability startup op
+BENCHES := ac noise im3 oob function stability startup op cmstep
 
 .PHONY: setup bench test signoff $(addprefix bench-,$(BENCHES))
 
