@@ -4,7 +4,8 @@ Binquad im3 bench
 * ------------------------------------------------------------------
 .include ../cells/binquad.spice
 
-.param incm=0.5 mode=0 tone1=0 tone2=0
+.param incm=0.5 mode=0 tone1=0 tone2=0 narrow_only=0
+.csparam narrow_only={narrow_only}
 
 * supplies and mode pin
 vdd   vdd  0  {vdd}
@@ -28,23 +29,26 @@ cadcn outn 0 2p
 set num_threads=1
 
 * size each tone for 0.3 V peak differential at the output, then run
+* narrow_only=1 leaves the wide mode out, for sweeps outside sign-off
 foreach level 0 1
-  alterparam mode=$level
-  alterparam tone1=0
-  alterparam tone2=0
-  reset
-  ac lin 3 1.0meg 1.2meg
-  let h = mag((v(outp) - v(outn)) / (v(sp) - v(sn)))
-  let a1 = 0.3 / h[0]
-  let a2 = 0.3 / h[2]
-  alterparam tone1=$&a1
-  alterparam tone2=$&a2
-  reset
-  tran 2n 15u 0 2n
-  if $level = 0
-    write im3_narrow.raw v(outp) v(outn)
-  else
-    write im3_wide.raw v(outp) v(outn)
+  if $level = 0 or narrow_only = 0
+    alterparam mode=$level
+    alterparam tone1=0
+    alterparam tone2=0
+    reset
+    ac lin 3 1.0meg 1.2meg
+    let h = mag((v(outp) - v(outn)) / (v(sp) - v(sn)))
+    let a1 = 0.3 / h[0]
+    let a2 = 0.3 / h[2]
+    alterparam tone1=$&a1
+    alterparam tone2=$&a2
+    reset
+    tran 2n 15u 0 2n
+    if $level = 0
+      write im3_narrow.raw v(outp) v(outn)
+    else
+      write im3_wide.raw v(outp) v(outn)
+    end
   end
 end
 .endc

@@ -26,6 +26,8 @@ xbias    vocm vicm ndrv vbn vbp sdrv vsink ibp1 ibn1 ibp2 ibn2 vgp vgn settle vd
 xgm      inp inn vgp vgn vbn vbp settle vdd 0  gm_cell
 xtia     vgp vgn top ton tfp tfn vocm vicm vsink ibp1 ibn1 settle wide vdd 0  tia
 xbiquad  tfn tfp bop bon outp outn vocm vicm vsink ibp2 ibn2 settle wide vdd 0  biquad
+cw_tp    top  0  40f   $ wire estimate, TIA to biquad
+cw_tn    ton  0  40f   $ wire estimate
 cadcp    outp 0 2p
 cadcn    outn 0 2p
 
