@@ -10,7 +10,7 @@ Binquad oob bench
 vdd   vdd  0  {vdd}
 vwide wide 0  0
 
-* mixer, 100 ohm differential, two tones of -30 dBVp
+* mixer, 100 ohm differential, two tones of -30 dBVp each, later -24 dBVp
 vcm   cm   0  {incm*vdd}
 vp1   sp   mp dc 0 ac 0.5     sin(0 {tone/2} 20meg)
 vp2   mp   cm dc 0            sin(0 {tone/2} 38meg)
@@ -31,8 +31,16 @@ set num_threads=1
 ac lin 1 2meg 2meg
 write oob_ac.raw v(outp) v(outn) v(inp) v(inn)
 
-* two tones
-tran 0.5n 8u 0 0.5n
-write oob_tran.raw v(outp) v(outn) v(inp) v(inn)
+* two tones at -30 and then -24 dBVp, 1 us to settle and a 1 us window
+* The step is held at 0.25 ns, where neither this tolerance nor a tenfold
+* tighter one shortens it more than a few times. A step that the tolerance
+* varies leaves a numerical product beside the real one, which moved the
+* intercept by up to 4.5 dB.
+tran 0.25n 2u 0 0.25n
+write oob_low.raw v(outp) v(outn) v(inp) v(inn)
+alterparam tone=0.0632
+reset
+tran 0.25n 2u 0 0.25n
+write oob_high.raw v(outp) v(outn) v(inp) v(inn)
 .endc
 .end

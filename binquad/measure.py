@@ -58,6 +58,37 @@ def intercept(time, out, inp, f1, f2, gain_at_product, window):
     return figure, detail
 
 
+def cubic_intercept(records, f1, f2, gain_at_product, window, agree=1.0):
+    """Input intercept that holds at every level of records [(time, out, inp)].
+
+    A cubic product grows 3 dB for each dB of input, so its intercept does not
+    depend on the level. The levels must lie at least 3 dB apart and their
+    intercepts within agree dB; the lowest intercept is the figure.
+    """
+    if len(records) < 2:
+        raise MeasureError("an intercept needs records at two input levels")
+    found = []
+    for time, out, inp in records:
+        figure, detail = intercept(time, out, inp, f1, f2, gain_at_product, window)
+        level = (detail["input_tone1_dbvp"] + detail["input_tone2_dbvp"]) / 2
+        found.append((level, figure, detail))
+    found.sort(key=lambda item: item[0])
+    levels = [level for level, _, _ in found]
+    figures = [figure for _, figure, _ in found]
+    if min(b - a for a, b in zip(levels, levels[1:])) < 3:
+        raise MeasureError("input levels " + ", ".join(f"{level:.2f}" for level in levels)
+                           + " dBVp lie less than 3 dB apart")
+    spread = max(figures) - min(figures)
+    if spread > agree:
+        pairs = ", ".join(f"{figure:.2f} dBVp at {level:.2f} dBVp" for level, figure, _ in found)
+        raise MeasureError(f"intercepts {pairs} differ by {spread:.2f} dB, more than {agree:g} dB:"
+                           " the product does not follow a cubic")
+    detail = {"levels_dbvp": levels, "intercepts_dbvp": figures, "spread_db": spread}
+    for number, (_, _, each) in enumerate(found):
+        detail |= {f"{key}_{number}": value for key, value in each.items()}
+    return min(figures), detail
+
+
 def selectivity(time, out, inp, f_tone, f_blocker, window):
     """Gain at the tone less gain at the blocker, each from its own tone, in dB."""
     out_tone, out_blocker = tone_amplitudes(time, out, [f_tone, f_blocker], window)
@@ -148,13 +179,16 @@ def build_parser():
     one.add_argument("--name", default="im3_dbc")
 
     two = sub.add_parser("oob", help="out-of-band IIP3 in dBVp")
-    two.add_argument("--raw", required=True, help="transient raw file")
+    two.add_argument("--raw", required=True, nargs="+",
+                     help="transient raw files, one for each input level")
     two.add_argument("--ac", required=True, help="ac raw file of the same run")
     two.add_argument("--out", required=True)
     two.add_argument("--in", dest="inp", required=True, help="filter input pins")
     two.add_argument("--f1", type=float, default=20e6, help="tone doubled in the product")
     two.add_argument("--f2", type=float, default=38e6)
     two.add_argument("--window", type=float, default=4e-6)
+    two.add_argument("--agree", type=float, default=1.0,
+                     help="largest spread of the intercepts over the levels, in dB")
     two.add_argument("--name", default="iip3_dbvp")
 
     three = sub.add_parser("selectivity", help="gain at the tone less gain at the blocker in dB")
@@ -176,15 +210,18 @@ def run(args):
         plot = load_plot(args.raw, [out], "tran")
         return im3(plot.scale, signal(plot, out), args.f1, args.f2, args.window)
     inp = split_pair(args.inp)
-    plot = load_plot(args.raw, [out, inp], "tran")
     if args.figure == "selectivity":
+        plot = load_plot(args.raw, [out, inp], "tran")
         return selectivity(plot.scale, signal(plot, out), signal(plot, inp),
                            args.f1, args.f2, args.window)
     sweep = load_plot(args.ac, [out, inp], "ac")
     response = signal(sweep, out) / signal(sweep, inp)
     gain = ac_gain(sweep.scale, response, abs(2 * args.f1 - args.f2))
-    return intercept(plot.scale, signal(plot, out), signal(plot, inp),
-                     args.f1, args.f2, gain, args.window)
+    records = []
+    for path in args.raw:
+        plot = load_plot(path, [out, inp], "tran")
+        records.append((plot.scale, signal(plot, out), signal(plot, inp)))
+    return cubic_intercept(records, args.f1, args.f2, gain, args.window, args.agree)
 
 
 def main(argv=None):
