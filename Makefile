@@ -5,9 +5,10 @@
 PYTHON  ?= python3
 CONFIG  := signoff/binquad.toml
 CORNER  ?= typ
+JOBS    ?= 6
 BENCHES := ac noise im3 oob function stability startup op
 
-.PHONY: setup bench test signoff $(addprefix bench-,$(BENCHES))
+.PHONY: setup bench test signoff crossings $(addprefix bench-,$(BENCHES))
 
 # python packages that the benches and tests import
 setup:
@@ -25,3 +26,7 @@ test: setup
 
 signoff: setup
 	signoff run $(CONFIG)
+
+# chain benches at the crossing corners, into doc/crossings.rst
+crossings: setup
+	$(PYTHON) tools/crossings.py -j $(JOBS)

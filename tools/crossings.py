@@ -1,0 +1,293 @@
+# ------------------------------------------------------------------
+# crossings.py   chain benches at the crossing corners, datasheet
+# ------------------------------------------------------------------
+
+"""Run the chain's benches at each crossing corner and write doc/crossings.rst.
+
+Usage: python3 tools/crossings.py [-j 6] [--corner NAME ...] [--bench NAME ...]
+
+The crossings are the corners that crossings/binquad.toml adds to the
+sign-off configuration. The rows and their limits are read from that
+configuration and the files that it includes.
+"""
+
+import argparse
+import concurrent.futures
+import datetime
+import re
+import shlex
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "crossings/binquad.toml"
+OUTPUT = "doc/crossings.rst"
+BUILD = "build/crossings"
+TIMEOUT_S = 3600
+
+# im3 runs its narrow mode alone, under its own bench name
+STANDS_IN = {"im3": "im3_narrow"}
+BENCHES = ["ac", "noise", "op", "stability", "im3_narrow", "cmstep", "startup"]
+LONG = ["function", "oob"]
+
+
+# ==================================================================
+# Configuration
+# ==================================================================
+
+def read_config(path, source=None):
+    """Corners and rows of a configuration and its includes, each tagged by its file."""
+    config = tomllib.loads((ROOT / path).read_text())
+    corners, rows = [], []
+    if "include" in config:
+        corners, rows = read_config(config["include"])
+    corners += [dict(corner, file=path) for corner in config.get("corner", [])]
+    rows += [dict(row, file=path) for row in config.get("spec", [])]
+    return corners, rows
+
+
+def row_of(rows, name):
+    for row in rows:
+        if row["name"] == name:
+            return row
+    sys.exit(f"no row {name} in {CONFIG}")
+
+
+def at_options(bench, rows):
+    """--at options of a bench at the crossings, taken from the rows that name it."""
+    if bench == "im3_narrow":
+        return ["--at", "narrow_only=1"]
+    if bench == "cmstep":
+        steps = row_of(rows, "cm_recovery")["at"]["step"]
+        return ["--at", "step=" + ",".join(f"{step:g}" for step in steps)]
+    if bench == "startup":
+        at = row_of(rows, "startup")["at"]
+        return ["--at", f"ramp_us={max(at['ramp_us']):g}",
+                "--at", "incm=" + ",".join(f"{incm:g}" for incm in at["incm"])]
+    return []
+
+
+# ==================================================================
+# Runs
+# ==================================================================
+
+def command(bench, corner, rows):
+    return ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
+            "--out", f"{BUILD}/{corner}/{bench}", *at_options(bench, rows)]
+
+
+def figures(text, bench):
+    """{figure: [values]} from the lines that signoff sim prints for one bench."""
+    found = {}
+    for line in text.splitlines():
+        head, colon, tail = line.partition(": ")
+        if not colon or head.split()[0] != bench:
+            continue
+        for name, value in re.findall(r"([A-Za-z_][A-Za-z0-9_]*)=(\S+)", tail):
+            try:
+                found.setdefault(name, []).append(float(value))
+            except ValueError:
+                pass
+    return found
+
+
+def run(bench, corner, rows):
+    """(figures, failure) of one bench at one crossing; failure is None or its reason."""
+    argv = command(bench, corner, rows)
+    try:
+        done = subprocess.run(argv, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        return {}, f"timed out after {TIMEOUT_S} s"
+    except OSError as error:
+        return {}, f"could not start signoff ({error.strerror})"
+    found = figures(done.stdout, bench)
+    if done.returncode != 0:
+        last = (done.stdout + done.stderr).strip().splitlines()[-1:] or ["no output"]
+        return found, f"exit status {done.returncode}: {last[0]}"
+    if not found:
+        return found, "printed no figure"
+    return found, None
+
+
+# ==================================================================
+# Datasheet
+# ==================================================================
+
+def limit_text(row):
+    if "min" in row and "max" in row:
+        text = f"{row['min']:g} to {row['max']:g}"
+    elif "min" in row:
+        text = f"at least {row['min']:g}"
+    else:
+        text = f"at most {row['max']:g}"
+    if "corners" in row:
+        text += f" ({', '.join(row['corners'])} only)"
+    return text
+
+
+def misses(row, value):
+    return ("min" in row and value < row["min"]) or ("max" in row and value > row["max"])
+
+
+def worst(row, values):
+    if "min" in row and "max" not in row:
+        return min(values)
+    if "max" in row and "min" not in row:
+        return max(values)
+    outside = [value for value in values if misses(row, value)]
+    return (outside or values)[0]
+
+
+def cell(row, corner, results):
+    bench, name = row["figure"].split(".", 1)
+    bench = STANDS_IN.get(bench, bench)
+    if (bench, corner) not in results:
+        return "not run"
+    found, failure = results[bench, corner]
+    values = found.get(name)
+    if failure is not None:
+        return "FAILED, run"
+    if not values:
+        return "FAILED, no figure"
+    value = worst(row, values)
+    text = f"{value:.4g}"
+    if misses(row, value):
+        return f"**{text} MISS**" if "corners" not in row else f"{text} (over, not judged here)"
+    return text
+
+
+def table(rows, crossings, results):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - row", "     - limit", "     - unit"]
+    lines += [f"     - {corner['name']}" for corner in crossings]
+    for row in rows:
+        lines.append(f"   * - {row.get('about', row['name'])}")
+        lines.append(f"     - {limit_text(row)}")
+        lines.append(f"     - {row.get('unit', '')}")
+        lines += [f"     - {cell(row, corner['name'], results)}" for corner in crossings]
+    return lines
+
+
+def crossing_table(crossings):
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - crossing", "     - MOS", "     - res, cap, hbt", "     - VDD (V)", "     - temp (C)"]
+    for corner in crossings:
+        passives = corner.get("res", "typ")
+        lines += [f"   * - {corner['name']}", f"     - {corner['process']}", f"     - {passives}",
+                  f"     - {corner['vdd']:.2f}", f"     - {corner['temp']:g}"]
+    return lines
+
+
+def revision():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                          capture_output=True, text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def datasheet(crossings, rows, benches, results, invocation):
+    judged = [row for row in rows if not row.get("stretch") and "samples" not in row
+              and STANDS_IN.get(row["figure"].split(".")[0], row["figure"].split(".")[0]) in BENCHES]
+    left_out = [row for row in rows if row not in judged]
+    specification = [row for row in judged if row["file"] != "signoff/binquad.toml"]
+    own = [row for row in judged if row["file"] == "signoff/binquad.toml"]
+    failures = sorted((corner, bench, failure) for (bench, corner), (_, failure) in results.items()
+                      if failure is not None)
+    when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    run_benches = ", ".join(bench for bench in BENCHES if bench in benches)
+
+    out = [".. " + "-" * 66,
+           ".. crossings.rst   chain figures at the crossing corners",
+           ".. " + "-" * 66, "",
+           "=" * 21, "1. Crossing corners", "=" * 21, "",
+           "This file is generated by ``tools/crossings.py``. It holds the chain's figures at the",
+           "crossing corners that the specification's ranges allow and that the sign-off corners",
+           "do not reach. Every figure is schematic.", "",
+           f"The figures come from commit {revision()}, run on {when} by",
+           f"``{invocation}``.",
+           f"The benches run were {run_benches}.", "",
+           "The crossings are the corners of ``crossings/binquad.toml`` listed below.", ""]
+    out += crossing_table(crossings)
+    out += ["", "Each bench runs once at each crossing through ``signoff sim`` with one ngspice",
+            "thread. The im3 bench runs its narrow mode alone, cmstep runs at the steps of the",
+            "recovery row, and startup runs at the longest ramp of the start-up row with the",
+            "source common mode at each of that row's values. A row with several runs gives",
+            "its worst figure. A figure outside its limit is marked MISS, a run that failed or",
+            "printed no figure is marked FAILED, and a bench left out of this run is marked",
+            "not run. A row held at typical only is printed here and not judged.", ""]
+    out += ["=" * 22, "2. Specification rows", "=" * 22, "",
+            "The rows of the specification that these benches measure are below.", ""]
+    out += table(specification, crossings, results)
+    out += ["", "=" * 12, "3. Own rows", "=" * 12, "",
+            "The rows that the project adds in its sign-off configuration are below.", ""]
+    out += table(own, crossings, results)
+    out += ["", "=" * 11, "4. Failures", "=" * 11, ""]
+    if failures:
+        out += ["The runs below failed. Their logs are under ``build/crossings``.", "",
+                ".. list-table::", "   :header-rows: 1", "",
+                "   * - crossing", "     - bench", "     - failure"]
+        for corner, bench, failure in failures:
+            out += [f"   * - {corner}", f"     - {bench}", f"     - {failure}"]
+    else:
+        out += ["No run failed."]
+    out += ["", "=" * 21, "5. Rows not measured", "=" * 21, "",
+            "The rows below are not measured at the crossings, each for the reason given.", "",
+            ".. list-table::", "   :header-rows: 1", "", "   * - row", "     - figure", "     - reason"]
+    for row in left_out:
+        out += [f"   * - {row['name']}", f"     - {row['figure']}", f"     - {left_out_reason(row)}"]
+    return "\n".join(out) + "\n"
+
+
+def left_out_reason(row):
+    bench = row["figure"].split(".")[0]
+    if row.get("stretch"):
+        return "stretch row, gates nothing"
+    if "samples" in row:
+        return "mismatch samples, drawn at typical"
+    if bench in LONG:
+        return "long bench, left out of the crossings"
+    return "no bench at the crossings"
+
+
+# ==================================================================
+# Main
+# ==================================================================
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="Chain benches at the crossing corners.")
+    parser.add_argument("-j", type=int, default=6, help="runs at once, one ngspice thread each")
+    parser.add_argument("--corner", nargs="+", help="these crossings only")
+    parser.add_argument("--bench", nargs="+", choices=BENCHES, help="these benches only")
+    parser.add_argument("--output", default=OUTPUT)
+    args = parser.parse_args(argv)
+
+    corners, rows = read_config(CONFIG)
+    crossings = [corner for corner in corners if corner["file"] == CONFIG]
+    names = [corner["name"] for corner in crossings]
+    for name in args.corner or []:
+        if name not in names:
+            parser.error(f"no crossing {name}; the crossings are {', '.join(names)}")
+    chosen = args.corner or names
+    benches = args.bench or BENCHES
+
+    jobs = [(bench, corner) for corner in chosen for bench in benches]
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.j)) as pool:
+        futures = {pool.submit(run, bench, corner, rows): (bench, corner) for bench, corner in jobs}
+        for future in concurrent.futures.as_completed(futures):
+            bench, corner = futures[future]
+            results[bench, corner] = future.result()
+            failure = results[bench, corner][1]
+            print(f"{corner} {bench}: {'failed, ' + failure if failure else 'done'}", flush=True)
+
+    invocation = "python3 tools/crossings.py " + shlex.join(argv) if argv else "python3 tools/crossings.py"
+    text = datasheet(crossings, rows, benches, results, invocation.strip())
+    (ROOT / args.output).write_text(text)
+    print(f"wrote {args.output}")
+    return 1 if any(failure for _, failure in results.values()) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
