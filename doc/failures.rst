@@ -152,3 +152,175 @@ These were met with the blocks joined in the chain benches.
    * - Timestep too small at slow_cold in the common-mode step bench
      - a 1 us maximum step across the pre-charge events
      - 100 ns maximum step
+
+1.5 Transient convergence and bench copies
+==========================================
+
+These were met while the transient figures were checked for convergence and
+the benches against the cells. Each run is at typ unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - failure
+     - cause
+     - fix
+   * - Out-of-band intercept of 6.59 dBVp at -24 dBVp with reltol 1e-5, against 8.96 dBVp with reltol 1e-4
+     - the 0.5 ns maximum step held at reltol 1e-4, but a tighter tolerance let ngspice vary the step, and a varying step leaves a numerical product beside the real one, 65 to 80 dB under the tones
+     - the step is held at 0.25 ns, where reltol 1e-4 and 1e-5 both leave it uniform and give the same figure within 0.01 dB
+   * - Intercepts of 9.1 dBVp at -18 dBVp and 12.4 dBVp at -12 dBVp
+     - at -12 dBVp the product no longer grows 3 dB for each dB of input
+     - the bench drives -30 and -24 dBVp, and the measurement fails when the two intercepts lie more than 1 dB apart
+   * - The stability bench's copy of the top cell lacked the two 40 fF wire loads on the TIA outputs
+     - the copy is kept by hand, and nothing compared it with the top cell
+     - the wire loads are added, and a test compares every instance of the top cell with the bench's copy
+
+The out-of-band runs below were made to find a converged and cubic figure.
+The hand runs used the oob deck that signoff wrote at typ from commit 7d48483,
+with only the options line, the tone level and the step changed, and were
+measured in a 1 us window from 1 to 2 us. The last rows are the oob bench of
+commit dc08004 through ``signoff sim``, where the deck runs both levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tone level (dBVp)
+     - reltol
+     - maximum step (ns)
+     - time points in 2 us
+     - intercept (dBVp)
+     - run
+   * - -30
+     - 1e-4
+     - 0.5
+     - 4009
+     - 8.97
+     - ``signoff sim`` at 7d48483, 8 us record
+   * - -30
+     - 1e-7
+     - 0.5
+     - 16842
+     - 8.17
+     - hand
+   * - -24
+     - 1e-4
+     - 0.5
+     - 4012
+     - 8.96
+     - hand
+   * - -24
+     - 1e-5
+     - 0.5
+     - 4366
+     - 6.59
+     - hand
+   * - -24
+     - 1e-6
+     - 0.5
+     - 8579
+     - 7.75
+     - hand
+   * - -24
+     - 1e-7
+     - 0.5
+     - 18522
+     - 8.68
+     - hand
+   * - -24
+     - 1e-5
+     - 0.25
+     - 8023
+     - 8.96
+     - hand
+   * - -18
+     - 1e-4
+     - 0.5
+     - 4016
+     - 9.11
+     - hand
+   * - -18
+     - 1e-5
+     - 0.5
+     - 4660
+     - 8.35
+     - hand, 3 us record
+   * - -18
+     - 1e-6
+     - 0.5
+     - 9613
+     - 8.82
+     - hand, 3 us record
+   * - -18
+     - 1e-7
+     - 0.5
+     - 20700
+     - 9.05
+     - hand
+   * - -18
+     - 1e-5
+     - 0.25
+     - 8033
+     - 9.11
+     - hand
+   * - -12
+     - 1e-5
+     - 0.5
+     - 5600
+     - 12.35
+     - hand, 3 us record
+   * - -12
+     - 1e-6
+     - 0.5
+     - 12020
+     - 12.45
+     - hand, 3 us record
+   * - -30 and -24
+     - 1e-4
+     - 0.25
+     - 8008 and 8009
+     - 8.97 and 8.96
+     - oob bench at dc08004
+   * - -30 and -24
+     - 1e-5
+     - 0.25
+     - 8017 and 8023
+     - 8.97 and 8.96
+     - oob bench at dc08004, configuration copied with reltol 1e-5
+   * - -30 and -24
+     - 1e-4
+     - 0.25
+     - 8009 and 8009
+     - 3.18 and 3.13
+     - oob bench at dc08004, slow_cold
+   * - -30 and -24
+     - 1e-4
+     - 0.25
+     - 8008 and 8008
+     - 13.43 and 13.16
+     - oob bench at dc08004, fast_hot
+
+The in-band IM3 and the selectivity were checked the same way at typ through
+``signoff sim`` on commit dc08004, once with the configuration's reltol of 1e-4
+and once with a copy of the configuration at 1e-5. Neither moved by more than
+0.01 dB, so both stand as they are.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - reltol 1e-4
+     - reltol 1e-5
+   * - in-band IM3, narrow (dBc)
+     - -71.252
+     - -71.254
+   * - in-band IM3, wide (dBc)
+     - -72.615
+     - -72.620
+   * - selectivity (dB)
+     - 42.203
+     - 42.202
+
+With the wire loads added, the stability bench on commit d78f65a at typ gave
+66.3 and 60.6 deg for the TIA's differential and common-mode loops, 66.4 and
+55.5 deg for the biquad's, and 73.3 and 56.7 deg for the sink replica and Gm
+bias loops.

@@ -29,6 +29,7 @@ TIMEOUT_S = 3600
 
 # im3 runs its narrow mode alone, under its own bench name
 STANDS_IN = {"im3": "im3_narrow"}
+LEFT_OUT = {"im3.wide_dbc": "wide mode left out of the crossings"}
 BENCHES = ["ac", "noise", "op", "stability", "im3_narrow", "cmstep", "startup"]
 LONG = ["function", "oob"]
 
@@ -85,9 +86,10 @@ def figures(text, bench):
         head, colon, tail = line.partition(": ")
         if not colon or head.split()[0] != bench:
             continue
-        for name, value in re.findall(r"([A-Za-z_][A-Za-z0-9_]*)=(\S+)", tail):
+        # several values under one name are printed as their range, least..greatest
+        for name, value in re.findall(r"([A-Za-z_][A-Za-z0-9_]*)=([^,\s]+)", tail):
             try:
-                found.setdefault(name, []).append(float(value))
+                found.setdefault(name, []).extend(float(end) for end in value.split(".."))
             except ValueError:
                 pass
     return found
@@ -102,6 +104,9 @@ def run(bench, corner, rows):
         return {}, f"timed out after {TIMEOUT_S} s"
     except OSError as error:
         return {}, f"could not start signoff ({error.strerror})"
+    log = ROOT / BUILD / corner / f"{bench}.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text(shlex.join(argv) + "\n" + done.stdout + done.stderr)
     found = figures(done.stdout, bench)
     if done.returncode != 0:
         last = (done.stdout + done.stderr).strip().splitlines()[-1:] or ["no output"]
@@ -148,7 +153,7 @@ def cell(row, corner, results):
     found, failure = results[bench, corner]
     values = found.get(name)
     if failure is not None:
-        return "FAILED, run"
+        return "FAILED, run failed"
     if not values:
         return "FAILED, no figure"
     value = worst(row, values)
@@ -189,6 +194,7 @@ def revision():
 
 def datasheet(crossings, rows, benches, results, invocation):
     judged = [row for row in rows if not row.get("stretch") and "samples" not in row
+              and row["figure"] not in LEFT_OUT
               and STANDS_IN.get(row["figure"].split(".")[0], row["figure"].split(".")[0]) in BENCHES]
     left_out = [row for row in rows if row not in judged]
     specification = [row for row in judged if row["file"] != "signoff/binquad.toml"]
@@ -225,7 +231,7 @@ def datasheet(crossings, rows, benches, results, invocation):
     out += table(own, crossings, results)
     out += ["", "=" * 11, "4. Failures", "=" * 11, ""]
     if failures:
-        out += ["The runs below failed. Their logs are under ``build/crossings``.", "",
+        out += ["The runs below failed. Their logs are under ``build/crossings``, one a crossing and bench.", "",
                 ".. list-table::", "   :header-rows: 1", "",
                 "   * - crossing", "     - bench", "     - failure"]
         for corner, bench, failure in failures:
@@ -244,6 +250,8 @@ def left_out_reason(row):
     bench = row["figure"].split(".")[0]
     if row.get("stretch"):
         return "stretch row, gates nothing"
+    if row["figure"] in LEFT_OUT:
+        return LEFT_OUT[row["figure"]]
     if "samples" in row:
         return "mismatch samples, drawn at typical"
     if bench in LONG:

@@ -118,7 +118,7 @@ computed from the decks' raw files by the `binquad` package
 | ac | .ac in both modes: passband gain, -3 dB corners and their ratio | 17 s |
 | noise | .noise in the narrow mode, source resistance noiseless | 8 s |
 | im3 | two tones at 1.0 and 1.2 MHz sized for 1.2 Vpp out, both modes, 15 us each | 123 s |
-| oob | tones at 20 and 38 MHz, -30 dBVp each, and .ac at 2 MHz for the referral | 133 s |
+| oob | tones at 20 and 38 MHz, -30 and then -24 dBVp each on a held 0.25 ns step, and .ac at 2 MHz for the referral | 124 s |
 | function | 1 MHz at -40 dBVp beside a 20 MHz blocker at -20 dBVp | 98 s |
 | stability | Tian's probe in four stage loops, both modes, and in the two bias loops | 84 s |
 | startup | supply ramps of 1 and 100 us from zero with uic, source common mode 0, 0.5 and 1 VDD (five runs) | 105 s |
@@ -126,8 +126,10 @@ computed from the decks' raw files by the `binquad` package
 | cmstep | source common-mode steps to 0 and to VDD after settle, 400 us (two runs) | 59 s |
 
 The CPU times are the user time of `signoff sim signoff/binquad.toml BENCH
---corner typ --samples 0`, one ngspice thread a run, on commit 7ab1bf7 and, for
-cmstep, on commit 2254765. The longest single run in CI took 152 s of wall time
+--corner typ --samples 0`, one ngspice thread a run, on commit 7ab1bf7, for
+cmstep on commit 2254765 and for oob on commit dc08004. The oob bench took
+120 s at slow_cold on that commit. The intercept is given only where the two
+levels agree within 1 dB, so that the product is known to be cubic. The longest single run in CI took 152 s of wall time
 (stability at slow_cold, with eight runs sharing the machine). The whole of
 `.ci/run` on commit 2254765 took 10 min 8 s of wall time and 63 min of CPU time
 on 8 cores, with the corners, the mismatch samples and both planted faults.
