@@ -298,6 +298,12 @@ commit dc08004 through ``signoff sim``, where the deck runs both levels.
      - 8008 and 8008
      - 13.43 and 13.16
      - oob bench at dc08004, fast_hot
+   * - -30 and -24
+     - 1e-5
+     - 0.25
+     - 8014 and 8018
+     - 3.18 and 3.13
+     - oob bench at dc08004, configuration copied with reltol 1e-5, slow_cold
 
 The in-band IM3 and the selectivity were checked the same way at typ through
 ``signoff sim`` on commit dc08004, once with the configuration's reltol of 1e-4

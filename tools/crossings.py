@@ -80,19 +80,22 @@ def command(bench, corner, rows):
 
 
 def figures(text, bench):
-    """{figure: [values]} from the lines that signoff sim prints for one bench."""
-    found = {}
+    """[{figure: [values]}], one for each run of a bench, from what signoff sim prints."""
+    runs = []
     for line in text.splitlines():
         head, colon, tail = line.partition(": ")
-        if not colon or head.split()[0] != bench:
+        words = head.split()
+        if not colon or len(words) < 2 or words[0] != bench or not all("=" in word for word in words[2:]):
             continue
+        found = {}
         # several values under one name are printed as their range, least..greatest
         for name, value in re.findall(r"([A-Za-z_][A-Za-z0-9_]*)=([^,\s]+)", tail):
             try:
                 found.setdefault(name, []).extend(float(end) for end in value.split(".."))
             except ValueError:
                 pass
-    return found
+        runs.append(found)
+    return runs
 
 
 def run(bench, corner, rows):
@@ -150,13 +153,12 @@ def cell(row, corner, results):
     bench = STANDS_IN.get(bench, bench)
     if (bench, corner) not in results:
         return "not run"
-    found, failure = results[bench, corner]
-    values = found.get(name)
+    runs, failure = results[bench, corner]
     if failure is not None:
         return "FAILED, run failed"
-    if not values:
+    if not runs or any(name not in found for found in runs):
         return "FAILED, no figure"
-    value = worst(row, values)
+    value = worst(row, [value for found in runs for value in found[name]])
     text = f"{value:.4g}"
     if misses(row, value):
         return f"**{text} MISS**" if "corners" not in row else f"{text} (over, not judged here)"
@@ -201,6 +203,11 @@ def datasheet(crossings, rows, benches, results, invocation):
     own = [row for row in judged if row["file"] == "signoff/binquad.toml"]
     failures = sorted((corner, bench, failure) for (bench, corner), (_, failure) in results.items()
                       if failure is not None)
+    for row in specification + own:
+        bench = STANDS_IN.get(row["figure"].split(".")[0], row["figure"].split(".")[0])
+        for corner in crossings:
+            if cell(row, corner["name"], results) == "FAILED, no figure":
+                failures.append((corner["name"], bench, f"no figure for the row {row['name']}"))
     when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     run_benches = ", ".join(bench for bench in BENCHES if bench in benches)
 
