@@ -60,6 +60,17 @@ def test_two_levels_of_a_cubic_agree(a1, a2):
     assert detail["spread_db"] < 0.1
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_lower_intercept_is_the_figure_in_either_order(order):
+    # a product growing 2.8 dB for each dB leaves intercepts 0.6 dB apart
+    records = [measured(LOW, LOW, 2.8), measured(HIGH, HIGH, 2.8)][::order]
+    figure, detail = cubic_intercept(records, F1, F2, abs(GAIN_PRODUCT), 4e-6)
+    low, high = detail["intercepts_dbvp"]
+    assert high - low == pytest.approx(0.6, abs=0.05)
+    assert figure == pytest.approx(low, abs=1e-9)
+    assert figure == pytest.approx(EXPECTED, abs=0.1)
+
+
 @pytest.mark.parametrize("growth", [2, 4])
 def test_product_off_the_cubic_slope_fails(growth):
     records = [measured(LOW, LOW, growth), measured(HIGH, HIGH, growth)]
@@ -134,3 +145,13 @@ def test_cli_fails_on_a_truncated_record(tmp_path, cli, cut):
     result = run_oob(cli, tmp_path, cut=cut)
     assert result.returncode != 0 and result.stdout == ""
     assert "truncated" in result.stderr
+
+
+def test_cli_fails_on_a_missing_record(tmp_path, cli):
+    write_ac(tmp_path / "oob_ac.raw")
+    path = tmp_path / "oob_0.raw"
+    write_tran(path, *record(LOW, LOW))
+    result = cli("oob", "--raw", str(path), str(tmp_path / "oob_1.raw"), "--ac", str(tmp_path / "oob_ac.raw"),
+                 "--out", "v(outp),v(outn)", "--in", "v(inp),v(inn)", "--window", "4e-6")
+    assert result.returncode != 0 and result.stdout == ""
+    assert "cannot read" in result.stderr
