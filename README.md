@@ -81,6 +81,12 @@ make test
 `make signoff` runs the whole sign-off (every corner, the mismatch samples and
 the planted faults), and `bash .ci/run` is what CI runs.
 
+`make crossings` runs the chain's shorter benches once at each crossing corner
+of `crossings/binquad.toml`, the combinations of process, passives, supply and
+temperature that the specification allows and the sign-off corners do not
+reach. It makes six runs at a time (`JOBS=N` changes that) and writes
+`doc/crossings.rst`. CI does not run it.
+
 ## 3. Blocks
 
 Each block is one hand-written SPICE subcircuit in `cells/`.
@@ -179,4 +185,5 @@ slow_cold. At fast_hot the core starts from leakage without it.
 
 `doc/design_review.rst` keeps the faults found in the plan, with their fixes
 and the runs that cover them. `doc/failures.rst` keeps each design failure
-met so far, with its cause and fix.
+met so far, with its cause and fix, and the convergence runs of the transient
+figures. `doc/crossings.rst` holds the figures at the crossing corners.
