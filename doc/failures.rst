@@ -304,6 +304,18 @@ commit dc08004 through ``signoff sim``, where the deck runs both levels.
      - 8014 and 8018
      - 3.18 and 3.13
      - oob bench at dc08004, configuration copied with reltol 1e-5, slow_cold
+   * - -30 and -24
+     - 1e-4
+     - 0.125
+     - 16008 and 16008
+     - 8.97 and 8.96
+     - the deck that signoff wrote at typ from dc08004, run by hand with the step halved
+   * - -36 and -30
+     - 1e-4
+     - 0.25
+     - 8008 and 8008
+     - 8.99 and 8.97
+     - the same deck run by hand with both levels 6 dB lower, so the numerical floor lies well under the product at -30 dBVp
 
 The in-band IM3 and the selectivity were checked the same way at typ through
 ``signoff sim`` on commit dc08004, once with the configuration's reltol of 1e-4
