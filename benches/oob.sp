@@ -35,7 +35,7 @@ write oob_ac.raw v(outp) v(outn) v(inp) v(inn)
 * The step is held at 0.25 ns, where neither this tolerance nor a tenfold
 * tighter one shortens it more than a few times. A step that the tolerance
 * varies leaves a numerical product beside the real one, which moved the
-* intercept by up to 4.5 dB.
+* intercept at -24 dBVp by 2.4 dB.
 tran 0.25n 2u 0 0.25n
 write oob_low.raw v(outp) v(outn) v(inp) v(inn)
 alterparam tone=0.0632
