@@ -4,14 +4,14 @@ Binquad cmstep bench
 * ------------------------------------------------------------------
 .include ../cells/binquad.spice
 
-.param incm=0.45 step=0 tend=400u
+.param incm=0.45 target=0 tend=200u
 
 * supplies and mode pin
 vdd   vdd  0  {vdd}
 vwide wide 0  0
 
-* mixer, 100 ohm differential, common mode stepped 1 us into the run
-vcm   cm   0  pwl(0 {incm*vdd} 1u {incm*vdd} 1.01u {step*vdd})
+* mixer, 100 ohm differential, common mode stepped to its target level 1 us into the run
+vcm   cm   0  pwl(0 {incm*vdd} 1u {incm*vdd} 1.01u {target*vdd})
 rsp   cm   inp 50
 rsn   cm   inn 50
 

@@ -11,6 +11,7 @@ Binquad stability bench
 .param bq_v={loop==2 && inject==0 ? 1 : 0} bq_i={loop==2 && inject==1 ? 1 : 0}
 .param rep_v={loop==3 && inject==0 ? 1 : 0} rep_i={loop==3 && inject==1 ? 1 : 0}
 .param gmb_v={loop==4 && inject==0 ? 1 : 0} gmb_i={loop==4 && inject==1 ? 1 : 0}
+.param icm_v={loop==5 && inject==0 ? 1 : 0} icm_i={loop==5 && inject==1 ? 1 : 0}
 
 * supplies and mode pin
 vdd   vdd  0  {vdd}
@@ -22,9 +23,9 @@ rsp   cm   inp 50
 rsn   cm   inn 50
 
 * the chain as in the top cell, with a probe between each OTA output and its feedback network
-xbias    vocm vicm ndrv vbn vbp sdrv vsink ibp1 ibn1 ibp2 ibn2 vgp vgn settle vdd 0  bias
+xbias    vocm vicm ndrv vbn vbp sdrv vsink idrv vsink_tia ibp1 ibn1 ibp2 ibn2 vgp vgn settle vdd 0  bias
 xgm      inp inn vgp vgn vbn vbp settle vdd 0  gm_cell
-xtia     vgp vgn top ton tfp tfn vocm vicm vsink ibp1 ibn1 settle wide vdd 0  tia
+xtia     vgp vgn top ton tfp tfn vocm vicm vsink_tia ibp1 ibn1 settle wide vdd 0  tia
 xbiquad  tfn tfp bop bon outp outn vocm vicm vsink ibp2 ibn2 settle wide vdd 0  biquad
 cadcp    outp 0 2p
 cadcn    outn 0 2p
@@ -42,6 +43,8 @@ vrep    sdrv vsink dc 0 ac {rep_v}
 irep    0   sdrv dc 0 ac {rep_i}
 vgmb    ndrv vbn dc 0 ac {gmb_v}
 igmb    0   ndrv dc 0 ac {gmb_i}
+vicm_loop idrv vsink_tia dc 0 ac {icm_v}
+iicm_loop 0   idrv dc 0 ac {icm_i}
 
 .control
 set num_threads=1
@@ -120,8 +123,9 @@ foreach level 0 1
 end
 print tia_dm_pm_deg tia_cm_pm_deg biquad_dm_pm_deg biquad_cm_pm_deg
 
-* bias loops: 3 is the sink replica with every sink gate on it, 4 the Gm replica with every Gm gate
-foreach stage 3 4
+* bias loops: 3 is the sink replica with the biquad sink gates on it, 4 the Gm replica with every Gm gate,
+* 5 the input common-mode loop with the TIA sink gates
+foreach stage 3 4 5
   alterparam mode=0
   alterparam loop=$stage
   alterparam sign=1
@@ -132,9 +136,14 @@ foreach stage 3 4
   if $stage = 3
     let vx = v(sdrv)
     let ix = i(vrep)
-  else
+  end
+  if $stage = 4
     let vx = v(ndrv)
     let ix = i(vgmb)
+  end
+  if $stage = 5
+    let vx = v(idrv)
+    let ix = i(vicm_loop)
   end
   alterparam inject=1
   reset
@@ -142,9 +151,14 @@ foreach stage 3 4
   if $stage = 3
     let vy = v(sdrv)
     let iy = i(vrep)
-  else
+  end
+  if $stage = 4
     let vy = v(ndrv)
     let iy = i(vgmb)
+  end
+  if $stage = 5
+    let vy = v(idrv)
+    let iy = i(vicm_loop)
   end
   let v1 = {$first}.vx
   let i1 = {$first}.ix
@@ -158,9 +172,14 @@ foreach stage 3 4
   if $stage = 3
     let replica_pm_deg = margin
     print replica_pm_deg
-  else
+  end
+  if $stage = 4
     let gm_bias_pm_deg = margin
     print gm_bias_pm_deg
+  end
+  if $stage = 5
+    let icm_pm_deg = margin
+    print icm_pm_deg
   end
 end
 .endc

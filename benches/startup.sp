@@ -9,7 +9,7 @@ Binquad startup bench
 .param tend={ramp_us*1u + 150u}
 
 * supply ramp and mode pin
-vdd   vdd  0  pwl(0 0 {ramp_us*1u} {vdd})
+vdd   vdd  0  dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})
 vwide wide 0  0
 
 * mixer, 100 ohm differential, quiet, at its common mode
@@ -27,22 +27,41 @@ xdut  inp inn outp outn wide vdd 0  binquad
 cadcp outp 0 2p
 cadcn outn 0 2p
 
-.tran 50n {tend} 0 100n uic
+* The step collapsed just before the settle edge at typ and fast_hot with a
+* 1 pA current tolerance and with a 100 ns maximum step.
+.options abstol=1e-11
+.tran 50n {tend} 0 50n uic
 
 .control
 set num_threads=1
+
+* supply ramp from zero
 run
+set ramp = $curplot
+
+* Each QFG gate is judged against its own DC solution, which holds the
+* pseudo-resistor's leakage offset, and not against its bias node. The
+* operating point runs after the transient, because one run before it changed
+* the transient's steps at the settle edge.
+op
+set reference = $curplot
+let qfg_tia_p = v(xdut.xtia.xota.qfg_p)
+let qfg_tia_n = v(xdut.xtia.xota.qfg_n)
+let qfg_biquad_p = v(xdut.xbiquad.xota.qfg_p)
+let qfg_biquad_n = v(xdut.xbiquad.xota.qfg_n)
+setplot $ramp
 
 * each node against its reference in the same run
 let vcc = v(vdd)
 let gm_bad = (abs(v(xdut.xgm.gate_np) - v(xdut.vbn)) gt 3m) or (abs(v(xdut.xgm.gate_nn) - v(xdut.vbn)) gt 3m)
 let gm_bad = gm_bad or (abs(v(xdut.xgm.gate_pp) - v(xdut.vbp)) gt 3m) or (abs(v(xdut.xgm.gate_pn) - v(xdut.vbp)) gt 3m)
-let qfg_bad = (abs(v(xdut.xtia.xota.qfg_p) - v(xdut.xtia.xota.qfg_bias)) gt 10m) or (abs(v(xdut.xtia.xota.qfg_n) - v(xdut.xtia.xota.qfg_bias)) gt 10m)
-let qfg_bad = qfg_bad or (abs(v(xdut.xbiquad.xota.qfg_p) - v(xdut.xbiquad.xota.qfg_bias)) gt 10m) or (abs(v(xdut.xbiquad.xota.qfg_n) - v(xdut.xbiquad.xota.qfg_bias)) gt 10m)
+let qfg_bad = (abs(v(xdut.xtia.xota.qfg_p) - {$reference}.qfg_tia_p) gt 10m) or (abs(v(xdut.xtia.xota.qfg_n) - {$reference}.qfg_tia_n) gt 10m)
+let qfg_bad = qfg_bad or (abs(v(xdut.xbiquad.xota.qfg_p) - {$reference}.qfg_biquad_p) gt 10m) or (abs(v(xdut.xbiquad.xota.qfg_n) - {$reference}.qfg_biquad_n) gt 10m)
 let icm_bad = (abs((v(xdut.vgp) + v(xdut.vgn)) / 2 - v(xdut.vicm)) gt 30m) or (abs((v(xdut.xbiquad.vgp) + v(xdut.xbiquad.vgn)) / 2 - v(xdut.vicm)) gt 30m)
 let ocm_bad = (abs((v(xdut.tp) + v(xdut.tn)) / 2 - vcc / 2) gt 10m) or (abs((v(outp) + v(outn)) / 2 - vcc / 2) gt 10m)
 let core_bad = v(xdut.xbias.core_rb) lt vecmax(v(par_stuck))
-let bad = gm_bad or qfg_bad or icm_bad or ocm_bad or core_bad
+let release_bad = v(xdut.settle) gt vcc / 2
+let bad = gm_bad or qfg_bad or icm_bad or ocm_bad or core_bad or release_bad
 
 * last moment each group was off, counted from the end of the ramp
 let ramp_end = vecmax(v(par_ramp)) * 1e-6
@@ -52,7 +71,8 @@ let qfg_us = (vecmax(time * qfg_bad) - ramp_end) * 1e6
 let icm_us = (vecmax(time * icm_bad) - ramp_end) * 1e6
 let ocm_us = (vecmax(time * ocm_bad) - ramp_end) * 1e6
 let core_us = (vecmax(time * core_bad) - ramp_end) * 1e6
-print gm_us qfg_us icm_us ocm_us core_us
+let release_us = (vecmax(time * release_bad) - ramp_end) * 1e6
+print gm_us qfg_us icm_us ocm_us core_us release_us
 let settle_us = (vecmax(time * bad) - ramp_end) * 1e6
 if settle_us < 0
   let settle_us = 0

@@ -2,7 +2,7 @@
 * bias.spice   constant-gm reference, settle timer and replica biases
 * ----------------------------------------------------------------
 
-.subckt bias vocm vicm vbn_drv vbn vbp vsink_drv vsink ibp1 ibn1 ibp2 ibn2 sense_p sense_n settle vdd vss
+.subckt bias vocm vicm vbn_drv vbn vbp vsink_drv vsink vsink_tia_drv vsink_tia ibp1 ibn1 ibp2 ibn2 sense_p sense_n settle vdd vss
 
 * ================================================================
 * Constant-gm core
@@ -103,6 +103,22 @@ xmslb    vsink_drv  sink_mir   vss        vss        sg13_lv_nmos  w=2u    l=4u 
 xcsink   vsink_drv  vss        cap_cmim   w=45u   l=45u                                  $ 3 pF, 70 deg with six sink units
 
 * ================================================================
+* Input common-mode loop
+* ================================================================
+
+* The TIA's sinks take their gate from this amplifier, which holds the sensed
+* virtual-ground common mode at vicm. A small source common-mode step moves the
+* Gm's common-mode current for a whole 108 us input time constant, and the
+* sinks now absorb it instead of the feedback resistors.
+* The output vsink_tia_drv and the TIA sink gates vsink_tia are joined one level up, where the stability bench probes the loop.
+xmitail  icm_tail   core_pg    vdd        vdd        sg13_lv_pmos  w=2u    l=2u    ng=1  $ 2 uA
+xmia     icm_mir    sense_cm   icm_tail   icm_tail   sg13_lv_pmos  w=4u    l=4u    ng=1  $ low gm, keeps the crossover under the stage poles
+xmib     vsink_tia_drv vicm    icm_tail   icm_tail   sg13_lv_pmos  w=4u    l=4u    ng=1
+xmila    icm_mir    icm_mir    vss        vss        sg13_lv_nmos  w=1u    l=4u    ng=1  $ long L against systematic offset
+xmilb    vsink_tia_drv icm_mir vss        vss        sg13_lv_nmos  w=1u    l=4u    ng=1
+xcicm    vsink_tia_drv vss     cap_cmim   w=58u   l=58u                                  $ 5 pF, dominant pole beside 2 pF of sink gates
+
+* ================================================================
 * Settle
 * ================================================================
 
@@ -174,6 +190,7 @@ xmrst_l  timer      rst_l      vss        vss        sg13_lv_nmos  w=1u    l=0.5
 
 * wire load
 cw_vsink vsink      vss        20f                                                       $ wire estimate
+cw_vtia  vsink_tia  vss        20f                                                       $ wire estimate
 cw_vbn   vbn        vss        20f                                                       $ wire estimate
 cw_vbp   vbp        vss        20f                                                       $ wire estimate
 

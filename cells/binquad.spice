@@ -11,13 +11,13 @@
 .subckt binquad inp inn outp outn wide vdd vss
 
 * reference, common modes and currents
-xbias  vocm vicm vbn vbn vbp vsink vsink ibp1 ibn1 ibp2 ibn2 vgp vgn settle vdd vss  bias
+xbias  vocm vicm vbn vbn vbp vsink vsink vsink_tia vsink_tia ibp1 ibn1 ibp2 ibn2 vgp vgn settle vdd vss  bias
 
 * transconductor into the virtual grounds
 xgm  inp inn vgp vgn vbn vbp settle vdd vss  gm_cell
 
 * real pole; the OTA output and the feedback network are joined here
-xtia  vgp vgn tp tn tp tn vocm vicm vsink ibp1 ibn1 settle wide vdd vss  tia
+xtia  vgp vgn tp tn tp tn vocm vicm vsink_tia ibp1 ibn1 settle wide vdd vss  tia
 
 * complex pair, crossed so that outp follows inp
 xbiquad  tn tp outp outn outp outn vocm vicm vsink ibp2 ibn2 settle wide vdd vss  biquad

@@ -93,3 +93,31 @@ chain and holds for the plan as it stood.
      - serious
      - each replica amplifier's output and its load are separate ports of the bias block, joined in the top cell, so the stability bench probes both loops with every gate on them
      - ``replica_pm`` and ``gm_bias_pm`` rows, every corner
+
+1.3 Start-up and common-mode cases
+==================================
+
+The three cases below were added to the review after the first release. Their
+figures come from the startup and cmstep benches at slow_cold on commit
+7d48483.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 36 28
+
+   * - failing case
+     - severity
+     - fix
+     - covered by
+   * - A source common-mode step of 1 % of VDD after ``settle`` has fallen does not trip the alarm, and the TIA's input common mode recovers only with the 108 us input time constant (187 and 194 us at slow_cold)
+     - serious
+     - an input common-mode loop in the bias block drives the TIA's sink gates from the sensed virtual-ground common mode against vicm, with its amplifier output and the sink gates as separate ports joined in the top cell
+     - ``cmstep`` bench at steps of +-1, +-2 and +-5 % of VDD and to 0 and VDD, ``cm_recovery`` row, ``icm_pm`` row, every corner
+   * - The CMFB sense node keeps the charge that it takes during the supply ramp, so the trim sits at its limit and the start-up takes 92.1 us at slow_cold with the 100 us ramp
+     - serious
+     - while ``settle`` is high a second pseudo-resistor, 15 times stronger and biased like the first, returns the sense node to ibn, so the sense node and the trim start from their settled values when ``settle`` falls
+     - ``startup`` row at ramps of 1 and 100 us and source common modes of 0 and VDD, every corner, and the crossings
+   * - The start-up criterion held each QFG gate within 10 mV of its bias node while the op row allows 30 mV, so a legal leakage offset would never count as settled
+     - minor
+     - the startup bench compares each QFG gate with its own value in an operating point of the same deck, and also requires ``settle`` to have fallen
+     - ``startup`` row

@@ -152,3 +152,35 @@ These were met with the blocks joined in the chain benches.
    * - Timestep too small at slow_cold in the common-mode step bench
      - a 1 us maximum step across the pre-charge events
      - 100 ns maximum step
+
+1.5 Start-up margin and small source common-mode steps
+======================================================
+
+These were met in the chain's startup, cmstep and stability benches while the
+start-up margin at slow_cold and the recovery from small source common-mode
+steps were mended. The start-up figures are for the 100 us ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - failure
+     - cause
+     - fix
+   * - Start-up of 92.1 us (source common mode 0) and 79.6 us (VDD) at slow_cold, the biquad's output common mode 150 mV low and its trim at VDD for about 90 us after the ramp
+     - the CMFB sense node kept the charge of the ramp and sat 90 mV above ibn, so the fast path drove its loads with far more than its 30 uA and the trim ran out of range at zero current. The fast loop then held the sense node while its pseudo-resistor leaked about 1 nA, and the output common mode crept up at 1.45 mV/us
+     - the sense node returns to ibn while ``settle`` is high (the three attempts below)
+   * - First attempt: a settle-gated NMOS of 0.15 by 10 um from the sense node to ibn gave 39.9 us at slow_cold, but at typ with the 1 us ramp the chain's common mode oscillated with a 7 us period and ``settle`` never fell
+     - at typ the switch's low resistance opened the fast loop over a wide band, the common-mode loops oscillated, and each swing of the TIA's input common mode below the lower alarm tap restarted the timer
+     - a return device gated from the pseudo-resistor's own bias (cm_pg) at 15 times its W / L, so its resistance follows the pseudo-resistor over the corners, in series with a settle switch
+   * - Second attempt: the operating point failed at slow_cold, and ngspice's transient fallback left ``settle`` high
+     - the inner node between the return device on the sense node and the switch on ibn floated while ``settle`` was low
+     - the switch on the sense node and the return device on ibn, so the inner node follows ibn
+   * - Third attempt: timestep too small just before ``settle`` fell, at typ and fast_hot with the 100 us ramp and the source common mode at 0 or VDD
+     - the step collapsed at the settle edge with a 1 pA current tolerance, and a 100 ns or 50 ns maximum step alone only moved the failure
+     - the startup bench runs with a 10 pA current tolerance and a 50 ns maximum step
+   * - Recovery of 187 us (step to 0.46 VDD) and 194 us (0.44 VDD) from a source common mode of 0.45 VDD at slow_cold
+     - a step of 1 % of VDD moves each Gm gate by 10.8 mV, the inverters push about 35 uA of common-mode current into the virtual grounds, and the TIA's input common mode stays off until the 108 us input time constant has run out, while the step is too small to trip the alarm
+     - an input common-mode loop in the bias block drives the TIA's sink gates from the sensed virtual-ground common mode against vicm
+   * - The operating point failed at slow_cold with the input common-mode loop closed
+     - dynamic gmin stepping with its default factor of 10 did not converge
+     - a gmin factor of 2 in the configuration's simulator options

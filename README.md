@@ -120,10 +120,10 @@ computed from the decks' raw files by the `binquad` package
 | im3 | two tones at 1.0 and 1.2 MHz sized for 1.2 Vpp out, both modes, 15 us each | 123 s |
 | oob | tones at 20 and 38 MHz, -30 dBVp each, and .ac at 2 MHz for the referral | 133 s |
 | function | 1 MHz at -40 dBVp beside a 20 MHz blocker at -20 dBVp | 98 s |
-| stability | Tian's probe in four stage loops, both modes, and in the two bias loops | 84 s |
-| startup | supply ramps of 1 and 100 us from zero with uic, source common mode 0, 0.5 and 1 VDD (five runs) | 105 s |
+| stability | Tian's probe in four stage loops, both modes, and in the three bias loops | 84 s |
+| startup | supply ramps of 1 and 100 us from zero with uic, source common mode 0, 0.5 and 1 VDD (five runs), QFG gates against an operating point of the same deck | 105 s |
 | op | settled transient: headroom, QFG offsets, Vicm error, Gm leftover current | 10 s |
-| cmstep | source common-mode steps to 0 and to VDD after settle, 400 us (two runs) | 59 s |
+| cmstep | source common-mode steps from 0.45 VDD by +-1, +-2 and +-5 % of VDD and to 0 and VDD after settle, 200 us (eight runs) | 59 s |
 
 The CPU times are the user time of `signoff sim signoff/binquad.toml BENCH
 --corner typ --samples 0`, one ngspice thread a run, on commit 7ab1bf7 and, for
@@ -138,9 +138,12 @@ The configuration adds the rows below to those of the specification, with
 their figures from the same run. The `op_*` rows are read from a settled
 transient, the loop margins from Tian's probe in the stability bench, and the
 recovery from the `cmstep` bench, which steps the source common mode from
-0.54 V to 0 V and to VDD after `settle` has fallen. A common-mode alarm in the
-bias block then re-runs the pre-charge of the Gm gates, which would otherwise
-take several of their 108 us time constants to return to their bias.
+0.45 VDD by 1, 2 and 5 % of VDD either way and to 0 V and VDD after `settle`
+has fallen. An input common-mode loop in the bias block drives the TIA's sink
+gates, so the Gm's common-mode current after a small step does not move the
+TIA's input common mode. A large step trips a common-mode alarm, which re-runs
+the pre-charge of the Gm gates, because they would otherwise take several of
+their 108 us time constants to return to their bias.
 
 | Figure | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
