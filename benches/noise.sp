@@ -23,6 +23,10 @@ xdut  inp inn outp outn wide vdd 0  binquad
 cadcp outp 0 2p
 cadcn outn 0 2p
 
+* The operating point starts from a charged settle timer. Without this hint
+* Newton's method fell into ngspice's transient fallback with settle high.
+.nodeset v(xdut.xbias.timer)=1.0
+
 .control
 set num_threads=1
 noise v(outp,outn) vsrc lin 1 1meg 1meg

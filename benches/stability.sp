@@ -30,6 +30,10 @@ xbiquad  tfn tfp bop bon outp outn vocm vicm vsink ibp2 ibn2 settle wide vdd 0  
 cadcp    outp 0 2p
 cadcn    outn 0 2p
 
+* The operating point starts from a charged settle timer. Without this hint
+* Newton's method fell into ngspice's transient fallback with settle high.
+.nodeset v(xbias.timer)=1.0
+
 * probes
 vtia_p  top tfp dc 0 ac {tia_v}
 vtia_n  ton tfn dc 0 ac {tia_v*sign}

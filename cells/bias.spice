@@ -65,10 +65,10 @@ xcvbn    vbn_drv    vss        cap_cmim   w=115u  l=115u                        
 
 * divider
 xrdiv_t  vdd        vocm       vss                   rhigh         w=0.5u  l=67.5u       $ 200 kohm, 3 uA in all
-xrdiv_m1 vocm       alarm_hi   vss                   rhigh         w=0.5u  l=13.5u       $ 40 kohm, alarm_hi at 0.40 VDD
-xrdiv_m2 alarm_hi   vicm       vss                   rhigh         w=0.5u  l=17.5u       $ 52 kohm
-xrdiv_b1 vicm       alarm_lo   vss                   rhigh         w=0.5u  l=17.5u       $ 52 kohm, alarm_lo at 0.14 VDD
-xrdiv_b2 alarm_lo   vss        vss                   rhigh         w=0.5u  l=18.9u       $ 56 kohm
+xrdiv_m1 vocm       alarm_hi   vss                   rhigh         w=0.5u  l=21.6u       $ 64 kohm, alarm_hi at 0.34 VDD
+xrdiv_m2 alarm_hi   vicm       vss                   rhigh         w=0.5u  l=9.45u       $ 28 kohm
+xrdiv_b1 vicm       alarm_lo   vss                   rhigh         w=0.5u  l=9.45u       $ 28 kohm, alarm_lo at 0.20 VDD
+xrdiv_b2 alarm_lo   vss        vss                   rhigh         w=0.5u  l=27u         $ 80 kohm
 xcvocm   vocm       vss        cap_cmim   w=36u   l=36u                                  $ 2 pF
 xcvicm   vicm       vss        cap_cmim   w=36u   l=36u                                  $ 2 pF
 
@@ -146,9 +146,11 @@ xmi3p    settle     settle_b   vdd        vdd        sg13_lv_pmos  w=2u    l=0.1
 
 * A source common-mode step kicks every Gm gate through its coupling
 * capacitor, and the gates would take several 108 us time constants to relax.
-* When the TIA's input common mode moves more than 0.13 VDD from vicm, the
+* When the TIA's input common mode moves more than 0.07 VDD from vicm, the
 * alarm restarts the timer, so settle is high for a whole timer period and the
-* pre-charge switches restore the gates.
+* pre-charge switches restore the gates. The input common-mode loop holds the
+* virtual grounds within a few mV until the sinks run out of range, so the
+* window is this narrow to catch every step past that range.
 
 * averager
 xravg_p  sense_p    sense_cm   vss                   rhigh         w=0.5u  l=370u        $ 1 Mohm, no load on the virtual grounds
