@@ -111,7 +111,7 @@ figures come from the startup and cmstep benches at slow_cold on commit
      - covered by
    * - A source common-mode step of 1 % of VDD after ``settle`` has fallen does not trip the alarm, and the TIA's input common mode recovers only with the 108 us input time constant (187 and 194 us at slow_cold)
      - serious
-     - an input common-mode loop in the bias block drives the TIA's sink gates from the sensed virtual-ground common mode against vicm, with its amplifier output and the sink gates as separate ports joined in the top cell
+     - an input common-mode loop in the bias block drives the TIA's sink gates from the sensed virtual-ground common mode against vicm, with its amplifier output and the sink gates as separate ports joined in the top cell. The alarm taps move to 0.07 VDD either side of vicm, so a step past the sinks' range trips the alarm
      - ``cmstep`` bench at steps of +-1, +-2 and +-5 % of VDD and to 0 and VDD, ``cm_recovery`` row, ``icm_pm`` row, every corner
    * - The CMFB sense node keeps the charge that it takes during the supply ramp, so the trim sits at its limit and the start-up takes 92.1 us at slow_cold with the 100 us ramp
      - serious

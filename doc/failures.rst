@@ -184,3 +184,9 @@ steps were mended. The start-up figures are for the 100 us ramp.
    * - The operating point failed at slow_cold with the input common-mode loop closed
      - dynamic gmin stepping with its default factor of 10 did not converge
      - a gmin factor of 2 in the configuration's simulator options
+   * - Recovery of 48.2 us at fast_hot after a step of +5 % of VDD (to 0.50 VDD)
+     - the Gm's common-mode current took the TIA's sinks to zero, so the loop ran out of range, while the virtual grounds settled at 0.19 V, just above the lower alarm tap at 0.14 VDD (0.185 V), and the alarm did not trip
+     - alarm taps at 0.20 and 0.34 VDD, 0.07 VDD either side of vicm, so every step past the sinks' range trips the alarm (2.5 us)
+   * - In-band IM3 of -42.0 dBc in the wide mode at slow_cold
+     - the wide mode's operating point failed with the gmin factor of 2 as well, and ngspice's transient fallback left ``settle`` high with the Gm gates shorted to their bias
+     - every bench gives Newton's method a charged settle timer as a nodeset (1.0 V), so the operating point converges to the state with ``settle`` low
