@@ -31,10 +31,10 @@ cadcn outn 0 2p
 * Newton's method fell into ngspice's transient fallback with settle high.
 .nodeset v(xdut.xbias.timer)=1.0
 
-* The step collapsed just before the settle edge at typ and fast_hot with a
-* 1 pA current tolerance and with a 100 ns maximum step.
+* The step collapsed at the settle edge at typ and fast_hot with a 1 pA
+* current tolerance, and at typ with a 50 ns maximum step.
 .options abstol=1e-11
-.tran 50n {tend} 0 50n uic
+.tran 50n {tend} 0 30n uic
 
 .control
 set num_threads=1
@@ -43,24 +43,26 @@ set num_threads=1
 run
 set ramp = $curplot
 
-* Each QFG gate is judged against its own DC solution, which holds the
-* pseudo-resistor's leakage offset, and not against its bias node. The
-* operating point runs after the transient, because one run before it changed
-* the transient's steps at the settle edge.
+* Each QFG gate is judged against its bias node plus its own offset in the
+* operating point, which holds the pseudo-resistor's leakage. The offset rather
+* than the level is taken, so a transient fallback of the operating point
+* gives the bias node itself.
 op
 set reference = $curplot
-let qfg_tia_p = v(xdut.xtia.xota.qfg_p)
-let qfg_tia_n = v(xdut.xtia.xota.qfg_n)
-let qfg_biquad_p = v(xdut.xbiquad.xota.qfg_p)
-let qfg_biquad_n = v(xdut.xbiquad.xota.qfg_n)
+let qfg_tia_p = v(xdut.xtia.xota.qfg_p) - v(xdut.xtia.xota.qfg_bias)
+let qfg_tia_n = v(xdut.xtia.xota.qfg_n) - v(xdut.xtia.xota.qfg_bias)
+let qfg_biquad_p = v(xdut.xbiquad.xota.qfg_p) - v(xdut.xbiquad.xota.qfg_bias)
+let qfg_biquad_n = v(xdut.xbiquad.xota.qfg_n) - v(xdut.xbiquad.xota.qfg_bias)
 setplot $ramp
 
 * each node against its reference in the same run
 let vcc = v(vdd)
 let gm_bad = (abs(v(xdut.xgm.gate_np) - v(xdut.vbn)) gt 3m) or (abs(v(xdut.xgm.gate_nn) - v(xdut.vbn)) gt 3m)
 let gm_bad = gm_bad or (abs(v(xdut.xgm.gate_pp) - v(xdut.vbp)) gt 3m) or (abs(v(xdut.xgm.gate_pn) - v(xdut.vbp)) gt 3m)
-let qfg_bad = (abs(v(xdut.xtia.xota.qfg_p) - {$reference}.qfg_tia_p) gt 10m) or (abs(v(xdut.xtia.xota.qfg_n) - {$reference}.qfg_tia_n) gt 10m)
-let qfg_bad = qfg_bad or (abs(v(xdut.xbiquad.xota.qfg_p) - {$reference}.qfg_biquad_p) gt 10m) or (abs(v(xdut.xbiquad.xota.qfg_n) - {$reference}.qfg_biquad_n) gt 10m)
+let qfg_bad = (abs(v(xdut.xtia.xota.qfg_p) - v(xdut.xtia.xota.qfg_bias) - {$reference}.qfg_tia_p) gt 10m)
+let qfg_bad = qfg_bad or (abs(v(xdut.xtia.xota.qfg_n) - v(xdut.xtia.xota.qfg_bias) - {$reference}.qfg_tia_n) gt 10m)
+let qfg_bad = qfg_bad or (abs(v(xdut.xbiquad.xota.qfg_p) - v(xdut.xbiquad.xota.qfg_bias) - {$reference}.qfg_biquad_p) gt 10m)
+let qfg_bad = qfg_bad or (abs(v(xdut.xbiquad.xota.qfg_n) - v(xdut.xbiquad.xota.qfg_bias) - {$reference}.qfg_biquad_n) gt 10m)
 let icm_bad = (abs((v(xdut.vgp) + v(xdut.vgn)) / 2 - v(xdut.vicm)) gt 30m) or (abs((v(xdut.xbiquad.vgp) + v(xdut.xbiquad.vgn)) / 2 - v(xdut.vicm)) gt 30m)
 let ocm_bad = (abs((v(xdut.tp) + v(xdut.tn)) / 2 - vcc / 2) gt 10m) or (abs((v(outp) + v(outn)) / 2 - vcc / 2) gt 10m)
 let core_bad = v(xdut.xbias.core_rb) lt vecmax(v(par_stuck))

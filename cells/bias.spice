@@ -137,8 +137,8 @@ xmi1n    timer_b    timer      vss        vss        sg13_lv_nmos  w=0.3u  l=2u 
 xmi1p    timer_b    timer      vdd        vdd        sg13_lv_pmos  w=0.3u  l=2u    ng=1
 xmi2n    settle_b   timer_b    vss        vss        sg13_lv_nmos  w=0.5u  l=0.13u ng=1
 xmi2p    settle_b   timer_b    vdd        vdd        sg13_lv_pmos  w=1u    l=0.13u ng=1
-xmi3n    settle     settle_b   vss        vss        sg13_lv_nmos  w=0.3u  l=0.5u  ng=1  $ slow release edge, a 0.13 um stage stopped the transient there
-xmi3p    settle     settle_b   vdd        vdd        sg13_lv_pmos  w=0.6u  l=0.5u  ng=1
+xmi3n    settle     settle_b   vss        vss        sg13_lv_nmos  w=1u    l=0.13u ng=1
+xmi3p    settle     settle_b   vdd        vdd        sg13_lv_pmos  w=2u    l=0.13u ng=1
 
 * ================================================================
 * Common-mode alarm

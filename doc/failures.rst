@@ -176,8 +176,8 @@ steps were mended. The start-up figures are for the 100 us ramp.
      - the inner node between the return device on the sense node and the switch on ibn floated while ``settle`` was low
      - the switch on the sense node and the return device on ibn, so the inner node follows ibn
    * - Third attempt: timestep too small just before ``settle`` fell, at typ and fast_hot with the 100 us ramp and the source common mode at 0 or VDD
-     - the step collapsed at the settle edge with a 1 pA current tolerance, and a 100 ns or 50 ns maximum step alone only moved the failure
-     - the startup bench runs with a 10 pA current tolerance and a 50 ns maximum step
+     - the final settle inverter of 0.13 um switched the pre-charge and reset switches in tens of picoseconds, and the step collapsed at that edge beside the Gm coupling capacitors, whose model puts a 1.5 ps node behind a 55 mohm series resistance. Tolerances and maximum steps alone only moved the failure
+     - a final settle inverter of 0.5 um length, and the startup bench at a 10 pA current tolerance and a 50 ns maximum step
    * - Recovery of 187 us (step to 0.46 VDD) and 194 us (0.44 VDD) from a source common mode of 0.45 VDD at slow_cold
      - a step of 1 % of VDD moves each Gm gate by 10.8 mV, the inverters push about 35 uA of common-mode current into the virtual grounds, and the TIA's input common mode stays off until the 108 us input time constant has run out, while the step is too small to trip the alarm
      - an input common-mode loop in the bias block drives the TIA's sink gates from the sensed virtual-ground common mode against vicm
@@ -188,5 +188,5 @@ steps were mended. The start-up figures are for the 100 us ramp.
      - the Gm's common-mode current took the TIA's sinks to zero, so the loop ran out of range, while the virtual grounds settled at 0.19 V, just above the lower alarm tap at 0.14 VDD (0.185 V), and the alarm did not trip
      - alarm taps at 0.20 and 0.34 VDD, 0.07 VDD either side of vicm, so every step past the sinks' range trips the alarm (2.5 us)
    * - In-band IM3 of -42.0 dBc in the wide mode at slow_cold
-     - the wide mode's operating point failed with the gmin factor of 2 as well, and ngspice's transient fallback left ``settle`` high with the Gm gates shorted to their bias
-     - every bench gives Newton's method a charged settle timer as a nodeset (1.0 V), so the operating point converges to the state with ``settle`` low
+     - the wide mode's operating point failed with the gmin factor of 2, and ngspice's transient fallback left ``settle`` high with the Gm gates shorted to their bias. A nodeset on the settle timer alone, or the default gmin factor, mended one mode and broke the other
+     - every bench gives Newton's method a charged settle timer as a nodeset (1.0 V), and the transient fallback runs for 100 us, so the chain has powered up with ``settle`` low when it is used

@@ -123,11 +123,11 @@ computed from the decks' raw files by the `binquad` package
 | stability | Tian's probe in four stage loops, both modes, and in the three bias loops | 84 s |
 | startup | supply ramps of 1 and 100 us from zero with uic, source common mode 0, 0.5 and 1 VDD (five runs), QFG gates against an operating point of the same deck | 105 s |
 | op | settled transient: headroom, QFG offsets, Vicm error, Gm leftover current | 10 s |
-| cmstep | source common-mode steps from 0.45 VDD by +-1, +-2 and +-5 % of VDD and to 0 and VDD after settle, 200 us (eight runs) | 59 s |
+| cmstep | source common-mode steps from 0.45 VDD by +-1, +-2 and +-5 % of VDD and to 0 and VDD after settle, 200 us (eight runs) | 141 s |
 
 The CPU times are the user time of `signoff sim signoff/binquad.toml BENCH
 --corner typ --samples 0`, one ngspice thread a run, on commit 7ab1bf7 and, for
-cmstep, on commit 2254765. The longest single run in CI took 152 s of wall time
+cmstep, on commit c317e6c. The longest single run in CI took 152 s of wall time
 (stability at slow_cold, with eight runs sharing the machine). The whole of
 `.ci/run` on commit 2254765 took 10 min 8 s of wall time and 63 min of CPU time
 on 8 cores, with the corners, the mismatch samples and both planted faults.
