@@ -24,7 +24,10 @@ cadcn outn 0 2p
 * Newton's method fell into ngspice's transient fallback with settle high.
 .nodeset v(xdut.xbias.timer)=1.0
 
-.tran 20n {tend} 0 100n
+* As in the startup bench, the step collapsed at a settle edge with a 1 pA
+* current tolerance and a 100 ns maximum step.
+.options abstol=1e-11
+.tran 20n {tend} 0 30n
 
 .control
 set num_threads=1

@@ -119,5 +119,5 @@ figures come from the startup and cmstep benches at slow_cold on commit
      - ``startup`` row at ramps of 1 and 100 us and source common modes of 0 and VDD, every corner, and the crossings
    * - The start-up criterion held each QFG gate within 10 mV of its bias node while the op row allows 30 mV, so a legal leakage offset would never count as settled
      - minor
-     - the startup bench compares each QFG gate with its own value in an operating point of the same deck, and also requires ``settle`` to have fallen
+     - the startup bench compares each QFG gate's offset from its bias node with the same offset in an operating point of the same deck, and also requires ``settle`` to have fallen
      - ``startup`` row

@@ -168,7 +168,7 @@ steps were mended. The start-up figures are for the 100 us ramp.
      - fix
    * - Start-up of 92.1 us (source common mode 0) and 79.6 us (VDD) at slow_cold, the biquad's output common mode 150 mV low and its trim at VDD for about 90 us after the ramp
      - the CMFB sense node kept the charge of the ramp and sat 90 mV above ibn, so the fast path drove its loads with far more than its 30 uA and the trim ran out of range at zero current. The fast loop then held the sense node while its pseudo-resistor leaked about 1 nA, and the output common mode crept up at 1.45 mV/us
-     - the sense node returns to ibn while ``settle`` is high (the three attempts below)
+     - the sense node returns to ibn while ``settle`` is high (the three attempts below). On commit 4fd201a the startup bench gives 39.9 us at slow_cold with the 100 us ramp, and 43.2 us with the 1 us ramp, where the settle timer sets the figure
    * - First attempt: a settle-gated NMOS of 0.15 by 10 um from the sense node to ibn gave 39.9 us at slow_cold, but at typ with the 1 us ramp the chain's common mode oscillated with a 7 us period and ``settle`` never fell
      - at typ the switch's low resistance opened the fast loop over a wide band, the common-mode loops oscillated, and each swing of the TIA's input common mode below the lower alarm tap restarted the timer
      - a return device gated from the pseudo-resistor's own bias (cm_pg) at 15 times its W / L, so its resistance follows the pseudo-resistor over the corners, in series with a settle switch
@@ -176,11 +176,11 @@ steps were mended. The start-up figures are for the 100 us ramp.
      - the inner node between the return device on the sense node and the switch on ibn floated while ``settle`` was low
      - the switch on the sense node and the return device on ibn, so the inner node follows ibn
    * - Third attempt: timestep too small just before ``settle`` fell, at typ and fast_hot with the 100 us ramp and the source common mode at 0 or VDD
-     - the final settle inverter of 0.13 um switched the pre-charge and reset switches in tens of picoseconds, and the step collapsed at that edge beside the Gm coupling capacitors, whose model puts a 1.5 ps node behind a 55 mohm series resistance. Tolerances and maximum steps alone only moved the failure
-     - a final settle inverter of 0.5 um length, and the startup bench at a 10 pA current tolerance and a 50 ns maximum step
+     - the step collapsed at the settle edge beside the Gm coupling capacitors, whose model puts a 1.5 ps node behind a 55 mohm series resistance. A 10 pA current tolerance with a 50 ns maximum step mended the 100 us ramps and then failed at typ with the 1 us ramp, and a final settle inverter of 0.5 um length did not help
+     - the startup bench at a 10 pA current tolerance and a 30 ns maximum step
    * - Recovery of 187 us (step to 0.46 VDD) and 194 us (0.44 VDD) from a source common mode of 0.45 VDD at slow_cold
      - a step of 1 % of VDD moves each Gm gate by 10.8 mV, the inverters push about 35 uA of common-mode current into the virtual grounds, and the TIA's input common mode stays off until the 108 us input time constant has run out, while the step is too small to trip the alarm
-     - an input common-mode loop in the bias block drives the TIA's sink gates from the sensed virtual-ground common mode against vicm
+     - an input common-mode loop in the bias block drives the TIA's sink gates from the sensed virtual-ground common mode against vicm (0.45 and 0.41 us at slow_cold on commit 4fd201a, margin of the loop 69.4 deg)
    * - The operating point failed at slow_cold with the input common-mode loop closed
      - dynamic gmin stepping with its default factor of 10 did not converge
      - a gmin factor of 2 in the configuration's simulator options
@@ -189,4 +189,4 @@ steps were mended. The start-up figures are for the 100 us ramp.
      - alarm taps at 0.20 and 0.34 VDD, 0.07 VDD either side of vicm, so every step past the sinks' range trips the alarm (2.5 us)
    * - In-band IM3 of -42.0 dBc in the wide mode at slow_cold
      - the wide mode's operating point failed with the gmin factor of 2, and ngspice's transient fallback left ``settle`` high with the Gm gates shorted to their bias. A nodeset on the settle timer alone, or the default gmin factor, mended one mode and broke the other
-     - every bench gives Newton's method a charged settle timer as a nodeset (1.0 V), and the transient fallback runs for 100 us, so the chain has powered up with ``settle`` low when it is used
+     - every bench gives Newton's method a charged settle timer as a nodeset (1.0 V), and the transient fallback runs for 100 us, so the chain has powered up with ``settle`` low when it is used. The startup bench takes each QFG gate's offset from its bias node in the operating point rather than its level, so a fallback there reads as the bias node itself
