@@ -180,7 +180,7 @@ steps were mended. The start-up figures are for the 100 us ramp.
      - the startup bench at a 10 pA current tolerance and a 30 ns maximum step
    * - Recovery of 187 us (step to 0.46 VDD) and 194 us (0.44 VDD) from a source common mode of 0.45 VDD at slow_cold
      - a step of 1 % of VDD moves each Gm gate by 10.8 mV, the inverters push about 35 uA of common-mode current into the virtual grounds, and the TIA's input common mode stays off until the 108 us input time constant has run out, while the step is too small to trip the alarm
-     - an input common-mode loop in the bias block drives the TIA's sink gates from the sensed virtual-ground common mode against vicm (0.45 and 0.41 us at slow_cold on commit 4fd201a, margin of the loop 69.4 deg)
+     - an input common-mode loop in the bias block drives the TIA's sink gates from the sensed virtual-ground common mode against vicm (0.45 and 0.41 us at slow_cold on commit 4fd201a, loop margin 68.8 deg at slow_cold on commit 50ef2dd)
    * - The operating point failed at slow_cold with the input common-mode loop closed
      - dynamic gmin stepping with its default factor of 10 did not converge
      - a gmin factor of 2 in the configuration's simulator options
@@ -190,3 +190,6 @@ steps were mended. The start-up figures are for the 100 us ramp.
    * - In-band IM3 of -42.0 dBc in the wide mode at slow_cold
      - the wide mode's operating point failed with the gmin factor of 2, and ngspice's transient fallback left ``settle`` high with the Gm gates shorted to their bias. A nodeset on the settle timer alone, or the default gmin factor, mended one mode and broke the other
      - every bench gives Newton's method a charged settle timer as a nodeset (1.0 V), and the transient fallback runs for 100 us, so the chain has powered up with ``settle`` low when it is used. The startup bench takes each QFG gate's offset from its bias node in the operating point rather than its level, so a fallback there reads as the bias node itself
+   * - Timestep too small in the cmstep bench at typ after the step to VDD
+     - the same collapse at the settle edge that the alarm's timer restart brings
+     - the cmstep bench at a 10 pA current tolerance and a 30 ns maximum step

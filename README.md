@@ -125,6 +125,13 @@ computed from the decks' raw files by the `binquad` package
 | op | settled transient: headroom, QFG offsets, Vicm error, Gm leftover current | 10 s |
 | cmstep | source common-mode steps from 0.45 VDD by +-1, +-2 and +-5 % of VDD and to 0 and VDD after settle, 200 us (eight runs) | 141 s |
 
+At slow_cold Newton's method often fails to find the chain's operating point, and
+ngspice's transient fallback finds it instead. The configuration runs that
+fallback for 100 us, so the chain has powered up with `settle` low, and every
+bench gives the settle timer a nodeset. Each such operating point costs about
+27 s, so the benches with several operating points run longer at slow_cold
+than the times below.
+
 The CPU times are the user time of `signoff sim signoff/binquad.toml BENCH
 --corner typ --samples 0`, one ngspice thread a run, on commit 7ab1bf7 and, for
 cmstep, on commit c317e6c. The longest single run in CI took 152 s of wall time
