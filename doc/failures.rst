@@ -180,7 +180,7 @@ steps were mended. The start-up figures are for the 100 us ramp.
      - the startup bench at a 10 pA current tolerance and a 30 ns maximum step
    * - Recovery of 187 us (step to 0.46 VDD) and 194 us (0.44 VDD) from a source common mode of 0.45 VDD at slow_cold
      - a step of 1 % of VDD moves each Gm gate by 10.8 mV, the inverters push about 35 uA of common-mode current into the virtual grounds, and the TIA's input common mode stays off until the 108 us input time constant has run out, while the step is too small to trip the alarm
-     - an input common-mode loop in the bias block drives the TIA's sink gates from the sensed virtual-ground common mode against vicm (0.45 and 0.41 us at slow_cold on commit 4fd201a, loop margin 68.8 deg at slow_cold on commit 50ef2dd)
+     - an input common-mode loop in the bias block drives the TIA's sink gates from the sensed virtual-ground common mode against vicm (0.47 and 0.47 us at slow_cold, 7.4 us at worst over every step and corner, loop margin 68.8 deg at slow_cold, all on commit 50ef2dd)
    * - The operating point failed at slow_cold with the input common-mode loop closed
      - dynamic gmin stepping with its default factor of 10 did not converge
      - a gmin factor of 2 in the configuration's simulator options
