@@ -109,14 +109,14 @@ xcsink   vsink_drv  vss        cap_cmim   w=45u   l=45u                         
 * The TIA's sinks take their gate from this amplifier, which holds the sensed
 * virtual-ground common mode at vicm. A small source common-mode step moves the
 * Gm's common-mode current for a whole 108 us input time constant, and the
-* sinks now absorb it instead of the feedback resistors.
+* sinks absorb it instead of the feedback resistors.
 * The output vsink_tia_drv and the TIA sink gates vsink_tia are joined one level up, where the stability bench probes the loop.
 xmitail  icm_tail   core_pg    vdd        vdd        sg13_lv_pmos  w=2u    l=2u    ng=1  $ 2 uA
 xmia     icm_mir    sense_cm   icm_tail   icm_tail   sg13_lv_pmos  w=4u    l=4u    ng=1  $ low gm, keeps the crossover under the stage poles
 xmib     vsink_tia_drv vicm    icm_tail   icm_tail   sg13_lv_pmos  w=4u    l=4u    ng=1
 xmila    icm_mir    icm_mir    vss        vss        sg13_lv_nmos  w=1u    l=4u    ng=1  $ long L against systematic offset
 xmilb    vsink_tia_drv icm_mir vss        vss        sg13_lv_nmos  w=1u    l=4u    ng=1
-xcicm    vsink_tia_drv vss     cap_cmim   w=58u   l=58u                                  $ 5 pF, dominant pole beside 2 pF of sink gates
+xcicm    vsink_tia_drv vss     cap_cmim   w=58u   l=58u                                  $ 5 pF, dominant pole beside the sink gates
 
 * ================================================================
 * Settle
