@@ -4,14 +4,14 @@ Binquad cmstep bench
 * ------------------------------------------------------------------
 .include ../cells/binquad.spice
 
-.param incm=0.45 step=0 tend=400u
+.param incm=0.45 target=0 tend=200u
 
 * supplies and mode pin
 vdd   vdd  0  {vdd}
 vwide wide 0  0
 
-* mixer, 100 ohm differential, common mode stepped 1 us into the run
-vcm   cm   0  pwl(0 {incm*vdd} 1u {incm*vdd} 1.01u {step*vdd})
+* mixer, 100 ohm differential, common mode stepped to its target level 1 us into the run
+vcm   cm   0  pwl(0 {incm*vdd} 1u {incm*vdd} 1.01u {target*vdd})
 rsp   cm   inp 50
 rsn   cm   inn 50
 
@@ -20,7 +20,14 @@ xdut  inp inn outp outn wide vdd 0  binquad
 cadcp outp 0 2p
 cadcn outn 0 2p
 
-.tran 20n {tend} 0 100n
+* The operating point starts from a charged settle timer. Without this hint
+* Newton's method fell into ngspice's transient fallback with settle high.
+.nodeset v(xdut.xbias.timer)=1.0
+
+* As in the startup bench, the step collapsed at a settle edge with a 1 pA
+* current tolerance and a 100 ns maximum step.
+.options abstol=1e-11
+.tran 20n {tend} 0 30n
 
 .control
 set num_threads=1

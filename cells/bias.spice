@@ -2,7 +2,7 @@
 * bias.spice   constant-gm reference, settle timer and replica biases
 * ----------------------------------------------------------------
 
-.subckt bias vocm vicm vbn_drv vbn vbp vsink_drv vsink ibp1 ibn1 ibp2 ibn2 sense_p sense_n settle vdd vss
+.subckt bias vocm vicm vbn_drv vbn vbp vsink_drv vsink vsink_tia_drv vsink_tia ibp1 ibn1 ibp2 ibn2 sense_p sense_n settle vdd vss
 
 * ================================================================
 * Constant-gm core
@@ -65,10 +65,10 @@ xcvbn    vbn_drv    vss        cap_cmim   w=115u  l=115u                        
 
 * divider
 xrdiv_t  vdd        vocm       vss                   rhigh         w=0.5u  l=67.5u       $ 200 kohm, 3 uA in all
-xrdiv_m1 vocm       alarm_hi   vss                   rhigh         w=0.5u  l=13.5u       $ 40 kohm, alarm_hi at 0.40 VDD
-xrdiv_m2 alarm_hi   vicm       vss                   rhigh         w=0.5u  l=17.5u       $ 52 kohm
-xrdiv_b1 vicm       alarm_lo   vss                   rhigh         w=0.5u  l=17.5u       $ 52 kohm, alarm_lo at 0.14 VDD
-xrdiv_b2 alarm_lo   vss        vss                   rhigh         w=0.5u  l=18.9u       $ 56 kohm
+xrdiv_m1 vocm       alarm_hi   vss                   rhigh         w=0.5u  l=21.6u       $ 64 kohm, alarm_hi at 0.34 VDD
+xrdiv_m2 alarm_hi   vicm       vss                   rhigh         w=0.5u  l=9.45u       $ 28 kohm
+xrdiv_b1 vicm       alarm_lo   vss                   rhigh         w=0.5u  l=9.45u       $ 28 kohm, alarm_lo at 0.20 VDD
+xrdiv_b2 alarm_lo   vss        vss                   rhigh         w=0.5u  l=27u         $ 80 kohm
 xcvocm   vocm       vss        cap_cmim   w=36u   l=36u                                  $ 2 pF
 xcvicm   vicm       vss        cap_cmim   w=36u   l=36u                                  $ 2 pF
 
@@ -103,6 +103,22 @@ xmslb    vsink_drv  sink_mir   vss        vss        sg13_lv_nmos  w=2u    l=4u 
 xcsink   vsink_drv  vss        cap_cmim   w=45u   l=45u                                  $ 3 pF, 70 deg with six sink units
 
 * ================================================================
+* Input common-mode loop
+* ================================================================
+
+* The TIA's sinks take their gate from this amplifier, which holds the sensed
+* virtual-ground common mode at vicm. A small source common-mode step moves the
+* Gm's common-mode current for a whole 108 us input time constant, and the
+* sinks absorb it instead of the feedback resistors.
+* The output vsink_tia_drv and the TIA sink gates vsink_tia are joined one level up, where the stability bench probes the loop.
+xmitail  icm_tail   core_pg    vdd        vdd        sg13_lv_pmos  w=2u    l=2u    ng=1  $ 2 uA
+xmia     icm_mir    sense_cm   icm_tail   icm_tail   sg13_lv_pmos  w=4u    l=4u    ng=1  $ low gm, keeps the crossover under the stage poles
+xmib     vsink_tia_drv vicm    icm_tail   icm_tail   sg13_lv_pmos  w=4u    l=4u    ng=1
+xmila    icm_mir    icm_mir    vss        vss        sg13_lv_nmos  w=1u    l=4u    ng=1  $ long L against systematic offset
+xmilb    vsink_tia_drv icm_mir vss        vss        sg13_lv_nmos  w=1u    l=4u    ng=1
+xcicm    vsink_tia_drv vss     cap_cmim   w=58u   l=58u                                  $ 5 pF, dominant pole beside the sink gates
+
+* ================================================================
 * Settle
 * ================================================================
 
@@ -130,9 +146,11 @@ xmi3p    settle     settle_b   vdd        vdd        sg13_lv_pmos  w=2u    l=0.1
 
 * A source common-mode step kicks every Gm gate through its coupling
 * capacitor, and the gates would take several 108 us time constants to relax.
-* When the TIA's input common mode moves more than 0.13 VDD from vicm, the
+* When the TIA's input common mode moves more than 0.07 VDD from vicm, the
 * alarm restarts the timer, so settle is high for a whole timer period and the
-* pre-charge switches restore the gates.
+* pre-charge switches restore the gates. The input common-mode loop holds the
+* virtual grounds within a few mV until the sinks run out of range, so the
+* window is this narrow to catch every step past that range.
 
 * averager
 xravg_p  sense_p    sense_cm   vss                   rhigh         w=0.5u  l=370u        $ 1 Mohm, no load on the virtual grounds
@@ -174,6 +192,7 @@ xmrst_l  timer      rst_l      vss        vss        sg13_lv_nmos  w=1u    l=0.5
 
 * wire load
 cw_vsink vsink      vss        20f                                                       $ wire estimate
+cw_vtia  vsink_tia  vss        20f                                                       $ wire estimate
 cw_vbn   vbn        vss        20f                                                       $ wire estimate
 cw_vbp   vbp        vss        20f                                                       $ wire estimate
 

@@ -35,9 +35,9 @@ def test_rows_and_crossings_come_from_the_configuration():
     own = [corner for corner in corners if corner["file"] == crossings.CONFIG]
     assert own and all(corner["name"] not in ("typ", "slow_cold", "fast_hot") for corner in own)
     assert {row["file"] for row in rows} == {"signoff/binquad.toml", "signoff/binquad.limits.toml"}
-    steps = crossings.row_of(rows, "cm_recovery")["at"]["step"]
+    ((key, levels),) = crossings.row_of(rows, "cm_recovery")["at"].items()
     options = crossings.at_options("cmstep", rows)
-    assert options == ["--at", "step=" + ",".join(f"{step:g}" for step in steps)]
+    assert options == ["--at", f"{key}=" + ",".join(f"{level:g}" for level in levels)]
 
 
 ROW_MIN = {"name": "pm", "figure": "stability.tia_dm_pm_deg", "min": 50, "file": "x"}

@@ -61,8 +61,10 @@ def at_options(bench, rows):
     if bench == "im3_narrow":
         return ["--at", "narrow_only=1"]
     if bench == "cmstep":
-        steps = row_of(rows, "cm_recovery")["at"]["step"]
-        return ["--at", "step=" + ",".join(f"{step:g}" for step in steps)]
+        options = []
+        for key, levels in row_of(rows, "cm_recovery")["at"].items():
+            options += ["--at", f"{key}=" + ",".join(f"{level:g}" for level in levels)]
+        return options
     if bench == "startup":
         at = row_of(rows, "startup")["at"]
         return ["--at", f"ramp_us={max(at['ramp_us']):g}",
