@@ -24,7 +24,6 @@ xpc_diode   bias_pc   bias_pc   vdd       vdd      sg13_lv_pmos w=0.45u l=0.3u  
 xmtail      tail      ibp       vdd       vdd      sg13_lv_pmos w=576u  l=0.5u  ng=48  $ 480 uA, wide for low saturation voltage at slow_cold
 xpair_p     fold_p    inp       tail      tail     sg13_lv_pmos w=192u  l=1u    ng=16  $ own well, L 1u for flicker and match, gm/Id 11
 xpair_n     fold_n    inn       tail      tail     sg13_lv_pmos w=192u  l=1u    ng=16  $ own well, L 1u for flicker and match, gm/Id 11
-cw_tail     tail      vss       15f                                                    $ wire estimate
 
 * These keep tail current flowing into the folding nodes when both inputs rise
 * above the pair's range, so the CMFB can pull the outputs back down.
@@ -46,8 +45,6 @@ xtrim_p     top_p     trim      vdd       vdd      sg13_lv_pmos w=48u   l=0.3u  
 xtrim_n     top_n     trim      vdd       vdd      sg13_lv_pmos w=48u   l=0.3u  ng=4   $ trim share, about 100 uA, wide range for recovery
 xcasp_p     drive_p   bias_pc   top_p     vdd      sg13_lv_pmos w=96u   l=0.5u  ng=8   $ low saturation voltage, drive sits high at fast_hot
 xcasp_n     drive_n   bias_pc   top_n     vdd      sg13_lv_pmos w=96u   l=0.5u  ng=8   $ low saturation voltage, drive sits high at fast_hot
-cw_drive_p  drive_p   vss       15f                                                    $ wire estimate
-cw_drive_n  drive_n   vss       15f                                                    $ wire estimate
 
 * ----------------------------------------------------------------
 * class-AB output stage
@@ -64,7 +61,6 @@ xcb_p       qfg_p     drive_p   cap_cmim w=26u l=26u                            
 xcb_n       qfg_n     drive_n   cap_cmim w=26u l=26u                                   $ 1 pF, top plate on the floating gate
 xqfg_src    qfg_bias  ibp       vdd       vdd      sg13_lv_pmos w=12u   l=0.5u  ng=1   $ 10 uA
 xqfg_diode  qfg_bias  qfg_bias  vss       vss      sg13_lv_nmos w=2u    l=0.13u ng=1   $ sets the NMOS quiescent current
-cw_qfg_bias qfg_bias  vss       10f                                                    $ wire estimate
 
 * The pseudo-resistor gate rides one replica VGS above qfg_bias, so its
 * resistance follows threshold and temperature instead of a fixed voltage.
