@@ -6,8 +6,9 @@ PYTHON  ?= python3
 CONFIG  := signoff/binquad.toml
 CORNER  ?= typ
 BENCHES := ac noise im3 oob function stability startup op
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup bench test signoff $(addprefix bench-,$(BENCHES))
+.PHONY: setup bench test signoff layout layout-png $(addprefix bench-,$(BENCHES))
 
 # python packages that the benches and tests import
 setup:
@@ -20,8 +21,15 @@ $(addprefix bench-,$(BENCHES)): bench-%:
 	@echo "== $* at $(CORNER)"
 	@signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0
 
+# drawn OTA, and its picture in the docs
+layout:
+	$(KLAYOUT) -r layout/ota.py
+
+layout-png: layout
+	$(KLAYOUT) -r layout/ota_png.py
+
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)

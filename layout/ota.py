@@ -5,7 +5,7 @@
 import os
 import pya
 
-OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "ota.gds")
+OUT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "ota.gds"))
 
 # ==================================================================
 # Devices

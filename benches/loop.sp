@@ -1,0 +1,91 @@
+Binquad OTA loop bench
+* ------------------------------------------------------------------
+* loop.sp   Tian's probe in the TIA's loops around the drawn OTA
+* ------------------------------------------------------------------
+.include ../cells/bias.spice
+.include ../cells/gm_cell.spice
+.include ../cells/ota.spice
+.include ../cells/cap_bank.spice
+.include ../cells/tia.spice
+.include ../cells/biquad.spice
+
+.param incm=0.5 mode=0
+.param inject=0 sign=1
+.param probe_v={inject==0 ? 1 : 0} probe_i={inject==1 ? 1 : 0}
+
+* supplies and mode pin
+vdd   vdd  0  {vdd}
+vwide wide 0  {mode*vdd}
+
+* mixer, 100 ohm differential, quiet
+vcm   cm   0  {incm*vdd}
+rsp   cm   inp 50
+rsn   cm   inn 50
+
+* the chain as in the top cell, with the probe between the TIA's OTA and its feedback network
+xbias    vocm vicm vbn vbn vbp vsink vsink ibp1 ibn1 ibp2 ibn2 vgp vgn settle vdd 0  bias
+xgm      inp inn vgp vgn vbn vbp settle vdd 0  gm_cell
+xtia     vgp vgn top ton tfp tfn vocm vicm vsink ibp1 ibn1 settle wide vdd 0  tia
+xbiquad  tfn tfp outp outn outp outn vocm vicm vsink ibp2 ibn2 settle wide vdd 0  biquad
+cadcp    outp 0 2p
+cadcn    outn 0 2p
+
+* probe
+vprobe_p  top tfp dc 0 ac {probe_v}
+vprobe_n  ton tfn dc 0 ac {probe_v*sign}
+iprobe_p  0   top dc 0 ac {probe_i}
+iprobe_n  0   ton dc 0 ac {probe_i*sign}
+
+.control
+set num_threads=1
+let dm_pm_deg = 1000
+let cm_pm_deg = 1000
+
+* sign -1 is the differential loop, 1 the common-mode loop
+foreach level 0 1
+  foreach polarity -1 1
+    alterparam mode=$level
+    alterparam sign=$polarity
+
+    * voltage injection
+    alterparam inject=0
+    reset
+    ac dec 20 10k 3g
+    set first = $curplot
+    let vx = (v(top) + $polarity * v(ton)) / 2
+    let ix = (i(vprobe_p) + $polarity * i(vprobe_n)) / 2
+
+    * current injection
+    alterparam inject=1
+    reset
+    ac dec 20 10k 3g
+    let vy = (v(top) + $polarity * v(ton)) / 2
+    let iy = (i(vprobe_p) + $polarity * i(vprobe_n)) / 2
+
+    * Tian's loop gain and its margin at the unity crossing
+    let v1 = {$first}.vx
+    let i1 = {$first}.ix
+    let gain = -1 / (1 - 1 / (2 * (i1 * vy - v1 * iy) + v1 + iy))
+    let gain_db = db(gain)
+    let gain_phase = 180 / pi * cph(gain)
+    let crossing = -1
+    let phase_at = -1000
+    meas ac crossing when gain_db=0 fall=1
+    meas ac phase_at find gain_phase at=crossing
+    let margin = 180 + phase_at
+    echo "polarity $polarity mode $level: margin $&margin deg at $&crossing Hz"
+
+    if $polarity < 0
+      if margin < dm_pm_deg
+        let dm_pm_deg = margin
+      end
+    else
+      if margin < cm_pm_deg
+        let cm_pm_deg = margin
+      end
+    end
+  end
+end
+print dm_pm_deg cm_pm_deg
+.endc
+.end
