@@ -126,6 +126,17 @@ for _, members in PLACED:
     for member in members:
         PARTS[member] = PARTS.get(member, 0) + 1
 
+# Tracks from the devices upwards. Each fast node has a quiet neighbour on
+# both sides, and the CMFB sense and control nodes sit between the supplies,
+# because long parallel tracks of the fast nodes coupled 10 to 15 fF into
+# each other and cost the common-mode loop 5 degrees.
+TRACK_ORDER = """
+    fold_p ibn fold_n bias_nc drive_p tail drive_n bias_pc top_p rep_need top_n
+    vss cm_cap vdd cmfb_out ibp outp qfg_bias outn pseudo_g qfg_p settle qfg_n
+    vicm miller_p vocm miller_n rep_tail trim rep_fold senp rep_top senn tr_ref
+    inp tr_tail_a inn tr_tail_b cm_pg
+""".split()
+
 PORTS = "inp inn outp outn senp senn vocm vicm ibp ibn settle vdd vss".split()
 WIDE_NETS = {"vdd": 2.0, "vss": 2.0, "tail": 1.0}
 
@@ -148,7 +159,7 @@ VIA = 0.19
 PAD = 0.40              # intermediate metal pad, meets the 0.144 um2 minimum area
 RAIL = 0.26             # vertical Metal3 from a pin to its track
 TRACK = 0.30
-TRACK_GAP = 0.50
+TRACK_GAP = 0.80
 RING = 0.50
 RING_MARGIN = 1.0
 DEVICE_GAP = 1.7
@@ -343,7 +354,7 @@ for name in CAP_HALF + [partner(c) for c in CAP_HALF] + CAP_RIGHT:
     for net in DEVICES[name][4].split():
         if net not in nets:
             nets.append(net)
-nets.sort(key=lambda n: (n not in WIDE_NETS, n))
+nets.sort(key=lambda n: TRACK_ORDER.index(n) if n in TRACK_ORDER else len(TRACK_ORDER))
 
 channel = max(g.top for g in groups) + 1.5
 tracks = {}
