@@ -11,73 +11,76 @@ OUT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), 
 # Devices
 # ==================================================================
 
-# name          kind    w      l     ng   nets (d g s b), (1 2 bn) or (plus minus)
+# A place is a group, with the slots of a device drawn in parts. Devices of a
+# group are drawn in the order of this table, and an h group lists each left
+# device with its mirrored partner.
+# name          kind    w      l     ng   place       nets (d g s b), (1 2 bn) or (plus minus)
 DEVICES = {
-    "bias_p":      ("pmos", 12,    0.5,  1,  "ibp ibp vdd vdd"),
-    "bias_n":      ("nmos", 4,     1,    1,  "ibn ibn vss vss"),
-    "nc_src":      ("pmos", 12,    0.5,  1,  "bias_nc ibp vdd vdd"),
-    "nc_diode":    ("nmos", 0.3,   0.3,  1,  "bias_nc bias_nc vss vss"),
-    "pc_sink":     ("nmos", 4,     1,    1,  "bias_pc ibn vss vss"),
-    "pc_diode":    ("pmos", 0.45,  0.3,  1,  "bias_pc bias_pc vdd vdd"),
-    "mtail":       ("pmos", 576,   0.5,  48, "tail ibp vdd vdd"),
-    "pair_p":      ("pmos", 192,   1,    16, "fold_p inp tail tail"),
-    "pair_n":      ("pmos", 192,   1,    16, "fold_n inn tail tail"),
-    "dummy_l":     ("pmos", 24,    1,    2,  "tail tail tail tail"),
-    "dummy_r":     ("pmos", 24,    1,    2,  "tail tail tail tail"),
-    "rescue_p":    ("pmos", 32,    1,    2,  "fold_p vicm tail tail"),
-    "rescue_n":    ("pmos", 32,    1,    2,  "fold_n vicm tail tail"),
-    "sink_p":      ("nmos", 192,   1,    48, "fold_p ibn vss vss"),
-    "sink_n":      ("nmos", 192,   1,    48, "fold_n ibn vss vss"),
-    "casn_p":      ("nmos", 64,    0.3,  4,  "drive_p bias_nc fold_p vss"),
-    "casn_n":      ("nmos", 64,    0.3,  4,  "drive_n bias_nc fold_n vss"),
-    "load_p":      ("pmos", 36,    0.3,  3,  "top_p cmfb_out vdd vdd"),
-    "load_n":      ("pmos", 36,    0.3,  3,  "top_n cmfb_out vdd vdd"),
-    "fix_p":       ("pmos", 60,    0.3,  5,  "top_p rep_need vdd vdd"),
-    "fix_n":       ("pmos", 60,    0.3,  5,  "top_n rep_need vdd vdd"),
-    "trim_p":      ("pmos", 48,    0.3,  4,  "top_p trim vdd vdd"),
-    "trim_n":      ("pmos", 48,    0.3,  4,  "top_n trim vdd vdd"),
-    "casp_p":      ("pmos", 96,    0.5,  8,  "drive_p bias_pc top_p vdd"),
-    "casp_n":      ("pmos", 96,    0.5,  8,  "drive_n bias_pc top_n vdd"),
-    "out_pp":      ("pmos", 60,    0.13, 6,  "outp drive_p vdd vdd"),
-    "out_np":      ("nmos", 52,    0.13, 4,  "outp qfg_p vss vss"),
-    "out_pn":      ("pmos", 60,    0.13, 6,  "outn drive_n vdd vdd"),
-    "out_nn":      ("nmos", 52,    0.13, 4,  "outn qfg_n vss vss"),
-    "cb_p":        ("cmim", 26,    26,   1,  "qfg_p drive_p"),
-    "cb_n":        ("cmim", 26,    26,   1,  "qfg_n drive_n"),
-    "qfg_src":     ("pmos", 12,    0.5,  1,  "qfg_bias ibp vdd vdd"),
-    "qfg_diode":   ("nmos", 2,     0.13, 1,  "qfg_bias qfg_bias vss vss"),
-    "rep_src":     ("pmos", 0.3,   2,    1,  "pseudo_g ibp vdd vdd"),
-    "rep_diode":   ("nmos", 5,     1,    1,  "pseudo_g pseudo_g qfg_bias vss"),
-    "pseudo_p":    ("nmos", 0.15,  20,   1,  "qfg_p pseudo_g qfg_bias vss"),
-    "pseudo_n":    ("nmos", 0.15,  20,   1,  "qfg_n pseudo_g qfg_bias vss"),
-    "reset_p":     ("nmos", 0.5,   0.5,  1,  "qfg_p settle qfg_bias vss"),
-    "reset_n":     ("nmos", 0.5,   0.5,  1,  "qfg_n settle qfg_bias vss"),
-    "rz_p":        ("rppd", 2,     3,    1,  "drive_p miller_p vss"),
-    "rz_n":        ("rppd", 2,     3,    1,  "drive_n miller_n vss"),
-    "cc_p":        ("cmim", 26,    26,   1,  "miller_p outp"),
-    "cc_n":        ("cmim", 26,    26,   1,  "miller_n outn"),
-    "rep_tail":    ("pmos", 24,    0.5,  2,  "rep_tail ibp vdd vdd"),
-    "rep_pair":    ("pmos", 20,    1,    2,  "rep_fold vicm rep_tail rep_tail"),
-    "rep_sink":    ("nmos", 16,    1,    4,  "rep_fold ibn vss vss"),
-    "rep_casn":    ("nmos", 6.4,   0.3,  1,  "rep_need bias_nc rep_fold vss"),
-    "rep_need":    ("pmos", 12,    0.3,  1,  "rep_top rep_need vdd vdd"),
-    "rep_casp":    ("pmos", 16,    0.5,  2,  "rep_need bias_pc rep_top vdd"),
-    "cm_cp":       ("cmim", 11,    11,   1,  "cm_cap senp"),
-    "cm_cn":       ("cmim", 11,    11,   1,  "cm_cap senn"),
-    "cm_amp":      ("nmos", 12,    1,    3,  "cmfb_out cm_cap vss vss"),
-    "cm_diode":    ("pmos", 36,    0.3,  3,  "cmfb_out cmfb_out vdd vdd"),
-    "cm_psrc":     ("pmos", 0.3,   2,    1,  "cm_pg ibp vdd vdd"),
-    "cm_prep":     ("nmos", 5,     1,    1,  "cm_pg cm_pg ibn vss"),
-    "cm_pseudo":   ("nmos", 0.15,  20,   1,  "cm_cap cm_pg ibn vss"),
-    "tr_tail_a":   ("nmos", 0.4,   4,    1,  "tr_tail_a ibn vss vss"),
-    "tr_tail_b":   ("nmos", 0.4,   4,    1,  "tr_tail_b ibn vss vss"),
-    "tr_sense_p":  ("nmos", 2,     4,    1,  "trim senp tr_tail_a vss"),
-    "tr_ref_p":    ("nmos", 2,     4,    1,  "tr_ref vocm tr_tail_a vss"),
-    "tr_sense_n":  ("nmos", 2,     4,    1,  "trim senn tr_tail_b vss"),
-    "tr_ref_n":    ("nmos", 2,     4,    1,  "tr_ref vocm tr_tail_b vss"),
-    "tr_refload":  ("pmos", 1,     4,    1,  "tr_ref tr_ref vdd vdd"),
-    "tr_mirror":   ("pmos", 1,     4,    1,  "trim tr_ref vdd vdd"),
-    "tr_cap":      ("cmim", 36,    36,   1,  "trim vdd"),
+    "bias_n":      ("nmos", 4,     1,    1,  "l0",       "ibn ibn vss vss"),
+    "nc_diode":    ("nmos", 0.3,   0.3,  1,  "l0",       "bias_nc bias_nc vss vss"),
+    "pc_sink":     ("nmos", 4,     1,    1,  "l0",       "bias_pc ibn vss vss"),
+    "qfg_diode":   ("nmos", 2,     0.13, 1,  "l0",       "qfg_bias qfg_bias vss vss"),
+    "rep_diode":   ("nmos", 5,     1,    1,  "l0",       "pseudo_g pseudo_g qfg_bias vss"),
+    "rep_sink":    ("nmos", 16,    1,    4,  "l0",       "rep_fold ibn vss vss"),
+    "rep_casn":    ("nmos", 6.4,   0.3,  1,  "l0",       "rep_need bias_nc rep_fold vss"),
+    "bias_p":      ("pmos", 12,    0.5,  1,  "l1",       "ibp ibp vdd vdd"),
+    "nc_src":      ("pmos", 12,    0.5,  1,  "l1",       "bias_nc ibp vdd vdd"),
+    "pc_diode":    ("pmos", 0.45,  0.3,  1,  "l1",       "bias_pc bias_pc vdd vdd"),
+    "qfg_src":     ("pmos", 12,    0.5,  1,  "l1",       "qfg_bias ibp vdd vdd"),
+    "rep_src":     ("pmos", 0.3,   2,    1,  "l1",       "pseudo_g ibp vdd vdd"),
+    "rep_tail":    ("pmos", 24,    0.5,  2,  "l1",       "rep_tail ibp vdd vdd"),
+    "rep_need":    ("pmos", 12,    0.3,  1,  "l1",       "rep_top rep_need vdd vdd"),
+    "rep_casp":    ("pmos", 16,    0.5,  2,  "l1",       "rep_need bias_pc rep_top vdd"),
+    "rep_pair":    ("pmos", 20,    1,    2,  "l2",       "rep_fold vicm rep_tail rep_tail"),
+    "dummy_l":     ("pmos", 24,    1,    2,  "pair:0",   "tail tail tail tail"),
+    "rescue_p":    ("pmos", 32,    1,    2,  "pair:1",   "fold_p vicm tail tail"),
+    "pair_p":      ("pmos", 192,   1,    16, "pair:2,5", "fold_p inp tail tail"),
+    "pair_n":      ("pmos", 192,   1,    16, "pair:3,4", "fold_n inn tail tail"),
+    "rescue_n":    ("pmos", 32,    1,    2,  "pair:6",   "fold_n vicm tail tail"),
+    "dummy_r":     ("pmos", 24,    1,    2,  "pair:7",   "tail tail tail tail"),
+    "casn_p":      ("nmos", 64,    0.3,  4,  "h0",       "drive_p bias_nc fold_p vss"),
+    "casn_n":      ("nmos", 64,    0.3,  4,  "h0",       "drive_n bias_nc fold_n vss"),
+    "sink_p":      ("nmos", 192,   1,    48, "h0",       "fold_p ibn vss vss"),
+    "sink_n":      ("nmos", 192,   1,    48, "h0",       "fold_n ibn vss vss"),
+    "casp_p":      ("pmos", 96,    0.5,  8,  "h1",       "drive_p bias_pc top_p vdd"),
+    "casp_n":      ("pmos", 96,    0.5,  8,  "h1",       "drive_n bias_pc top_n vdd"),
+    "load_p":      ("pmos", 36,    0.3,  3,  "h1",       "top_p cmfb_out vdd vdd"),
+    "load_n":      ("pmos", 36,    0.3,  3,  "h1",       "top_n cmfb_out vdd vdd"),
+    "fix_p":       ("pmos", 60,    0.3,  5,  "h1",       "top_p rep_need vdd vdd"),
+    "fix_n":       ("pmos", 60,    0.3,  5,  "h1",       "top_n rep_need vdd vdd"),
+    "trim_p":      ("pmos", 48,    0.3,  4,  "h1",       "top_p trim vdd vdd"),
+    "trim_n":      ("pmos", 48,    0.3,  4,  "h1",       "top_n trim vdd vdd"),
+    "out_pp":      ("pmos", 60,    0.13, 6,  "h1",       "outp drive_p vdd vdd"),
+    "out_pn":      ("pmos", 60,    0.13, 6,  "h1",       "outn drive_n vdd vdd"),
+    "out_np":      ("nmos", 52,    0.13, 4,  "h2",       "outp qfg_p vss vss"),
+    "out_nn":      ("nmos", 52,    0.13, 4,  "h2",       "outn qfg_n vss vss"),
+    "reset_p":     ("nmos", 0.5,   0.5,  1,  "h2",       "qfg_p settle qfg_bias vss"),
+    "reset_n":     ("nmos", 0.5,   0.5,  1,  "h2",       "qfg_n settle qfg_bias vss"),
+    "pseudo_p":    ("nmos", 0.15,  20,   1,  "h2",       "qfg_p pseudo_g qfg_bias vss"),
+    "pseudo_n":    ("nmos", 0.15,  20,   1,  "h2",       "qfg_n pseudo_g qfg_bias vss"),
+    "rz_p":        ("rppd", 2,     3,    1,  "h2",       "drive_p miller_p vss"),
+    "rz_n":        ("rppd", 2,     3,    1,  "h2",       "drive_n miller_n vss"),
+    "mtail":       ("pmos", 576,   0.5,  48, "h3",       "tail ibp vdd vdd"),
+    "cm_amp":      ("nmos", 12,    1,    3,  "r0",       "cmfb_out cm_cap vss vss"),
+    "cm_prep":     ("nmos", 5,     1,    1,  "r0",       "cm_pg cm_pg ibn vss"),
+    "cm_pseudo":   ("nmos", 0.15,  20,   1,  "r0",       "cm_cap cm_pg ibn vss"),
+    "tr_tail_a":   ("nmos", 0.4,   4,    1,  "r0",       "tr_tail_a ibn vss vss"),
+    "tr_sense_p":  ("nmos", 2,     4,    1,  "r0",       "trim senp tr_tail_a vss"),
+    "tr_ref_p":    ("nmos", 2,     4,    1,  "r0",       "tr_ref vocm tr_tail_a vss"),
+    "tr_ref_n":    ("nmos", 2,     4,    1,  "r0",       "tr_ref vocm tr_tail_b vss"),
+    "tr_sense_n":  ("nmos", 2,     4,    1,  "r0",       "trim senn tr_tail_b vss"),
+    "tr_tail_b":   ("nmos", 0.4,   4,    1,  "r0",       "tr_tail_b ibn vss vss"),
+    "cm_diode":    ("pmos", 36,    0.3,  3,  "r1",       "cmfb_out cmfb_out vdd vdd"),
+    "cm_psrc":     ("pmos", 0.3,   2,    1,  "r1",       "cm_pg ibp vdd vdd"),
+    "tr_refload":  ("pmos", 1,     4,    1,  "r1",       "tr_ref tr_ref vdd vdd"),
+    "tr_mirror":   ("pmos", 1,     4,    1,  "r1",       "trim tr_ref vdd vdd"),
+    "cm_cp":       ("cmim", 11,    11,   1,  "caps",     "cm_cap senp"),
+    "cm_cn":       ("cmim", 11,    11,   1,  "caps",     "cm_cap senn"),
+    "cb_p":        ("cmim", 26,    26,   1,  "caps",     "qfg_p drive_p"),
+    "cb_n":        ("cmim", 26,    26,   1,  "caps",     "qfg_n drive_n"),
+    "cc_p":        ("cmim", 26,    26,   1,  "caps",     "miller_p outp"),
+    "cc_n":        ("cmim", 26,    26,   1,  "caps",     "miller_n outn"),
+    "tr_cap":      ("cmim", 36,    36,   1,  "caps_right","trim vdd"),
 }
 
 # ==================================================================
@@ -85,32 +88,22 @@ DEVICES = {
 # ==================================================================
 
 # Each group shares one tap ring and one well. The input pair's well is a
-# common centroid about the axis. The other groups are listed from the axis
-# outwards for the left half, and the right half is their mirror image with
-# the _p devices swapped for _n. A device named twice is drawn in parts.
-PAIR_WELL = ("tail", ["dummy_l", "rescue_p", "pair_p", "pair_n", "pair_n", "pair_p", "rescue_n", "dummy_r"])
-HALF = [
-    ("vss", ["casn_p", "sink_p"]),
-    ("vdd", ["casp_p", "load_p", "fix_p", "trim_p", "out_pp"]),
-    ("vss", ["out_np", "reset_p", "pseudo_p", "rz_p"]),
-    ("vdd", ["mtail"]),
+# common centroid about the axis. The h groups follow from the axis outwards,
+# the left one with the _p devices and the right one its mirror image with the
+# _n devices. The l and r groups close the row at the left and right ends.
+# name     bulk        where
+GROUPS = [
+    ("pair",   "tail",     "centre"),
+    ("h0",     "vss",      "halves"),
+    ("h1",     "vdd",      "halves"),
+    ("h2",     "vss",      "halves"),
+    ("h3",     "vdd",      "halves"),
+    ("l0",     "vss",      "left"),
+    ("l1",     "vdd",      "left"),
+    ("l2",     "rep_tail", "left"),
+    ("r0",     "vss",      "right"),
+    ("r1",     "vdd",      "right"),
 ]
-LEFT_END = [
-    ("vss", ["bias_n", "nc_diode", "pc_sink", "qfg_diode", "rep_diode", "rep_sink", "rep_casn"]),
-    ("vdd", ["bias_p", "nc_src", "pc_diode", "qfg_src", "rep_src", "rep_tail", "rep_need", "rep_casp"]),
-    ("rep_tail", ["rep_pair"]),
-]
-RIGHT_END = [
-    ("vss", ["cm_amp", "cm_prep", "cm_pseudo", "tr_tail_a", "tr_sense_p", "tr_ref_p", "tr_ref_n", "tr_sense_n", "tr_tail_b"]),
-    ("vdd", ["cm_diode", "cm_psrc", "tr_refload", "tr_mirror"]),
-]
-
-# capacitor row above the wiring channel, from the axis outwards
-CAP_HALF  = ["cm_cp", "cb_p", "cc_p"]
-CAP_RIGHT = ["tr_cap"]
-
-
-
 MIRRORED = {"out_pp": "out_pn", "out_np": "out_nn", "cm_cp": "cm_cn"}
 
 
@@ -120,11 +113,36 @@ def partner(name):
     return name[:-2] + "_n" if name.endswith("_p") else name
 
 
-PLACED = [PAIR_WELL] + HALF + [(partner(b), [partner(m) for m in ms]) for b, ms in HALF] + LEFT_END + RIGHT_END
+def members(group):
+    slots = []
+    for index, (name, row) in enumerate(DEVICES.items()):
+        where = row[4].split(":")
+        if where[0] != group:
+            continue
+        if len(where) > 1:
+            slots += [(int(slot), name) for slot in where[1].split(",")]
+        else:
+            slots.append((index, name))
+    return [name for _, name in sorted(slots)]
+
+
+def left_half(group):
+    names = members(group)
+    right = {partner(name) for name in names if partner(name) != name}
+    return [name for name in names if name not in right]
+
+
 PARTS = {}
-for _, members in PLACED:
-    for member in members:
-        PARTS[member] = PARTS.get(member, 0) + 1
+for group, _, where in GROUPS:
+    drawn = members(group)
+    if where == "halves":
+        drawn = left_half(group) + [partner(name) for name in left_half(group)]
+    for name in drawn:
+        PARTS[name] = PARTS.get(name, 0) + 1
+
+# capacitor row above the wiring channel, from the axis outwards
+CAP_HALF = left_half("caps")
+CAP_RIGHT = members("caps_right")
 
 # Tracks from the devices upwards. Each fast node has a quiet neighbour on
 # both sides, and the CMFB sense and control nodes sit between the supplies,
@@ -256,15 +274,15 @@ def draw_rppd(group, name, w, l, nets, x0):
     return [(a, x0 + 0.5, -0.28), (b, x0 + w - 0.5, l + 0.28)], w, l + 0.43
 
 
-def draw_group(name, bulk, members):
+def draw_group(name, bulk, names):
     """Devices in a row inside one tap ring; returns the cell, its pins and its box."""
     group = ly.create_cell(name)
     pins = []
     x = RING_MARGIN + RING
     top = 0.0
     is_pmos = False
-    for member in members:
-        kind, w, l, ng, nets = DEVICES[member]
+    for member in names:
+        kind, w, l, ng, _, nets = DEVICES[member]
         nets = nets.split()
         parts = PARTS[member]
         if kind == "rppd":
@@ -314,8 +332,8 @@ pins = []
 groups = []
 
 
-def place(name, bulk, members, right_of=None, left_of=None):
-    cell, local, bbox = draw_group(name, bulk, members)
+def place(name, bulk, names, right_of=None, left_of=None):
+    cell, local, bbox = draw_group(name, bulk, names)
     if right_of is None and left_of is None:
         trans = pya.DTrans(pya.DVector(-bbox.center().x, 0))
     elif right_of is not None:
@@ -330,17 +348,19 @@ def place(name, bulk, members, right_of=None, left_of=None):
     return trans * bbox
 
 
-# the pair's well straddles the axis
-centre = place("pair_well", *PAIR_WELL)
-right_edge, left_edge = centre.right, centre.left
-for index, (bulk, members) in enumerate(HALF):
-    left_edge = place("left_%d" % index, bulk, members, left_of=left_edge - GROUP_GAP).left
-    right_edge = place("right_%d" % index, partner(bulk), [partner(m) for m in members],
-                       right_of=right_edge + GROUP_GAP).right
-for index, (bulk, members) in enumerate(LEFT_END):
-    left_edge = place("left_end_%d" % index, bulk, members, left_of=left_edge - GROUP_GAP).left
-for index, (bulk, members) in enumerate(RIGHT_END):
-    right_edge = place("right_end_%d" % index, bulk, members, right_of=right_edge + GROUP_GAP).right
+left_edge = right_edge = 0.0
+for group, bulk, where in GROUPS:
+    if where == "centre":
+        centre = place(group, bulk, members(group))
+        left_edge, right_edge = centre.left, centre.right
+    if where in ("halves", "left"):
+        names = left_half(group) if where == "halves" else members(group)
+        left_edge = place(group + "_left", bulk, names, left_of=left_edge - GROUP_GAP).left
+    if where == "halves":
+        names = [partner(name) for name in left_half(group)]
+        right_edge = place(group + "_right", bulk, names, right_of=right_edge + GROUP_GAP).right
+    if where == "right":
+        right_edge = place(group, bulk, members(group), right_of=right_edge + GROUP_GAP).right
 
 # ==================================================================
 # Wiring channel
@@ -351,7 +371,7 @@ for net, _, _ in pins:
     if net not in nets:
         nets.append(net)
 for name in CAP_HALF + [partner(c) for c in CAP_HALF] + CAP_RIGHT:
-    for net in DEVICES[name][4].split():
+    for net in DEVICES[name][5].split():
         if net not in nets:
             nets.append(net)
 nets.sort(key=lambda n: TRACK_ORDER.index(n) if n in TRACK_ORDER else len(TRACK_ORDER))
@@ -373,7 +393,7 @@ leads = []
 
 
 def draw_cap(name, xc):
-    plus, minus = DEVICES[name][4].split()
+    plus, minus = DEVICES[name][5].split()
     side = DEVICES[name][1]
     pcell = ly.create_cell("cmim", "SG13_dev", {"w": um(side), "l": um(side)})
     top.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(pya.DVector(xc - side / 2, caps_y))))
