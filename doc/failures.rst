@@ -152,3 +152,28 @@ These were met with the blocks joined in the chain benches.
    * - Timestep too small at slow_cold in the common-mode step bench
      - a 1 us maximum step across the pre-charge events
      - 100 ns maximum step
+
+1.5 OTA layout
+==============
+
+These were met while the OTA was drawn with `layout/ota.py` and checked with
+`signoff run signoff/ota.toml --only drc,lvs` and the loop bench at typ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - failure
+     - cause
+     - fix
+   * - LVS found ``outp`` and ``ibn`` shorted to the substrate
+     - the pSD of each NMOS group's tap ring was drawn as one box over the whole group, so every NMOS source and drain became a substrate tap
+     - pSD only over the four sides of the ring
+   * - Three Gat.b errors (poly space 0.18 um) at the pseudo-resistors and the CMFB pseudo-resistor
+     - the kit draws the gate of a 0.15 um finger ending 0.075 um below the gate bar, which left a notch
+     - the gate bar starts where the kit's gate ends
+   * - LVS counted one cap_cmim, one NMOS and one PMOS too few on ``outn`` and ``senn``
+     - the rule that names a mirrored partner by its _p ending missed ``out_pp``, ``out_np`` and ``cm_cp``, so the left devices were drawn in both halves at half size
+     - an explicit partner table for those three names
+   * - Common-mode loop margin of 55.3 deg at typ on the extracted OTA (60.9 deg on the schematic), loop bench on commit 17618a7
+     - the tracks were stacked in alphabetical order, so ``cmfb_out`` ran beside ``drive_n`` (15 fF) and ``cm_cap`` coupled 10 fF to ``cmfb_out``, a Miller path around the CMFB amplifier
+     - a track order that gives each fast node quiet neighbours and puts ``cm_cap`` between the supplies, with 0.8 um between tracks (68.9 deg at typ, loop bench on commit e6d9d6b)
