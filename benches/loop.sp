@@ -43,6 +43,19 @@ let cm_pm_deg = 1000
 
 * sign -1 is the differential loop, 1 the common-mode loop
 foreach level 0 1
+  * A failed operating point falls back to a transient one, which can leave
+  * settle high and the quasi-floating gates shorted; no margin then counts.
+  alterparam mode=$level
+  alterparam inject=0
+  reset
+  op
+  let settle_v = v(settle)
+  let top_error = abs(v(top) - v(vocm))
+  echo "mode $level: settle $&settle_v V, TIA output common mode off vocm by $&top_error V"
+  if settle_v > 0.1 * v(vdd)
+    let dm_pm_deg = -1
+    let cm_pm_deg = -1
+  end
   foreach polarity -1 1
     alterparam mode=$level
     alterparam sign=$polarity
