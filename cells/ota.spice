@@ -92,7 +92,7 @@ xrep_casp   rep_need  bias_pc   rep_top   vdd      sg13_lv_pmos w=16u   l=0.5u  
 
 * The fast path senses the output common mode through capacitors, so it stays
 * linear at full swing. Its DC operating point comes from ibn through the
-* pseudo-resistor alone. A settle reset here would open the fast loop during
+* pseudo-resistor. A hard settle reset here would open the fast loop during
 * start-up, and the trim loop alone oscillates.
 xcm_cp      cm_cap    senp      cap_cmim w=11u l=11u                                   $ 0.18 pF, top plate on cm_cap
 xcm_cn      cm_cap    senn      cap_cmim w=11u l=11u                                   $ 0.18 pF, top plate on cm_cap
@@ -101,6 +101,16 @@ xcm_diode   cmfb_out  cmfb_out  vdd       vdd      sg13_lv_pmos w=36u   l=0.3u  
 xcm_psrc    cm_pg     ibp       vdd       vdd      sg13_lv_pmos w=0.3u  l=2u    ng=1   $ about 0.1 uA
 xcm_prep    cm_pg     cm_pg     ibn       vss      sg13_lv_nmos w=5u    l=1u    ng=1   $ weak inversion replica
 xcm_pseudo  cm_cap    cm_pg     ibn       vss      sg13_lv_nmos w=0.15u l=20u   ng=1   $ same pseudo-resistor as the output gates
+
+* While settle is high, a pseudo-resistor 15 times stronger returns cm_cap to
+* ibn, so the charge that the supply ramp leaves there is gone when settle
+* falls and the trim starts from its settled value. It is weak enough to keep
+* the fast loop closed, where a plain switch let the chain's common mode
+* oscillate at typ. The switch sits on the cm_cap side, because a floating
+* node between it and ibn stopped the operating point from converging at
+* slow_cold.
+xcm_switch  cm_cap    settle    cm_return vss      sg13_lv_nmos w=0.5u  l=0.5u  ng=1   $ as the QFG reset
+xcm_restore cm_return cm_pg     ibn       vss      sg13_lv_nmos w=0.45u l=4u    ng=1   $ 15 x xcm_pseudo, a few us on cm_cap
 
 * The slow trim integrates the remaining common-mode error on xtr_cap and
 * removes the offset left by the fixed and fast shares.
