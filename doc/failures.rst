@@ -179,4 +179,4 @@ These were met while the OTA was drawn with `layout/ota.py` and checked with
      - a track order that gives each fast node quiet neighbours and puts ``cm_cap`` between the supplies, with 0.8 um between tracks (0.1 fF and 0.8 fF in the extraction of commit 1be8093)
    * - The loop bench's DC operating point failed at typ and slow_cold on the extracted OTA (dynamic and true gmin stepping and source stepping), though the schematic converges, and margins of 65 to 70 deg were printed from ngspice's transient fallback
      - the fallback leaves the settle timer high, so the reset switches short the quasi-floating gates; the extracted junction areas alone tip the convergence (stripped of them, the same netlist converged at typ), and 10 Gohm shunts, gmin 1e-11, itl1 500, vntol 1e-5 and KLU did not cure slow_cold
-     - not fixed. The loop bench now checks settle after an operating point of its own and voids both margins when it is high (full run on commit 393ca28: -1 at typ and slow_cold, 56.2 and 53.4 deg at fast_hot)
+     - not fixed. The loop bench now checks settle after an operating point of its own and voids both margins when it is high (full run on commit e3cf58b: slow_cold and the narrow mode at typ void, 73.7 and 59.2 deg at typ wide, 56.2 and 52.8 deg at fast_hot)
