@@ -38,6 +38,12 @@ iprobe_n  0   ton dc 0 ac {probe_i*sign}
 
 .control
 set num_threads=1
+
+* Where Newton's method fails, the operating point is the end of a 300 us
+* start-up with a 10 us supply ramp, long enough for settle to fall. The
+* default fallback is too short for the settle timer and leaves it high.
+optran 1 1 1 1u 300u 10u
+
 let dm_pm_deg = 1000
 let cm_pm_deg = 1000
 
