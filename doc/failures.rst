@@ -178,5 +178,8 @@ These were met while the OTA was drawn with `layout/ota.py` and checked with
      - the tracks were stacked in alphabetical order, so fast nodes ran side by side
      - a track order that gives each fast node quiet neighbours and puts ``cm_cap`` between the supplies, with 0.8 um between tracks (0.1 fF and 0.8 fF in the extraction of commit 1be8093)
    * - The loop bench's DC operating point failed at typ and slow_cold on the extracted OTA (dynamic and true gmin stepping and source stepping), though the schematic converges, and margins of 65 to 70 deg were printed from ngspice's transient fallback
-     - the fallback leaves the settle timer high, so the reset switches short the quasi-floating gates; the extracted junction areas alone tip the convergence (stripped of them, the same netlist converged at typ), and 10 Gohm shunts, gmin 1e-11, itl1 500, vntol 1e-5 and KLU did not cure slow_cold
-     - not fixed. The loop bench now checks settle after an operating point of its own and voids both margins when it is high (full run on commit e3cf58b: slow_cold and the narrow mode at typ void, 73.7 and 59.2 deg at typ wide, 56.2 and 52.8 deg at fast_hot)
+     - the fallback is too short for the settle timer, so settle stays high and the reset switches short the quasi-floating gates; the extracted junction areas alone tip the convergence (stripped of them, the same netlist converged at typ), and 10 Gohm shunts, gmin 1e-11, itl1 500, vntol 1e-5, KLU and node sets did not cure slow_cold
+     - where Newton's method fails, the operating point is the end of a 300 us start-up with a 10 us supply ramp (``optran``), and the bench voids its margins if settle is still high (full run on commit 0bff326, every corner settled)
+   * - The start-up operating point stopped with a time step too small at slow_cold in the wide mode
+     - 1 us steps across the start-up events
+     - 100 ns steps
