@@ -7,26 +7,34 @@ CONFIG  := signoff/binquad.toml
 CORNER  ?= typ
 JOBS    ?= 6
 BENCHES := ac noise im3 oob function stability startup op cmstep
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup bench test signoff crossings $(addprefix bench-,$(BENCHES))
+.PHONY: setup bench test signoff layout layout-png crossings $(addprefix bench-,$(BENCHES))
 
 # python packages that the benches and tests import
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # every bench of the chain at one corner, with its figures
-bench: setup $(addprefix bench-,$(BENCHES))
+bench: setup layout $(addprefix bench-,$(BENCHES))
 
 $(addprefix bench-,$(BENCHES)): bench-%:
 	@echo "== $* at $(CORNER)"
 	@signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0
 
+# drawn OTA, and its picture in the docs
+layout:
+	$(KLAYOUT) -r layout/ota.py
+
+layout-png: layout
+	$(KLAYOUT) -r layout/ota_png.py
+
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
 
 # chain benches at the crossing corners, into doc/crossings.rst
-crossings: setup
+crossings: setup layout
 	$(PYTHON) tools/crossings.py -j $(JOBS)

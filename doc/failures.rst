@@ -383,3 +383,34 @@ steps were mended. The start-up figures are for the 100 us ramp.
    * - Timestep too small in the cmstep bench at typ after the step to VDD
      - the same collapse at the settle edge that the alarm's timer restart brings
      - the cmstep bench at a 10 pA current tolerance and a 30 ns maximum step
+
+1.7 OTA layout
+==============
+
+These were met while the OTA was drawn with `layout/ota.py` and checked with
+`signoff run signoff/ota.toml --only drc,lvs` and the loop bench at typ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - failure
+     - cause
+     - fix
+   * - LVS found ``outp`` and ``ibn`` shorted to the substrate
+     - the pSD of each NMOS group's tap ring was drawn as one box over the whole group, so every NMOS source and drain became a substrate tap
+     - pSD only over the four sides of the ring
+   * - Three Gat.b errors (poly space 0.18 um) at the pseudo-resistors and the CMFB pseudo-resistor
+     - the kit draws the gate of a 0.15 um finger ending 0.075 um below the gate bar, which left a notch
+     - the gate bar starts where the kit's gate ends
+   * - LVS counted one cap_cmim, one NMOS and one PMOS too few on ``outn`` and ``senn``
+     - the rule that names a mirrored partner by its _p ending missed ``out_pp``, ``out_np`` and ``cm_cp``, so the left devices were drawn in both halves at half size
+     - an explicit partner table for those three names
+   * - Long parallel tracks coupled ``cmfb_out`` to ``drive_n`` by 15.5 fF and ``cm_cap`` to ``cmfb_out`` by 10.3 fF, a Miller path around the CMFB amplifier (Magic's extraction on commit 17618a7)
+     - the tracks were stacked in alphabetical order, so fast nodes ran side by side
+     - a track order that gives each fast node quiet neighbours and puts ``cm_cap`` between the supplies, with 0.8 um between tracks (0.1 fF and 0.8 fF in the extraction of commit 1be8093)
+   * - The loop bench's DC operating point failed at typ and slow_cold on the extracted OTA (dynamic and true gmin stepping and source stepping), though the schematic converges, and margins of 65 to 70 deg were printed from ngspice's transient fallback
+     - the fallback is too short for the settle timer, so settle stays high and the reset switches short the quasi-floating gates; the extracted junction areas alone tip the convergence (stripped of them, the same netlist converged at typ), and 10 Gohm shunts, gmin 1e-11, itl1 500, vntol 1e-5, KLU and node sets did not cure slow_cold
+     - where Newton's method fails, the operating point is the end of a 300 us start-up with a 10 us supply ramp (``optran``), and the bench voids its margins if settle is still high (full run on commit 0bff326, every corner settled)
+   * - The start-up operating point stopped with a time step too small at slow_cold in the wide mode
+     - 1 us steps across the start-up events
+     - 100 ns steps
