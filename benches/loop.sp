@@ -48,7 +48,7 @@ set num_threads=1
 * start-up with a 10 us supply ramp, long enough for settle to fall. The
 * default fallback is too short for the settle timer and leaves it high, and
 * 1 us steps stopped with a time step too small at slow_cold.
-optran 1 1 1 100n 300u 10u
+optran 0 1 1 100n 300u 10u
 
 let dm_pm_deg = 1000
 let cm_pm_deg = 1000

@@ -24,13 +24,42 @@ cadcn outn 0 2p
 * Newton's method fell into ngspice's transient fallback with settle high.
 .nodeset v(xdut.xbias.timer)=1.0
 
+* saturation probes
+* The drawn OTA's netlist numbers its fingers as extraction finds them, so
+* the margins are read from one finger of the tail and of the pair placed
+* here, with every terminal at its node's voltage in the amplifier. The
+* copies only sense, and load nothing in the chain.
+.subckt finger_probe drain gate source well w=1u l=1u
+xfinger drain gate source well sg13_lv_pmos w={w} l={l} ng=1
+.ends finger_probe
+
+btail_tia_s   ptt_s  0  v=v(vdd)
+btail_tia_g   ptt_g  0  v=v(xdut.ibp1)
+btail_tia_d   ptt_d  0  v=v(xdut.xtia.xota.tail)
+xtail_tia     ptt_d  ptt_g  ptt_s  ptt_s  finger_probe  w=12u l=0.5u   $ one finger of xmtail
+
+btail_bq_s    pbt_s  0  v=v(vdd)
+btail_bq_g    pbt_g  0  v=v(xdut.ibp2)
+btail_bq_d    pbt_d  0  v=v(xdut.xbiquad.xota.tail)
+xtail_bq      pbt_d  pbt_g  pbt_s  pbt_s  finger_probe  w=12u l=0.5u
+
+bpair_tia_s   ptp_s  0  v=v(xdut.xtia.xota.tail)
+bpair_tia_g   ptp_g  0  v=v(xdut.vgn)
+bpair_tia_d   ptp_d  0  v=v(xdut.xtia.xota.fold_p)
+xpair_tia     ptp_d  ptp_g  ptp_s  ptp_s  finger_probe  w=12u l=1u     $ one finger of xpair_p
+
+bpair_bq_s    pbp_s  0  v=v(xdut.xbiquad.xota.tail)
+bpair_bq_g    pbp_g  0  v=v(xdut.xbiquad.vgn)
+bpair_bq_d    pbp_d  0  v=v(xdut.xbiquad.xota.fold_p)
+xpair_bq      pbp_d  pbp_g  pbp_s  pbp_s  finger_probe  w=12u l=1u
+
 .control
 set num_threads=1
 save all
-save @n.xdut.xtia.xota.xmtail.nsg13_lv_pmos[vds] @n.xdut.xtia.xota.xmtail.nsg13_lv_pmos[vdss]
-save @n.xdut.xbiquad.xota.xmtail.nsg13_lv_pmos[vds] @n.xdut.xbiquad.xota.xmtail.nsg13_lv_pmos[vdss]
-save @n.xdut.xtia.xota.xpair_p.nsg13_lv_pmos[vds] @n.xdut.xtia.xota.xpair_p.nsg13_lv_pmos[vdss]
-save @n.xdut.xbiquad.xota.xpair_p.nsg13_lv_pmos[vds] @n.xdut.xbiquad.xota.xpair_p.nsg13_lv_pmos[vdss]
+save @n.xtail_tia.xfinger.nsg13_lv_pmos[vds] @n.xtail_tia.xfinger.nsg13_lv_pmos[vdss]
+save @n.xtail_bq.xfinger.nsg13_lv_pmos[vds] @n.xtail_bq.xfinger.nsg13_lv_pmos[vdss]
+save @n.xpair_tia.xfinger.nsg13_lv_pmos[vds] @n.xpair_tia.xfinger.nsg13_lv_pmos[vdss]
+save @n.xpair_bq.xfinger.nsg13_lv_pmos[vds] @n.xpair_bq.xfinger.nsg13_lv_pmos[vdss]
 save @n.xdut.xgm.xmnp.nsg13_lv_nmos[ids] @n.xdut.xgm.xmpp.nsg13_lv_pmos[ids]
 save @n.xdut.xgm.xmnn.nsg13_lv_nmos[ids] @n.xdut.xgm.xmpn.nsg13_lv_pmos[ids]
 tran 10n 5u
@@ -39,14 +68,14 @@ tran 10n 5u
 let last = length(time) - 1
 
 * tail and pair margins over saturation, worse of the two amplifiers
-let tail_tia = @n.xdut.xtia.xota.xmtail.nsg13_lv_pmos[vds][last] - @n.xdut.xtia.xota.xmtail.nsg13_lv_pmos[vdss][last]
-let tail_bq = @n.xdut.xbiquad.xota.xmtail.nsg13_lv_pmos[vds][last] - @n.xdut.xbiquad.xota.xmtail.nsg13_lv_pmos[vdss][last]
+let tail_tia = @n.xtail_tia.xfinger.nsg13_lv_pmos[vds][last] - @n.xtail_tia.xfinger.nsg13_lv_pmos[vdss][last]
+let tail_bq = @n.xtail_bq.xfinger.nsg13_lv_pmos[vds][last] - @n.xtail_bq.xfinger.nsg13_lv_pmos[vdss][last]
 let tail_margin_mv = 1e3 * tail_tia
 if tail_bq < tail_tia
   let tail_margin_mv = 1e3 * tail_bq
 end
-let pair_tia = @n.xdut.xtia.xota.xpair_p.nsg13_lv_pmos[vds][last] - @n.xdut.xtia.xota.xpair_p.nsg13_lv_pmos[vdss][last]
-let pair_bq = @n.xdut.xbiquad.xota.xpair_p.nsg13_lv_pmos[vds][last] - @n.xdut.xbiquad.xota.xpair_p.nsg13_lv_pmos[vdss][last]
+let pair_tia = @n.xpair_tia.xfinger.nsg13_lv_pmos[vds][last] - @n.xpair_tia.xfinger.nsg13_lv_pmos[vdss][last]
+let pair_bq = @n.xpair_bq.xfinger.nsg13_lv_pmos[vds][last] - @n.xpair_bq.xfinger.nsg13_lv_pmos[vdss][last]
 let pair_margin_mv = 1e3 * pair_tia
 if pair_bq < pair_tia
   let pair_margin_mv = 1e3 * pair_bq

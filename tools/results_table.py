@@ -2,11 +2,13 @@
 # results_table.py   README results table from a signoff run
 # ------------------------------------------------------------------
 
-"""Print the README's tables of results from signoff's values.csv.
+"""Print the README's tables of results from signoff's values.csv files.
 
-Usage: python3 tools/results_table.py build/signoff/binquad/spec/values.csv "RUN"
-RUN names the run that made the figures; it is printed under the tables.
-The limits and corners of each row are read from the signoff configuration.
+Usage: python3 tools/results_table.py CHAIN_VALUES OTA_VALUES "RUN"
+CHAIN_VALUES and OTA_VALUES are build/signoff/binquad/spec/values.csv and
+build/signoff/ota/spec/values.csv. RUN names the run that made the figures;
+it is printed under the tables. The limits and corners of each row are read
+from the signoff configurations.
 """
 
 import csv
@@ -16,6 +18,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "binquad.toml"
+OTA_CONFIG = ROOT / "signoff" / "ota.toml"
 CORNERS = ["typ", "slow_cold", "fast_hot"]
 
 # rows of the specification: (row in the configuration, label, format)
@@ -46,7 +49,15 @@ OWN_ROWS = [
     ("op_gm_leftover", "Gm leftover current (uA)", ".2f"),
     ("replica_pm", "Sink replica loop phase margin (deg)", ".1f"),
     ("gm_bias_pm", "Gm bias loop phase margin (deg)", ".1f"),
+    ("icm_pm", "Input common-mode loop phase margin (deg)", ".1f"),
     ("cm_recovery", "Recovery after a common-mode step (us)", ".1f"),
+    ("idd_corners", "Supply current at every corner (mA)", ".2f"),
+]
+
+# rows of the drawn OTA's own configuration
+OTA_ROWS = [
+    ("ota_pm_dm", "Extracted OTA, TIA differential loop margin (deg)", ".1f"),
+    ("ota_pm_cm", "Extracted OTA, TIA common-mode loop margin (deg)", ".1f"),
 ]
 
 
@@ -73,14 +84,16 @@ def limit(row):
 
 
 def load(path):
-    values = {}
+    """({(row, corner): [values]}, {row: netlists}) of the nominal runs."""
+    values, netlists = {}, {}
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
             where = record["where"].split()[0]
             if "sample" in record["where"]:
                 continue
             values.setdefault((record["row"], where), []).append(float(record["value"]))
-    return values
+            netlists.setdefault(record["row"], set()).add(record["netlist"])
+    return values, netlists
 
 
 def cell(values, row, corner, worst, form):
@@ -90,24 +103,42 @@ def cell(values, row, corner, worst, form):
     return format(worst(found), form)
 
 
+def table(rows, values, netlists, rows_of_config, netlist_words):
+    print("| Figure | Limit | Netlist | typ | slow_cold | fast_hot |")
+    print("|---|---|---|---|---|---|")
+    for name, label, form in rows:
+        row = rows_of_config[name]
+        worst = min if "min" in row else max
+        corners = row.get("corners", CORNERS)
+        cells = [cell(values, name, corner, worst, form) if corner in corners else "" for corner in CORNERS]
+        netlist = netlist_words(netlists.get(name, set()))
+        print(f"| {label} | {limit(row)} | {netlist} | " + " | ".join(cells) + " |")
+    print()
+
+
+def chain_netlist(found):
+    # every chain bench takes the OTA from its layout, the other blocks as drawn in cells/
+    return "extracted OTA" if found == {"extracted"} else ", ".join(sorted(found)) or "not run"
+
+
+def ota_netlist(found):
+    return "extracted" if found == {"extracted"} else ", ".join(sorted(found)) or "not run"
+
+
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) != 4:
         sys.exit(__doc__)
-    path, run = Path(argv[1]), argv[2]
-    if not path.is_file():
-        sys.exit(f"no values file at {path}")
-    values, rows_of_config = load(path), specification(CONFIG)
-    for rows in (ROWS, OWN_ROWS):
-        print("| Figure | Limit | typ | slow_cold | fast_hot |")
-        print("|---|---|---|---|---|")
-        for name, label, form in rows:
-            row = rows_of_config[name]
-            worst = min if "min" in row else max
-            corners = row.get("corners", CORNERS)
-            cells = [cell(values, name, corner, worst, form) if corner in corners else "" for corner in CORNERS]
-            print(f"| {label} | {limit(row)} | " + " | ".join(cells) + " |")
-        print()
-    print(f"All figures are schematic, from {run}.")
+    chain_path, ota_path, run = Path(argv[1]), Path(argv[2]), argv[3]
+    for path in (chain_path, ota_path):
+        if not path.is_file():
+            sys.exit(f"no values file at {path}")
+    values, netlists = load(chain_path)
+    rows_of_config = specification(CONFIG)
+    table(ROWS, values, netlists, rows_of_config, chain_netlist)
+    table(OWN_ROWS, values, netlists, rows_of_config, chain_netlist)
+    ota_values, ota_netlists = load(ota_path)
+    table(OTA_ROWS, ota_values, ota_netlists, specification(OTA_CONFIG), ota_netlist)
+    print(f"Figures from {run}.")
 
 
 if __name__ == "__main__":
