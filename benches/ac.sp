@@ -4,11 +4,11 @@ Binquad ac bench
 * ------------------------------------------------------------------
 .include ../cells/binquad.spice
 
-.param incm=0.5 mode=0
+.param incm=0.5
 
 * supplies and mode pin
 vdd   vdd  0  {vdd}
-vwide wide 0  {mode*vdd}
+vwide wide 0  0
 
 * mixer, 100 ohm differential
 vcm   cm   0  {incm*vdd}
@@ -41,9 +41,9 @@ let f3db_narrow_mhz = f3db_narrow / 1e6
 print f3db_narrow_mhz
 set narrow_corner = $&f3db_narrow
 
-* wide
-alterparam mode=1
-reset
+* wide, from the narrow operating point, which can take a 300 us transient to find
+let supply = @vdd[dc]
+alter vwide dc = $&supply
 ac dec 40 10k 100meg
 write ac_wide.raw v(outp) v(outn) v(inp) v(inn)
 let h = (v(outp) - v(outn)) / (v(inp) - v(inn))

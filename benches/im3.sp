@@ -4,19 +4,19 @@ Binquad im3 bench
 * ------------------------------------------------------------------
 .include ../cells/binquad.spice
 
-.param incm=0.5 mode=0 tone1=0 tone2=0 narrow_only=0
+.param incm=0.5 narrow_only=0
 .csparam narrow_only={narrow_only}
 
 * supplies and mode pin
 vdd   vdd  0  {vdd}
-vwide wide 0  {mode*vdd}
+vwide wide 0  0
 
 * mixer, 100 ohm differential, two tones
 vcm   cm   0  {incm*vdd}
-vp1   sp   mp dc 0 ac 0.5     sin(0 {tone1/2} 1.0meg)
-vp2   mp   cm dc 0            sin(0 {tone2/2} 1.2meg)
-vn1   sn   mn dc 0 ac 0.5 180 sin(0 {-tone1/2} 1.0meg)
-vn2   mn   cm dc 0            sin(0 {-tone2/2} 1.2meg)
+vp1   sp   mp dc 0 ac 0.5     sin(0 0 1.0meg)
+vp2   mp   cm dc 0            sin(0 0 1.2meg)
+vn1   sn   mn dc 0 ac 0.5 180 sin(0 0 1.0meg)
+vn2   mn   cm dc 0            sin(0 0 1.2meg)
 rsp   sp   inp 50
 rsn   sn   inn 50
 
@@ -31,22 +31,32 @@ cadcn outn 0 2p
 
 .control
 set num_threads=1
+let supply = @vdd[dc]
+
+* The chain's operating point can take a 300 us transient at some corners,
+* so the mode and the tones are changed by alter, and each analysis starts
+* from the solution before it.
 
 * size each tone for 0.3 V peak differential at the output, then run
 * narrow_only=1 leaves the wide mode out, for sweeps outside sign-off
 foreach level 0 1
   if $level = 0 or narrow_only = 0
-    alterparam mode=$level
-    alterparam tone1=0
-    alterparam tone2=0
-    reset
+    let wide_level = $level * supply
+    alter vwide dc = $&wide_level
+    alter @vp1[sin] = [ 0 0 1.0meg ]
+    alter @vp2[sin] = [ 0 0 1.2meg ]
+    alter @vn1[sin] = [ 0 0 1.0meg ]
+    alter @vn2[sin] = [ 0 0 1.2meg ]
     ac lin 3 1.0meg 1.2meg
     let h = mag((v(outp) - v(outn)) / (v(sp) - v(sn)))
-    let a1 = 0.3 / h[0]
-    let a2 = 0.3 / h[2]
-    alterparam tone1=$&a1
-    alterparam tone2=$&a2
-    reset
+    let half1 = 0.15 / h[0]
+    let half2 = 0.15 / h[2]
+    let minus1 = -half1
+    let minus2 = -half2
+    alter @vp1[sin] = [ 0 $&half1 1.0meg ]
+    alter @vp2[sin] = [ 0 $&half2 1.2meg ]
+    alter @vn1[sin] = [ 0 $&minus1 1.0meg ]
+    alter @vn2[sin] = [ 0 $&minus2 1.2meg ]
     tran 2n 15u 0 2n
     if $level = 0
       write im3_narrow.raw v(outp) v(outn)

@@ -9,13 +9,11 @@ Binquad OTA loop bench
 .include ../cells/tia.spice
 .include ../cells/biquad.spice
 
-.param incm=0.5 mode=0
-.param inject=0 sign=1
-.param probe_v={inject==0 ? 1 : 0} probe_i={inject==1 ? 1 : 0}
+.param incm=0.5
 
 * supplies and mode pin
 vdd   vdd  0  {vdd}
-vwide wide 0  {mode*vdd}
+vwide wide 0  0
 
 * mixer, 100 ohm differential, quiet
 vcm   cm   0  {incm*vdd}
@@ -36,10 +34,10 @@ cadcn    outn 0 2p
 .nodeset v(xbias.timer)=1.0
 
 * probe
-vprobe_p  top tfp dc 0 ac {probe_v}
-vprobe_n  ton tfn dc 0 ac {probe_v*sign}
-iprobe_p  0   top dc 0 ac {probe_i}
-iprobe_n  0   ton dc 0 ac {probe_i*sign}
+vprobe_p  top tfp dc 0 ac 0
+vprobe_n  ton tfn dc 0 ac 0
+iprobe_p  0   top dc 0 ac 0
+iprobe_n  0   ton dc 0 ac 0
 
 .control
 set num_threads=1
@@ -52,40 +50,46 @@ optran 0 1 1 100n 300u 10u
 
 let dm_pm_deg = 1000
 let cm_pm_deg = 1000
+let supply = @vdd[dc]
 
-* sign -1 is the differential loop, 1 the common-mode loop
+* The operating point is found once for each mode, and the probes are then
+* switched by alter, so that every ac run starts from it.
+
+* polarity -1 is the differential loop, 1 the common-mode loop
 foreach level 0 1
+  let wide_level = $level * supply
+  alter vwide dc = $&wide_level
+
   * A failed operating point falls back to a transient one, which can leave
   * settle high and the quasi-floating gates shorted; no margin then counts.
-  alterparam mode=$level
-  alterparam inject=0
-  reset
   op
   let settle_v = v(settle)
   let top_error = abs(v(top) - v(vocm))
   echo "mode $level: settle $&settle_v V, TIA output common mode off vocm by $&top_error V"
-  if settle_v > 0.1 * v(vdd)
+  if settle_v > 0.1 * supply
     let dm_pm_deg = -1
     let cm_pm_deg = -1
   end
   foreach polarity -1 1
-    alterparam mode=$level
-    alterparam sign=$polarity
 
     * voltage injection
-    alterparam inject=0
-    reset
+    alter vprobe_p acmag = 1
+    alter vprobe_n acmag = $polarity
     ac dec 20 10k 3g
     set first = $curplot
     let vx = (v(top) + $polarity * v(ton)) / 2
     let ix = (i(vprobe_p) + $polarity * i(vprobe_n)) / 2
+    alter vprobe_p acmag = 0
+    alter vprobe_n acmag = 0
 
     * current injection
-    alterparam inject=1
-    reset
+    alter iprobe_p acmag = 1
+    alter iprobe_n acmag = $polarity
     ac dec 20 10k 3g
     let vy = (v(top) + $polarity * v(ton)) / 2
     let iy = (i(vprobe_p) + $polarity * i(vprobe_n)) / 2
+    alter iprobe_p acmag = 0
+    alter iprobe_n acmag = 0
 
     * Tian's loop gain and its margin at the unity crossing
     let v1 = {$first}.vx
