@@ -42,11 +42,12 @@ iprobe_n  0   ton dc 0 ac 0
 .control
 set num_threads=1
 
-* Where Newton's method fails, the operating point is the end of a 300 us
-* start-up with a 10 us supply ramp, long enough for settle to fall. The
-* default fallback is too short for the settle timer and leaves it high, and
-* 1 us steps stopped with a time step too small at slow_cold.
-optran 0 1 1 100n 300u 10u
+* Where Newton's method fails, the operating point is the end of a 100 us
+* start-up with a 10 us supply ramp, long enough for settle to fall. gmin and
+* source stepping are left out, because they ended in NaN or in a state with
+* the settle timer held low, and ngspice's short default fallback leaves
+* settle high.
+optran 0 0 0 100n 100u 10u
 
 let dm_pm_deg = 1000
 let cm_pm_deg = 1000

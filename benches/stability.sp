@@ -58,6 +58,13 @@ let supply = @vdd[dc]
 * bias loops, narrow mode
 * ----------------------------------------------------------------
 
+* An operating point with settle still high has the Gm and quasi-floating
+* gates shorted to their bias, and no margin then counts.
+op
+let settle_v = v(settle)
+echo "narrow: settle $&settle_v V"
+let settle_bad = settle_v > 0.1 * supply
+
 * 3 is the sink replica with the biquad sink gates on it, 4 the Gm replica
 * with every Gm gate, 5 the input common-mode loop with the TIA sink gates
 foreach stage 3 4 5
@@ -114,7 +121,6 @@ foreach stage 3 4 5
     let icm_pm_deg = margin
   end
 end
-print replica_pm_deg gm_bias_pm_deg icm_pm_deg
 
 * ----------------------------------------------------------------
 * stage loops, both modes
@@ -129,6 +135,12 @@ let biquad_cm_pm_deg = 1000
 foreach level 0 1
   let wide_level = $level * supply
   alter vwide dc = $&wide_level
+  op
+  let settle_v = v(settle)
+  echo "mode $level: settle $&settle_v V"
+  if settle_v > 0.1 * supply
+    let settle_bad = 1
+  end
   foreach stage 1 2
     if $stage = 1
       set stem = tia
@@ -195,6 +207,16 @@ foreach level 0 1
     end
   end
 end
+if settle_bad
+  let replica_pm_deg = -1
+  let gm_bias_pm_deg = -1
+  let icm_pm_deg = -1
+  let tia_dm_pm_deg = -1
+  let tia_cm_pm_deg = -1
+  let biquad_dm_pm_deg = -1
+  let biquad_cm_pm_deg = -1
+end
+print replica_pm_deg gm_bias_pm_deg icm_pm_deg
 print tia_dm_pm_deg tia_cm_pm_deg biquad_dm_pm_deg biquad_cm_pm_deg
 .endc
 .end
