@@ -116,9 +116,19 @@ def table(rows, values, netlists, rows_of_config, netlist_words):
     print()
 
 
+def drawn_cells(path):
+    """Cells that the configuration simulates from their layout."""
+    config = tomllib.loads(path.read_text())
+    return sorted(cell["name"] for cell in config.get("cell", []) if cell.get("layout"))
+
+
 def chain_netlist(found):
-    # every chain bench takes the OTA from its layout, the other blocks as drawn in cells/
-    return "extracted OTA" if found == {"extracted"} else ", ".join(sorted(found)) or "not run"
+    # signoff calls a run schematic while any of its blocks is, so the drawn
+    # blocks are named from the configuration
+    drawn = drawn_cells(CONFIG)
+    if not found:
+        return "not run"
+    return "extracted " + ", ".join(drawn) + ", rest schematic" if drawn else "schematic"
 
 
 def ota_netlist(found):
