@@ -121,3 +121,47 @@ figures come from the startup and cmstep benches at slow_cold on commit
      - minor
      - the startup bench compares each QFG gate's offset from its bias node with the same offset in an operating point of the same deck, and also requires ``settle`` to have fallen
      - ``startup`` row
+
+1.4 Review of the first release
+===============================
+
+The cases below were found in the first release's sign-off run on a clean
+clone and in its benches run alone, or were left by the latest review of the
+plan. Each holds for the first release as it stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 36 28
+
+   * - failing case
+     - severity
+     - fix
+     - covered by
+   * - The out-of-band intercept at typ read +8.97, +4.44 and +5.98 dBVp at reltol 1e-4, 1e-5 and 1e-6, and +6.6 dBVp at -24 dBVp, so the figure was neither converged nor cubic
+     - serious
+     - the transient runs on a held 0.25 ns step, where a tenfold tighter tolerance moves the figure by less than 0.01 dB, at -30 and -24 dBVp, and the measurement fails when the two intercepts lie more than 1 dB apart
+     - ``oob_iip3`` row, every corner, and ``tests/test_intercept.py`` with a product off the 3:1 slope
+   * - The supply current runs from 3.17 mA at slow_cold to 8.19 mA at fast_hot, while only the typical figure was reported
+     - minor
+     - a row of the project's own holds the supply current to 10 mA at every corner
+     - ``idd_corners`` row, every corner
+   * - ``make bench`` left out the cmstep bench
+     - minor
+     - every bench runs from it
+     - ``make bench``
+   * - The stability bench keeps its own copy of the top cell, which had already lost the two 40 fF wire loads of the TIA outputs
+     - minor
+     - the loads are restored, and a test compares every instance of the top cell with the bench's copy
+     - ``tests/test_stability_netlist.py``
+   * - The start-up fault said that the core could never leave its zero-current state, while it starts from leakage at fast_hot
+     - minor
+     - the patch says what happens at each corner
+     - fault ``no_core_startup``
+   * - The input time constant is 108 us (27 pF and 4 Mohm), not 40 us, so a gate released 6 mV off its bias takes 78 us to come within 3 mV
+     - minor
+     - ``settle`` falls only once the Gm replica loop has settled, and the start-up criterion holds every Gm gate within 3 mV of its bias
+     - ``startup`` row, every corner
+   * - A cubic model prints smooth blocker sweeps up to -5 dBVp, while a 20 MHz blocker above about -23 dBVp fills the TIA's output range at slow_cold beside full-scale tones
+     - serious
+     - the model limits each stage's output to its range from a block bench, and the agreement bench adds one transistor point with a blocker near that level
+     - the model and its agreement bench, not built yet (on the pending list)

@@ -414,3 +414,31 @@ These were met while the OTA was drawn with `layout/ota.py` and checked with
    * - The start-up operating point stopped with a time step too small at slow_cold in the wide mode
      - 1 us steps across the start-up events
      - 100 ns steps
+
+1.8 Chain with the drawn OTA
+============================
+
+These were met when the chain's benches first simulated the extracted OTA, at
+the crossings and at typ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - failure
+     - cause
+     - fix
+   * - The op bench printed no tail or pair margin with the extracted OTA
+     - the extracted netlist numbers the fingers as Magic finds them, so the schematic's device names for ``@n...[vdss]`` no longer exist
+     - the margins are read from one probe finger of the tail and of the pair in the bench, each terminal driven from its node's voltage in the amplifier (219 and 409 mV at typ on commit 5d0c59e against 222 and 407 mV on the schematic)
+   * - The operating point of the op bench failed at the crossing ss, bcs, 1.08 V, -40 C with every node at NaN, and ngspice stopped with a time step too small
+     - the transient operating point skipped Newton's own first attempt (``optran 1 ...``) and started from the NaN that the failed source stepping left
+     - ``optran 0 ...``, so Newton's method and gmin stepping run first, and converged at that crossing
+   * - The stability bench at slow_cold and the loop bench at typ had each run for more than 11 CPU minutes, unfinished, on commit 5d0c59e
+     - with the extracted OTA nearly every operating point falls back to the 300 us start-up transient, and each ``reset`` between probe injections found it again (22 in the stability bench)
+     - each mode's operating point is found once, and the probes, the tones and the mode pin are switched by ``alter``, so every later analysis starts from that solution
+   * - The wide mode's operating point failed at the crossing ss, bcs, 1.08 V, -40 C in the ac bench, after the narrow mode had converged
+     - ``reset`` threw away the narrow solution, and neither gmin stepping nor the transient fallback found the wide one from scratch
+     - the mode pin is switched by ``alter`` from the narrow solution
+   * - The planted CMFB fault patched only ``cells/ota.spice``, which the chain no longer simulates
+     - the chain takes the OTA from its layout, and a schematic that differs from it fails LVS, which is no catch
+     - the fault swaps the trim pairs' gates in the schematic and the layout script alike, and rebuilds the layout (``make layout``)
