@@ -165,3 +165,32 @@ plan. Each holds for the first release as it stood.
      - serious
      - the model limits each stage's output to its range from a block bench, and the agreement bench adds one transistor point with a blocker near that level
      - the model and its agreement bench, not built yet (on the pending list)
+
+1.5 Crossings
+=============
+
+The crossings of process, passives, supply and temperature that the
+specification's ranges allow were run with ``make crossings`` on commit
+314df12. The run was stopped before it finished, and its record is in
+``doc/crossings.rst``. The cases below were found there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 36 28
+
+   * - failing case
+     - severity
+     - fix
+     - covered by
+   * - At ss, wcs, 1.08 V, 105 C the input noise is 8.89 nV/rtHz against 8. The Gm cell and TIA alone give 6.19 nV/rtHz there (``.noise`` to the TIA output), so the biquad adds 6.4 nV/rtHz at the input, against 3.9 nV/rtHz in the budget at typ
+     - serious
+     - none yet; the row stands on the pending list
+     - ``noise`` bench at that crossing
+   * - At the same crossing the narrow in-band IM3 is -52.95 dBc against -55
+     - serious
+     - none yet; the row stands on the pending list
+     - ``im3_narrow`` bench at that crossing
+   * - With the extracted OTA every chain operating point needs a 100 us start-up transient, which makes a stability run about 30 CPU minutes at a slow corner, and the crossing run could not finish
+     - minor
+     - none yet; the unfinished runs stand on the pending list
+     - ``make crossings``
