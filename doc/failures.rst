@@ -442,3 +442,9 @@ the crossings and at typ.
    * - The planted CMFB fault patched only ``cells/ota.spice``, which the chain no longer simulates
      - the chain takes the OTA from its layout, and a schematic that differs from it fails LVS, which is no catch
      - the fault swaps the trim pairs' gates in the schematic and the layout script alike, and rebuilds the layout (``make layout``)
+   * - In the CI run on commit 314df12 the stability bench printed none of its margins, at every corner
+     - its figures were first made after an analysis, so they lived in that analysis's plot and the closing print in a later plot could not find them; the margins themselves were computed and logged
+     - every figure is made before the first analysis
+   * - In the same run the cmstep bench at typ (all eight steps) and one mismatch sample of the narrow IM3 stopped with a time step too small in the start-up that stands in for the operating point
+     - 100 ns steps at cmstep's 10 pA current tolerance, and in that sample
+     - the two decks take 50 ns steps in that start-up (cmstep at typ then recovers in 5.9 and 7.4 us after steps to 0 and VDD)

@@ -8,7 +8,8 @@ blockers are removed while the internal nodes still swing little. The static
 pin `wide` selects a 10 MHz corner in place of 4 MHz by switching cap_cmim
 banks. Every current comes from one constant-gm reference, so the gain is a
 ratio of rppd resistors. The OTAs are folded, with class-AB quasi-floating-gate
-outputs and their own common-mode feedback.
+outputs and their own common-mode feedback. The OTA is drawn, and every chain
+bench simulates its extracted netlist in both positions.
 
 ```
           +----------+  i   +----------------+        +-----------------+
@@ -26,70 +27,127 @@ outputs and their own common-mode feedback.
 
 ## 1. Results
 
-The table below gives the worst figure at each corner for the rows of the
-specification. The figures were printed by `tools/results_table.py` from the
-values of `signoff run signoff/binquad.toml` in the run of `.ci/run` on a
-clean clone of commit 2254765 (2026-12-19). Every figure is schematic,
-because no block is drawn yet. The in-band IM3 rows ask for the extracted OTA
-and run on its schematic until it is drawn. The narrow and wide responses at
-typ are plotted in `doc/response_typ.png` (ac bench at typ, same commit).
+The tables below give the worst figure at each corner. They were printed by
+`tools/results_table.py` from the values of the run of `.ci/run` on a clean
+clone of commit 314df12 (2026-12-20), which ended in `SIGNOFF FAIL` for the
+deck faults described below the first table. Every chain figure simulates the extracted
+OTA in both the TIA and the biquad, while the Gm cell, the bias block and the
+banks are schematics with estimated wire loads. The netlist column says so for
+each row.
 
-| Figure | Limit | typ | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Passband gain at 100 kHz, narrow (dB) | 18.5 to 21.5 | 20.01 | 19.74 | 19.96 |
-| Passband gain at 100 kHz, wide (dB) | 18.5 to 21.5 | 20.01 | 19.74 | 19.96 |
-| -3 dB corner, narrow (MHz) | 3 to 5 | 3.84 | 3.20 | 4.62 |
-| Wide over narrow corner | 2.4 to 2.6 | 2.511 | 2.507 | 2.510 |
-| In-band IM3, narrow (dBc) | at most -55 | -71.3 | -71.6 | -65.9 |
-| In-band IM3, wide (dBc) | at most -55 | -72.6 | -70.3 | -70.9 |
-| Out-of-band IIP3 (dBVp) | at least -10 | 9.0 | 3.2 | 13.4 |
-| Input noise at 1 MHz (nV/rtHz) | at most 8 | 6.73 | 6.43 | 7.34 |
-| Supply current (mA) | at most 10, typ only | 5.14 |  |  |
-| Selectivity, 1 MHz over 20 MHz (dB) | at least 30 | 42.2 | 46.9 | 37.2 |
-| TIA differential phase margin (deg) | at least 50 | 66.6 | 71.3 | 57.9 |
-| TIA common-mode phase margin (deg) | at least 50 | 60.7 | 61.0 | 57.7 |
-| Biquad differential phase margin (deg) | at least 50 | 66.4 | 68.7 | 61.9 |
-| Biquad common-mode phase margin (deg) | at least 50 | 55.5 | 56.0 | 54.2 |
-| Start-up settling, worst case (us) | at most 100 | 22.6 | 92.1 | 10.6 |
+| Figure | Limit | Netlist | typ | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| Passband gain at 100 kHz, narrow (dB) | 18.5 to 21.5 | extracted ota, rest schematic | 20.02 | 19.75 | 19.98 |
+| Passband gain at 100 kHz, wide (dB) | 18.5 to 21.5 | extracted ota, rest schematic | 20.02 | 19.75 | 19.98 |
+| -3 dB corner, narrow (MHz) | 3 to 5 | extracted ota, rest schematic | 3.84 | 3.20 | 4.62 |
+| Wide over narrow corner | 2.4 to 2.6 | extracted ota, rest schematic | 2.512 | 2.508 | 2.510 |
+| In-band IM3, narrow (dBc) | at most -55 | extracted ota, rest schematic | -68.9 | -69.3 | -62.5 |
+| In-band IM3, wide (dBc) | at most -55 | extracted ota, rest schematic | -72.6 | -68.3 | -68.4 |
+| Out-of-band IIP3 (dBVp) | at least -10 | extracted ota, rest schematic | 8.7 | 3.1 | 13.5 |
+| Input noise at 1 MHz (nV/rtHz) | at most 8 | extracted ota, rest schematic | 6.72 | 6.42 | 7.32 |
+| Supply current (mA) | at most 10, typ only | extracted ota, rest schematic | 5.13 |  |  |
+| Selectivity, 1 MHz over 20 MHz (dB) | at least 30 | extracted ota, rest schematic | 42.2 | 46.8 | 37.2 |
+| TIA differential phase margin (deg) | at least 50 | extracted ota, rest schematic | 64.2* | 68.4* | 56.2* |
+| TIA common-mode phase margin (deg) | at least 50 | extracted ota, rest schematic | 57.7* | 58.7* | 53.2* |
+| Biquad differential phase margin (deg) | at least 50 | extracted ota, rest schematic | 64.4* | 66.3* | 60.3* |
+| Biquad common-mode phase margin (deg) | at least 50 | extracted ota, rest schematic | 53.0* | 54.1* | 50.4* |
+| Start-up settling, worst case (us) | at most 100 | extracted ota, rest schematic | 18.8 | 43.2 | 11.5 |
 
-Every row of the specification is met at every corner on the schematic except
-the model's agreement row, whose bench is not built yet. The worst in-band IM3
-of the eight mismatch samples at typ is -66.9 dBc, and their ratios lie from
-2.511 to 2.513. The stretch rows for in-band IM3 at typ (-62 dBc) are met. The SFDR stretch row
-needs the model and is not measured.
+Cells marked * were read from the margins and recovery times that the
+stability and cmstep benches wrote to their logs in that run, because the
+benches gave the sign-off no value there. The stability bench made its
+figures after its first analysis, so its closing print could not find them.
+The cmstep bench's operating point stopped at typ with a time step too small,
+and so did one of the eight mismatch samples of the narrow IM3. These deck
+faults are mended in the commit that follows this table, which has not been
+run whole through CI in this session. The recovery at typ has no figure yet.
 
-The rows of the project's own configuration hold the headroom and bias
-errors. They are listed in section 5.
+Every other row of the specification is met at every corner except the
+model's agreement row, whose bench is not built yet. The stretch rows for
+in-band IM3 at typ (-62 dBc) are met, at -68.9 dBc narrow and -72.6 dBc wide.
+The SFDR stretch row needs the model and is not measured.
+
+The rows of the project's own configuration hold the headroom, the bias
+errors, the bias loops, the recovery from source common-mode steps and the
+supply current at every corner. They are described in section 5.
+
+| Figure | Limit | Netlist | typ | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| OTA tail margin over saturation (mV) | at least 30 | extracted ota, rest schematic | 219 | 150 | 284 |
+| OTA pair margin over saturation (mV) | at least 30 | extracted ota, rest schematic | 409 | 492 | 289 |
+| QFG gate offset from its bias (mV) | at most 30 | extracted ota, rest schematic | 1.46 | 3.86 | 0.53 |
+| Stage input common mode error (mV) | at most 15 | extracted ota, rest schematic | 3.6 | 3.0 | 4.1 |
+| Gm leftover current (uA) | at most 4.5 | extracted ota, rest schematic | 0.79 | 0.36 | 2.62 |
+| Sink replica loop phase margin (deg) | at least 50 | extracted ota, rest schematic | 68.9* | 68.4* | 72.3* |
+| Gm bias loop phase margin (deg) | at least 50 | extracted ota, rest schematic | 56.7* | 58.3* | 56.7* |
+| Input common-mode loop phase margin (deg) | at least 50 | extracted ota, rest schematic | 73.0* | 69.0* | 78.9* |
+| Recovery after a common-mode step (us) | at most 20 | extracted ota, rest schematic | no value | 13.0* | 5.4* |
+| Supply current at every corner (mA) | at most 10 | extracted ota, rest schematic | 5.13 | 3.11 | 8.19 |
+
+The drawn OTA is judged on its own by `signoff/ota.toml`, which runs the
+kit's DRC and LVS on its layout and Tian's probe in the TIA's loops around its
+extracted netlist, with the real bias block, Gm cell and biquad around it.
+
+{OTA_TABLE}
+{OTA_WORDS}
+
+The layout is shown in `doc/ota_layout.png` (made by `make layout-png`). The
+input pair is an ABBA common centroid with dummies in its own n-well, tied to
+the tail. The folding sinks, the loads, the output halves, the QFG and Miller
+capacitors and the nulling resistors are mirrored about the amplifier's axis.
+
+Mismatch is drawn with signoff's fixed seeds at typ, eight samples.
+The seven narrow IM3 samples that gave a figure lie from -70.5
+to -68.3 dBc, and the corner ratios of all eight lie from 2.510 to 2.513. In the extracted OTA every finger is a device of its own with
+its own draw. The bank units are one instance each with `m`, and such copies
+share one draw, so a bank's capacitance error is that of a single unit rather
+than the average over its units. The ratio's mismatch figure is therefore
+pessimistic.
+
+The crossings of process, passives, supply and temperature that the
+specification allows beyond the sign-off corners are recorded in
+`doc/crossings.rst`. The crossing run on commit 314df12 was stopped before
+it finished, because every operating point now takes a 100 us start-up
+transient. Its finished runs meet every row at ss, bcs, 1.08 V, -40 C, with
+start-up in 23.9 us. At ss, wcs, 1.08 V, 105 C they miss the input noise
+(8.89 nV/rtHz against 8) and the narrow in-band IM3 (-52.95 dBc against -55),
+which stand on the pending list with the runs that were not made.
 
 ## 2. Setting up and running
 
 The project needs the machine's own tools, which no package registry serves:
-ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
-project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that every failing item is on the pending
-list, `signoff/pending`.
+ngspice 45 with OSDI, KLayout with its Python module, Magic and netgen, the
+IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
+command. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failing item is on the pending list,
+`signoff/pending`.
 
-Two commands do all the set-up on a fresh machine. The first runs every bench
-of the chain at the typical corner and prints its figures, and the second
-passes the tests.
+Two commands do all the set-up on a fresh machine. The first draws the OTA,
+runs every bench of the chain at the typical corner and prints its figures,
+and the second passes the tests.
 
 ```
 make bench
 make test
 ```
 
-`make signoff` runs the whole sign-off (every corner, the mismatch samples and
-the planted faults), and `bash .ci/run` is what CI runs.
+`make signoff` runs the chain's whole sign-off (every corner, the mismatch
+samples and the planted faults), and `bash .ci/run` is what CI runs. It signs
+off both configurations, `signoff/binquad.toml` for the chain and
+`signoff/ota.toml` for the drawn OTA. {CI_TIME}
 
 `make crossings` runs the chain's shorter benches once at each crossing corner
 of `crossings/binquad.toml`, the combinations of process, passives, supply and
 temperature that the specification allows and the sign-off corners do not
 reach. It makes six runs at a time (`JOBS=N` changes that) and writes
-`doc/crossings.rst`. CI does not run it.
+`doc/crossings.rst`. CI does not run it. `python3 tools/crossings.py --logs`
+writes the record again from the logs that a run left in `build/crossings`.
 
 ## 3. Blocks
 
-Each block is one hand-written SPICE subcircuit in `cells/`.
+Each block is one hand-written SPICE subcircuit in `cells/`. The OTA is also
+drawn by `layout/ota.py`, a KLayout script that places the kit's PCells and
+writes `build/gds/ota.gds` (`make layout`).
 
 | block | file | contents |
 |---|---|---|
@@ -99,7 +157,7 @@ Each block is one hand-written SPICE subcircuit in `cells/`.
 | gm_cell | cells/gm_cell.spice | coupling capacitors, rhigh bias resistors, pre-charge switches, inverters |
 | ota | cells/ota.spice | folded PMOS pair, class-AB QFG output, Miller and nulling R, CMFB |
 | cap_bank | cells/cap_bank.spice | switched cap_cmim units, wide-mode tie and gate inverter |
-| bias | cells/bias.spice | constant-gm core and start-up, settle timer, dividers, replica loops |
+| bias | cells/bias.spice | constant-gm core and start-up, settle timer, dividers, replica loops, input common-mode loop, common-mode alarm |
 
 The top cell has the ports below.
 
@@ -115,78 +173,73 @@ The top cell has the ports below.
 
 The benches are plain ngspice decks in `benches/`, driven from a 100 ohm
 differential source and loaded with 2 pF per side. `signoff` supplies the
-models, corner and cells. The IM3, intercept and selectivity figures are
-computed from the decks' raw files by the `binquad` package
-(`python3 -m binquad.measure`).
+models, corner and cells, and takes the OTA from its extracted layout. The
+IM3, intercept and selectivity figures are computed from the decks' raw files
+by the `binquad` package (`python3 -m binquad.measure`).
 
-| bench | what it does | CPU time at typ |
+| bench | configuration | what it does |
 |---|---|---|
-| ac | .ac in both modes: passband gain, -3 dB corners and their ratio | 17 s |
-| noise | .noise in the narrow mode, source resistance noiseless | 8 s |
-| im3 | two tones at 1.0 and 1.2 MHz sized for 1.2 Vpp out, both modes, 15 us each | 123 s |
-| oob | tones at 20 and 38 MHz, -30 and then -24 dBVp each on a held 0.25 ns step, and .ac at 2 MHz for the referral | 124 s |
-| function | 1 MHz at -40 dBVp beside a 20 MHz blocker at -20 dBVp | 98 s |
-| stability | Tian's probe in four stage loops, both modes, and in the three bias loops | 84 s |
-| startup | supply ramps of 1 and 100 us from zero with uic, source common mode 0, 0.5 and 1 VDD (five runs), QFG gates against an operating point of the same deck | 105 s |
-| op | settled transient: headroom, QFG offsets, Vicm error, Gm leftover current | 10 s |
-| cmstep | source common-mode steps from 0.45 VDD by +-1, +-2 and +-5 % of VDD and to 0 and VDD after settle, 200 us (eight runs) | 141 s |
+| ac | binquad | .ac in both modes: passband gain, -3 dB corners and their ratio |
+| noise | binquad | .noise in the narrow mode, source resistance noiseless |
+| im3 | binquad | two tones at 1.0 and 1.2 MHz sized for 1.2 Vpp out, both modes, 15 us each |
+| oob | binquad | tones at 20 and 38 MHz, -30 and then -24 dBVp each on a held 0.25 ns step, and .ac at 2 MHz for the referral |
+| function | binquad | 1 MHz at -40 dBVp beside a 20 MHz blocker at -20 dBVp |
+| stability | binquad | Tian's probe in four stage loops, both modes, and in the three bias loops |
+| startup | binquad | supply ramps of 1 and 100 us from zero with uic, source common mode 0, 0.5 and 1 VDD (five runs), QFG gates against an operating point of the same deck |
+| op | binquad | settled transient: headroom from probe fingers of the tail and pair, QFG offsets, Vicm error, Gm leftover current |
+| cmstep | binquad | source common-mode steps from 0.45 VDD by +-1, +-2 and +-5 % of VDD and to 0 and VDD after settle, 200 us (eight runs) |
+| loop | ota | Tian's probe in the TIA's differential and common-mode loops around the extracted OTA, both modes |
 
-At slow_cold Newton's method often fails to find the chain's operating point, and
-ngspice's transient fallback finds it instead. The configuration runs that
-fallback for 100 us, so the chain has powered up with `settle` low, and every
-bench gives the settle timer a nodeset. Each such operating point costs about
-27 s, so the benches with several operating points run longer at slow_cold
-than the times below.
+The intercept is given only where the two levels agree within 1 dB, so that
+the product is known to be cubic. The op bench cannot name the OTA's devices,
+because extraction numbers the fingers as it finds them. It reads the tail
+and pair margins from one probe finger of each, whose terminals follow the
+amplifier's own node voltages.
 
-The CPU times are the user time of `signoff sim signoff/binquad.toml BENCH
---corner typ --samples 0`, one ngspice thread a run, on commit 7ab1bf7, for
-cmstep on commit c317e6c and for oob on commit dc08004. The oob bench took
-120 s at slow_cold on that commit. The intercept is given only where the two
-levels agree within 1 dB, so that the product is known to be cubic. The longest single run in CI took 152 s of wall time
-(stability at slow_cold, with eight runs sharing the machine). The whole of
-`.ci/run` on commit 2254765 took 10 min 8 s of wall time and 63 min of CPU time
-on 8 cores, with the corners, the mismatch samples and both planted faults.
+Newton's method often fails to find the chain's operating point at slow_cold,
+and with the extracted OTA at typ too. The configurations therefore use a
+gmin factor of 2, every bench gives the settle timer a nodeset, and where
+Newton's method and gmin stepping still fail, the operating point is the end
+of a 300 us start-up with a 10 us supply ramp. The chain has then powered up
+with `settle` low. ngspice's own short fallback left `settle` high with the Gm
+gates and quasi-floating gates shorted. The loop bench prints no margin when
+its operating point has `settle` high.
+
+{BENCH_TIMES}
 
 ## 5. Own rows
 
-The configuration adds the rows below to those of the specification, with
-their figures from the same run. The `op_*` rows are read from a settled
-transient, the loop margins from Tian's probe in the stability bench, and the
-recovery from the `cmstep` bench, which steps the source common mode from
-0.45 VDD by 1, 2 and 5 % of VDD either way and to 0 V and VDD after `settle`
-has fallen. An input common-mode loop in the bias block drives the TIA's sink
-gates, so the Gm's common-mode current after a small step does not move the
-TIA's input common mode. A large step trips a common-mode alarm, which re-runs
-the pre-charge of the Gm gates, because they would otherwise take several of
-their 108 us time constants to return to their bias.
-
-| Figure | Limit | typ | slow_cold | fast_hot |
-|---|---|---|---|---|
-| OTA tail margin over saturation (mV) | at least 30 | 222 | 152 | 286 |
-| OTA pair margin over saturation (mV) | at least 30 | 407 | 491 | 283 |
-| QFG gate offset from its bias (mV) | at most 30 | 0.13 | 0.15 | 0.21 |
-| Stage input common mode error (mV) | at most 15 | 1.2 | 1.4 | 5.4 |
-| Gm leftover current (uA) | at most 4.5 | 0.75 | 0.31 | 2.35 |
-| Sink replica loop phase margin (deg) | at least 50 | 73.3 | 72.9 | 76.0 |
-| Gm bias loop phase margin (deg) | at least 50 | 56.7 | 58.3 | 56.8 |
-| Recovery after a common-mode step (us) | at most 300 | 3.2 | 5.8 | 2.9 |
+The configuration adds the rows of the table in section 1 to those of the
+specification. The `op_*` rows are read from a settled transient, the loop
+margins from Tian's probe in the stability bench, and the recovery from the
+`cmstep` bench, which steps the source common mode from 0.45 VDD by 1, 2 and
+5 % of VDD either way and to 0 V and VDD after `settle` has fallen. An input
+common-mode loop in the bias block drives the TIA's sink gates from the sensed
+virtual-ground common mode, so the Gm's common-mode current after a small step
+does not move the TIA's input common mode. A step past the sinks' range trips
+a common-mode alarm 0.07 VDD either side of vicm, which re-runs the pre-charge
+of the Gm gates, because they would otherwise take several of their 108 us
+time constants to return to their bias. The supply current row holds every
+corner to the 10 mA that the specification states at typ, because a user
+budgets the worst case.
 
 ## 6. Open items
 
 `signoff/pending` lists every row not met and every part not built yet. The
-chain model and its agreement row, the drawn and extracted OTA with its layout
-fault, and the model fault are not built.
+chain model with its agreement row, its benches and its planted fault are not
+built. They belong to the next release.
 
 Some block targets of the plan are not reached, although every row above is
-met. They were measured while the blocks were designed, with block benches
-that are not part of this release, and no row holds them.
+met. No row holds them. The first four were measured while the blocks were
+designed, with block benches that are not part of this release.
 
 | block target | plan | measured |
 |---|---|---|
-| OTA DC gain, TIA position | at least 60 dB | 56.4 to 57.9 dB |
-| OTA supply current with CMFB | at most 2.2 mA | 2.23 mA at fast_hot |
+| OTA DC gain, TIA position | at least 60 dB | 56.4 to 57.9 dB, schematic |
+| OTA supply current with CMFB | at most 2.2 mA | 2.23 mA at fast_hot, schematic |
 | Gm inverter noise, input-referred at 1 MHz | 4.0 nV/rtHz | 4.3 nV/rtHz at typ |
 | input high-pass corner | near 4 kHz | about 1.3 kHz, with 27 pF coupling for the gate divider |
+| OTA phase margin at typ, differential and common mode | at least 60 deg | {OTA_TYP_CM} |
 
 The planted fault that removes the core's start-up device is caught at typ and
 slow_cold. At fast_hot the core starts from leakage without it.
@@ -196,4 +249,5 @@ slow_cold. At fast_hot the core starts from leakage without it.
 `doc/design_review.rst` keeps the faults found in the plan, with their fixes
 and the runs that cover them. `doc/failures.rst` keeps each design failure
 met so far, with its cause and fix, and the convergence runs of the transient
-figures. `doc/crossings.rst` holds the figures at the crossing corners.
+figures. `doc/crossings.rst` holds the figures at the crossing corners, and
+`doc/ota_layout.png` shows the drawn OTA.
