@@ -31,6 +31,11 @@ cadcn outn 0 2p
 
 .control
 set num_threads=1
+
+* The start-up that stands in for a failed operating point takes 50 ns
+* steps here, because 100 ns steps stopped with a time step too small in a
+* mismatch sample at typ.
+optran 0 0 0 50n 100u 10u
 let supply = @vdd[dc]
 
 * The chain's operating point can take a 300 us transient at some corners,

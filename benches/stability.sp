@@ -50,6 +50,16 @@ iicm_loop 0    idrv       dc 0 ac 0
 set num_threads=1
 let supply = @vdd[dc]
 
+* Figures are made before any analysis, so that every later plot sees them.
+let settle_bad = 0
+let replica_pm_deg = -1
+let gm_bias_pm_deg = -1
+let icm_pm_deg = -1
+let tia_dm_pm_deg = 1000
+let tia_cm_pm_deg = 1000
+let biquad_dm_pm_deg = 1000
+let biquad_cm_pm_deg = 1000
+
 * The chain's operating point can take a 300 us transient at some corners,
 * so it is found once for each mode. The probes are then switched by alter,
 * and every ac run starts from that solution.
@@ -63,7 +73,9 @@ let supply = @vdd[dc]
 op
 let settle_v = v(settle)
 echo "narrow: settle $&settle_v V"
-let settle_bad = settle_v > 0.1 * supply
+if settle_v > 0.1 * supply
+  let settle_bad = 1
+end
 
 * 3 is the sink replica with the biquad sink gates on it, 4 the Gm replica
 * with every Gm gate, 5 the input common-mode loop with the TIA sink gates
@@ -125,11 +137,6 @@ end
 * ----------------------------------------------------------------
 * stage loops, both modes
 * ----------------------------------------------------------------
-
-let tia_dm_pm_deg = 1000
-let tia_cm_pm_deg = 1000
-let biquad_dm_pm_deg = 1000
-let biquad_cm_pm_deg = 1000
 
 * loop 1 is the TIA, 2 the biquad; polarity -1 is differential, 1 common mode
 foreach level 0 1
