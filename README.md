@@ -88,8 +88,18 @@ The drawn OTA is judged on its own by `signoff/ota.toml`, which runs the
 kit's DRC and LVS on its layout and Tian's probe in the TIA's loops around its
 extracted netlist, with the real bias block, Gm cell and biquad around it.
 
-{OTA_TABLE}
-{OTA_WORDS}
+| Figure | Limit | Netlist | typ | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| Extracted OTA, TIA differential loop margin, worse mode (deg) | at least 50 | extracted | 64.5 | 69.1 | 56.2 |
+| Extracted OTA, TIA common-mode loop margin, worse mode (deg) | at least 50 | extracted | 57.5 | 58.8 | 52.8 |
+These figures come from `signoff run signoff/ota.toml` on commit 0bff326,
+whose layout and loop bench differ from this release only in the operating
+point's fallback and in the bench's switching of modes and probes. That run
+found zero DRC errors and an LVS match of 65 devices and 13 ports, an area of
+72,716 um2 (653.6 by 111.3 um), 1,624 fF of wiring capacitance, and the
+planted layout fault `pair_well_on_vdd` caught by LVS. The loop bench of this
+release gave 68.4 deg in the differential loop at slow_cold, narrow, in a run
+of its own on commit 61f9dbe.
 
 The layout is shown in `doc/ota_layout.png` (made by `make layout-png`). The
 input pair is an ABBA common centroid with dummies in its own n-well, tied to
@@ -134,7 +144,11 @@ make test
 `make signoff` runs the chain's whole sign-off (every corner, the mismatch
 samples and the planted faults), and `bash .ci/run` is what CI runs. It signs
 off both configurations, `signoff/binquad.toml` for the chain and
-`signoff/ota.toml` for the drawn OTA. {CI_TIME}
+`signoff/ota.toml` for the drawn OTA. The run of `.ci/run` on commit 314df12 took
+55 minutes for the chain's rows alone, shared with a crossing run for its
+first 20 minutes, and more with the faults and the OTA, against the 30
+minutes that CI aims at. Nearly all of it is the start-up transient that
+stands in for each operating point.
 
 `make crossings` runs the chain's shorter benches once at each crossing corner
 of `crossings/binquad.toml`, the combinations of process, passives, supply and
@@ -205,7 +219,9 @@ with `settle` low. ngspice's own short fallback left `settle` high with the Gm
 gates and quasi-floating gates shorted. The loop bench prints no margin when
 its operating point has `settle` high.
 
-{BENCH_TIMES}
+Each operating point that falls back to the start-up transient costs about
+35 s of CPU at typ and 60 s at slow_cold, and the stability bench finds 25
+of them. It is the longest run, near 30 CPU minutes at a slow corner.
 
 ## 5. Own rows
 
@@ -239,7 +255,7 @@ designed, with block benches that are not part of this release.
 | OTA supply current with CMFB | at most 2.2 mA | 2.23 mA at fast_hot, schematic |
 | Gm inverter noise, input-referred at 1 MHz | 4.0 nV/rtHz | 4.3 nV/rtHz at typ |
 | input high-pass corner | near 4 kHz | about 1.3 kHz, with 27 pF coupling for the gate divider |
-| OTA phase margin at typ, differential and common mode | at least 60 deg | {OTA_TYP_CM} |
+| OTA phase margin at typ, differential and common mode | at least 60 deg | 57.5 deg common mode and 64.5 deg differential, TIA position, extracted (run on 0bff326) |
 
 The planted fault that removes the core's start-up device is caught at typ and
 slow_cold. At fast_hot the core starts from leakage without it.
