@@ -243,10 +243,17 @@ budgets the worst case.
 
 `signoff/pending` lists every row not met and every part not built yet. The
 chain model with its agreement row, its benches and its planted fault are not
-built. They belong to the next release.
+built. They belong to the next release. The crossing at ss, wcs, 1.08 V and
+105 C misses the input noise and the narrow in-band IM3, and most crossing
+runs are not made yet (section 1).
 
-Some block targets of the plan are not reached, although every row above is
-met. No row holds them. The first four were measured while the blocks were
+The decks were mended after the CI run that made the tables, so the
+stability, cmstep and im3 benches and the CMFB fault have not yet run whole
+through CI in their present form. The CI run also takes far longer than its
+30-minute aim, because every operating point with the extracted OTA falls
+back to a start-up transient.
+
+Some block targets of the plan are not reached. No row holds them. The first four were measured while the blocks were
 designed, with block benches that are not part of this release.
 
 | block target | plan | measured |
