@@ -118,8 +118,9 @@ The crossings of process, passives, supply and temperature that the
 specification allows beyond the sign-off corners are recorded in
 `doc/crossings.rst`. The crossing run on commit 314df12 was stopped before
 it finished, because every operating point now takes a 100 us start-up
-transient. Its finished runs meet every row at ss, bcs, 1.08 V, -40 C, with
-start-up in 23.9 us. At ss, wcs, 1.08 V, 105 C they miss the input noise
+transient. Its finished runs (ac, noise, op and the narrow im3 at two
+crossings, and startup at one) meet every row that they measure at ss, bcs,
+1.08 V, -40 C, with start-up in 23.9 us. At ss, wcs, 1.08 V, 105 C they miss the input noise
 (8.89 nV/rtHz against 8) and the narrow in-band IM3 (-52.95 dBc against -55),
 which stand on the pending list with the runs that were not made.
 
