@@ -110,7 +110,7 @@ Mismatch is drawn with signoff's fixed seeds at typ, eight samples.
 The seven narrow IM3 samples that gave a figure lie from -70.5
 to -68.3 dBc, and the corner ratios of all eight lie from 2.510 to 2.513.
 The eighth sample gives -68.1 dBc with the mended im3 deck (`signoff sim`
-of the im3 bench at typ with eight samples, commit 09e4c1c). In the extracted OTA every finger is a device of its own with
+of the im3 bench at typ with eight samples, commit f8493e2). In the extracted OTA every finger is a device of its own with
 its own draw. The bank units are one instance each with `m`, and such copies
 share one draw, so a bank's capacitance error is that of a single unit rather
 than the average over its units. The ratio's mismatch figure is therefore
