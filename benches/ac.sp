@@ -41,7 +41,7 @@ let f3db_narrow_mhz = f3db_narrow / 1e6
 print f3db_narrow_mhz
 set narrow_corner = $&f3db_narrow
 
-* wide, from the narrow operating point, which can take a 300 us transient to find
+* wide
 let supply = @vdd[dc]
 alter vwide dc = $&supply
 ac dec 40 10k 100meg

@@ -38,9 +38,9 @@ set num_threads=1
 optran 0 0 0 50n 100u 10u
 let supply = @vdd[dc]
 
-* The chain's operating point can take a 300 us transient at some corners,
-* so the mode and the tones are changed by alter, and each analysis starts
-* from the solution before it.
+* The mode and the tones are changed by alter, so the circuit is not parsed
+* again. Each analysis still finds its own operating point, which at most
+* corners is the 100 us start-up that stands in for Newton's method.
 
 * size each tone for 0.3 V peak differential at the output, then run
 * narrow_only=1 leaves the wide mode out, for sweeps outside sign-off

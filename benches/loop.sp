@@ -53,8 +53,8 @@ let dm_pm_deg = 1000
 let cm_pm_deg = 1000
 let supply = @vdd[dc]
 
-* The operating point is found once for each mode, and the probes are then
-* switched by alter, so that every ac run starts from it.
+* The probes and the mode are switched by alter. Each ac run still finds
+* its own operating point, as the op before it does.
 
 * polarity -1 is the differential loop, 1 the common-mode loop
 foreach level 0 1

@@ -60,9 +60,9 @@ let tia_cm_pm_deg = 1000
 let biquad_dm_pm_deg = 1000
 let biquad_cm_pm_deg = 1000
 
-* The chain's operating point can take a 300 us transient at some corners,
-* so it is found once for each mode. The probes are then switched by alter,
-* and every ac run starts from that solution.
+* The probes and the mode are switched by alter, so the circuit is not
+* parsed again. Each ac run still finds its own operating point, which at
+* most corners is the 100 us start-up that stands in for Newton's method.
 
 * ----------------------------------------------------------------
 * bias loops, narrow mode

@@ -435,10 +435,10 @@ the crossings and at typ.
      - ``optran 0 ...``, so Newton's method and gmin stepping run first, and converged at that crossing
    * - The stability bench at slow_cold and the loop bench at typ had each run for more than 11 CPU minutes, unfinished, on commit 5d0c59e
      - with the extracted OTA nearly every operating point falls back to the 300 us start-up transient, and each ``reset`` between probe injections found it again (22 in the stability bench)
-     - each mode's operating point is found once, and the probes, the tones and the mode pin are switched by ``alter``, so every later analysis starts from that solution
+     - the probes, the tones and the mode pin are switched by ``alter``. This alone did not help, because every analysis still finds its own operating point, and the cost fell only with the clean 100 us start-up fallback below; a stability run remains about 25 operating points (19 CPU minutes at typ on commit f8493e2)
    * - The wide mode's operating point failed at the crossing ss, bcs, 1.08 V, -40 C in the ac bench, after the narrow mode had converged
-     - ``reset`` threw away the narrow solution, and neither gmin stepping nor the transient fallback found the wide one from scratch
-     - the mode pin is switched by ``alter`` from the narrow solution
+     - gmin and source stepping failed and left NaN behind them, and the transient fallback then started from it
+     - the transient fallback runs with no stepping before it (``optran 0 0 0``), and the wide mode converged there (ratio 2.522, ac bench at that crossing on commit 61f9dbe)
    * - The planted CMFB fault patched only ``cells/ota.spice``, which the chain no longer simulates
      - the chain takes the OTA from its layout, and a schematic that differs from it fails LVS, which is no catch
      - the fault swaps the trim pairs' gates in the schematic and the layout script alike, and rebuilds the layout (``make layout``)
