@@ -213,14 +213,16 @@ because extraction numbers the fingers as it finds them. It reads the tail
 and pair margins from one probe finger of each, whose terminals follow the
 amplifier's own node voltages.
 
-Newton's method often fails to find the chain's operating point at slow_cold,
-and with the extracted OTA at typ too. The configurations therefore use a
-gmin factor of 2, every bench gives the settle timer a nodeset, and where
-Newton's method and gmin stepping still fail, the operating point is the end
-of a 300 us start-up with a 10 us supply ramp. The chain has then powered up
-with `settle` low. ngspice's own short fallback left `settle` high with the Gm
-gates and quasi-floating gates shorted. The loop bench prints no margin when
-its operating point has `settle` high.
+With the extracted OTA, Newton's method fails to find the chain's operating
+point at every corner, and gmin and source stepping end in NaN or in a
+spurious state with the settle timer held low. Every bench gives the settle
+timer a nodeset, and where Newton's method fails, the operating point is the
+end of a 100 us start-up with a 10 us supply ramp in 100 ns steps (50 ns in
+the im3 and cmstep benches), with no stepping before it. The chain has then
+powered up with `settle` low. ngspice's own short fallback left `settle` high
+with the Gm gates and quasi-floating gates shorted. Each analysis finds its
+own operating point in this way. The stability and loop benches print no
+margin when their operating point has `settle` high.
 
 Each operating point that falls back to the start-up transient costs about
 35 s of CPU at typ and 60 s at slow_cold, and the stability bench finds 25
