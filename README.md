@@ -90,16 +90,14 @@ extracted netlist, with the real bias block, Gm cell and biquad around it.
 
 | Figure | Limit | Netlist | typ | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| Extracted OTA, TIA differential loop margin, worse mode (deg) | at least 50 | extracted | 64.5 | 69.1 | 56.2 |
-| Extracted OTA, TIA common-mode loop margin, worse mode (deg) | at least 50 | extracted | 57.5 | 58.8 | 52.8 |
-These figures come from `signoff run signoff/ota.toml` on commit 0bff326,
-whose layout and loop bench differ from this release only in the operating
-point's fallback and in the bench's switching of modes and probes. That run
-found zero DRC errors and an LVS match of 65 devices and 13 ports, an area of
-72,716 um2 (653.6 by 111.3 um), 1,624 fF of wiring capacitance, and the
-planted layout fault `pair_well_on_vdd` caught by LVS. The loop bench of this
-release gave 68.4 deg in the differential loop at slow_cold, narrow, in a run
-of its own on commit 61f9dbe.
+| Extracted OTA, TIA differential loop margin, worse mode (deg) | at least 50 | extracted | 64.2 | 68.4 | 56.2 |
+| Extracted OTA, TIA common-mode loop margin, worse mode (deg) | at least 50 | extracted | 57.7 | 58.7 | 53.2 |
+
+These figures come from `signoff run signoff/ota.toml` on a clean clone of
+commit 5865fd0, which ended in `SIGNOFF PASS` in 6.5 minutes. It found zero
+DRC errors and an LVS match, an area of 72,716 um2 (653.6 by 111.3 um), and
+the planted layout fault `pair_well_on_vdd` caught by LVS. An earlier run on
+commit 0bff326 found 1,624 fF of wiring capacitance in the extraction.
 
 The layout is shown in `doc/ota_layout.png` (made by `make layout-png`). The
 input pair is an ABBA common centroid with dummies in its own n-well, tied to
@@ -267,7 +265,7 @@ designed, with block benches that are not part of this release.
 | OTA supply current with CMFB | at most 2.2 mA | 2.23 mA at fast_hot, schematic |
 | Gm inverter noise, input-referred at 1 MHz | 4.0 nV/rtHz | 4.3 nV/rtHz at typ |
 | input high-pass corner | near 4 kHz | about 1.3 kHz, with 27 pF coupling for the gate divider |
-| OTA phase margin at typ, differential and common mode | at least 60 deg | 57.5 deg common mode and 64.5 deg differential, TIA position, extracted (run on 0bff326) |
+| OTA phase margin at typ, differential and common mode | at least 60 deg | 57.7 deg common mode and 64.2 deg differential, TIA position, extracted (run on 5865fd0) |
 
 The planted fault that removes the core's start-up device is caught at typ and
 slow_cold. At fast_hot the core starts from leakage without it.
