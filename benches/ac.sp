@@ -29,6 +29,12 @@ cadcn outn 0 2p
 .control
 set num_threads=1
 
+* later analyses start from this operating point
+op
+wrnodev keep_op.ic
+shell sh $ROOT/benches/keep_op.sh 100n
+source keep_op.cir
+
 * narrow
 ac dec 40 10k 100meg
 write ac_narrow.raw v(outp) v(outn) v(inp) v(inn)

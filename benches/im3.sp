@@ -38,9 +38,13 @@ set num_threads=1
 optran 0 0 0 50n 100u 10u
 let supply = @vdd[dc]
 
-* The mode and the tones are changed by alter, so the circuit is not parsed
-* again. Each analysis still finds its own operating point, which at most
-* corners is the 100 us start-up that stands in for Newton's method.
+* later analyses start from this operating point
+op
+wrnodev keep_op.ic
+shell sh $ROOT/benches/keep_op.sh 50n
+source keep_op.cir
+
+* mode and tones by alter
 
 * size each tone for 0.3 V peak differential at the output, then run
 * narrow_only=1 leaves the wide mode out, for sweeps outside sign-off

@@ -53,8 +53,13 @@ let dm_pm_deg = 1000
 let cm_pm_deg = 1000
 let supply = @vdd[dc]
 
-* The probes and the mode are switched by alter. Each ac run still finds
-* its own operating point, as the op before it does.
+* later analyses start from this operating point
+op
+wrnodev keep_op.ic
+shell sh $ROOT/benches/keep_op.sh 100n
+source keep_op.cir
+
+* probes and mode by alter
 
 * polarity -1 is the differential loop, 1 the common-mode loop
 foreach level 0 1

@@ -31,6 +31,12 @@ cadcn outn 0 2p
 .control
 set num_threads=1
 
+* later analyses start from this operating point
+op
+wrnodev keep_op.ic
+shell sh $ROOT/benches/keep_op.sh 100n
+source keep_op.cir
+
 * gain at the product's frequency
 ac lin 1 2meg 2meg
 write oob_ac.raw v(outp) v(outn) v(inp) v(inn)

@@ -60,9 +60,7 @@ let tia_cm_pm_deg = 1000
 let biquad_dm_pm_deg = 1000
 let biquad_cm_pm_deg = 1000
 
-* The probes and the mode are switched by alter, so the circuit is not
-* parsed again. Each ac run still finds its own operating point, which at
-* most corners is the 100 us start-up that stands in for Newton's method.
+* probes and mode by alter
 
 * ----------------------------------------------------------------
 * bias loops, narrow mode
@@ -76,6 +74,11 @@ echo "narrow: settle $&settle_v V"
 if settle_v > 0.1 * supply
   let settle_bad = 1
 end
+
+* later analyses start from this operating point
+wrnodev keep_op.ic
+shell sh $ROOT/benches/keep_op.sh 100n
+source keep_op.cir
 
 * 3 is the sink replica with the biquad sink gates on it, 4 the Gm replica
 * with every Gm gate, 5 the input common-mode loop with the TIA sink gates

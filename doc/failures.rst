@@ -431,8 +431,8 @@ the crossings and at typ.
      - the extracted netlist numbers the fingers as Magic finds them, so the schematic's device names for ``@n...[vdss]`` no longer exist
      - the margins are read from one probe finger of the tail and of the pair in the bench, each terminal driven from its node's voltage in the amplifier (219 and 409 mV at typ on commit 5d0c59e against 222 and 407 mV on the schematic)
    * - The operating point of the op bench failed at the crossing ss, bcs, 1.08 V, -40 C with every node at NaN, and ngspice stopped with a time step too small
-     - the transient operating point skipped Newton's own first attempt (``optran 1 ...``) and started from the NaN that the failed source stepping left
-     - ``optran 0 ...``, so Newton's method and gmin stepping run first, and converged at that crossing
+     - the transient operating point started from the NaN that the failed gmin and source stepping left (``optran 1 1 1``, ngspice's default)
+     - ``optran 0 0 0``, so the transient runs with no Newton iteration or stepping before it, and converged at that crossing. An earlier version of this note had the flags' sense reversed
    * - The stability bench at slow_cold and the loop bench at typ had each run for more than 11 CPU minutes, unfinished, on commit 5d0c59e
      - with the extracted OTA nearly every operating point falls back to the 300 us start-up transient, and each ``reset`` between probe injections found it again (22 in the stability bench)
      - the probes, the tones and the mode pin are switched by ``alter``. This alone did not help, because every analysis still finds its own operating point, and the cost fell only with the clean 100 us start-up fallback below; a stability run remains about 25 operating points (19 CPU minutes at typ on commit f8493e2)
@@ -448,3 +448,6 @@ the crossings and at typ.
    * - In the same run the cmstep bench at typ (all eight steps) and one mismatch sample of the narrow IM3 stopped with a time step too small in the start-up that stands in for the operating point
      - 100 ns steps at cmstep's 10 pA current tolerance, and in that sample
      - the two decks take 50 ns steps in that start-up (cmstep at typ then recovers in 5.9 and 7.4 us after steps to 0 and VDD)
+   * - With every operating point a 100 us start-up transient, the stability bench took 19 CPU minutes at typ (25 operating points) and CI took 77 minutes on commit ed43d6f
+     - Newton's method fails from a cold start, and gmin stepping stalls near 86 nS at typ, where gmin outweighs the pseudo-resistors (about 30 nS) and pulls the quasi-floating gates to 0.08 V. The schematic converges only through dynamic gmin stepping, and fails in the same way once its 48-finger tail or sinks are split into single fingers as in the extraction. From a full set of nodesets taken from a solved point, Newton's method converges in a few iterations
+     - a deck that runs more than one analysis solves its first operating point by the start-up transient, writes every node with ``wrnodev``, and loads itself again with those nodes as nodesets (``benches/keep_op.sh``), trying Newton's method before the transient from then on. The stability bench then takes 29 s at typ, with every margin within 0.2 deg of the CI run on commit 314df12, and the loop bench 33 s. The seed is unchanged, so a mismatch sample keeps its draw (output offset -4.571 and -4.564 mV before and after the reload in sample 1 of the im3 bench)
