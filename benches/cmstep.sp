@@ -32,10 +32,6 @@ cadcn outn 0 2p
 .control
 set num_threads=1
 
-* The start-up that stands in for a failed operating point takes 50 ns
-* steps here, because 100 ns steps stopped with a time step too small at
-* this deck's 10 pA current tolerance.
-optran 0 0 0 50n 100u 10u
 run
 
 * stage common modes back near their references, and still there at the end

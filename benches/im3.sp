@@ -32,16 +32,12 @@ cadcn outn 0 2p
 .control
 set num_threads=1
 
-* The start-up that stands in for a failed operating point takes 50 ns
-* steps here, because 100 ns steps stopped with a time step too small in a
-* mismatch sample at typ.
-optran 0 0 0 50n 100u 10u
 let supply = @vdd[dc]
 
 * later analyses start from this operating point
 op
 wrnodev keep_op.ic
-shell sh $ROOT/benches/keep_op.sh 50n
+shell sh $ROOT/benches/keep_op.sh
 source keep_op.cir
 
 * mode and tones by alter

@@ -10,9 +10,8 @@
 # is copied without its control section, hints and end card, with the
 # nodesets added. The seed and the cards are unchanged, so the mismatch draw
 # is the same. The copy tries Newton's method first and keeps the start-up
-# transient, in steps of $1, for where it fails.
+# transient of the configuration for where it fails.
 set -e
-step=${1:-100n}
 
 sed -n 's/^[.]ic /.nodeset /p' keep_op.ic > keep_op.nodeset
 test -s keep_op.nodeset
@@ -21,6 +20,6 @@ sed -e '/^[.]control/,/^[.]endc/d' -e '/^[.]nodeset/d' -e '/^[.]end *$/d' run.sp
 cat >> keep_op.cir <<END
 .include keep_op.nodeset
 .control
-optran 1 0 0 $step 100u 10u
+optran 1 0 0 50n 100u 10u
 .endc
 END

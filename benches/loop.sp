@@ -42,12 +42,12 @@ iprobe_n  0   ton dc 0 ac 0
 .control
 set num_threads=1
 
-* Where Newton's method fails, the operating point is the end of a 100 us
-* start-up with a 10 us supply ramp, long enough for settle to fall. gmin and
-* source stepping are left out, because they ended in NaN or in a state with
-* the settle timer held low, and ngspice's short default fallback leaves
-* settle high.
-optran 0 0 0 100n 100u 10u
+* The first operating point is the end of a 100 us start-up with a 10 us
+* supply ramp, long enough for settle to fall, with no Newton iteration or
+* stepping before it. gmin and source stepping ended in NaN or in a state
+* with the settle timer held low, and ngspice's short default fallback
+* leaves settle high.
+optran 0 0 0 50n 100u 10u
 
 let dm_pm_deg = 1000
 let cm_pm_deg = 1000
@@ -56,7 +56,7 @@ let supply = @vdd[dc]
 * later analyses start from this operating point
 op
 wrnodev keep_op.ic
-shell sh $ROOT/benches/keep_op.sh 100n
+shell sh $ROOT/benches/keep_op.sh
 source keep_op.cir
 
 * probes and mode by alter

@@ -34,7 +34,7 @@ set num_threads=1
 * later analyses start from this operating point
 op
 wrnodev keep_op.ic
-shell sh $ROOT/benches/keep_op.sh 100n
+shell sh $ROOT/benches/keep_op.sh
 source keep_op.cir
 
 * gain at the product's frequency

@@ -77,7 +77,7 @@ end
 
 * later analyses start from this operating point
 wrnodev keep_op.ic
-shell sh $ROOT/benches/keep_op.sh 100n
+shell sh $ROOT/benches/keep_op.sh
 source keep_op.cir
 
 * 3 is the sink replica with the biquad sink gates on it, 4 the Gm replica
