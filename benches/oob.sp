@@ -48,8 +48,14 @@ write oob_ac.raw v(outp) v(outn) v(inp) v(inn)
 * intercept at -24 dBVp by 2.4 dB.
 tran 0.25n 2u 0 0.25n
 write oob_low.raw v(outp) v(outn) v(inp) v(inn)
-alterparam tone=0.0632
-reset
+
+* 6 dB up, by alter so that the nodesets stay
+let half = 0.0632 / 2
+let minus = -half
+alter @vp1[sin] = [ 0 $&half 20meg ]
+alter @vp2[sin] = [ 0 $&half 38meg ]
+alter @vn1[sin] = [ 0 $&minus 20meg ]
+alter @vn2[sin] = [ 0 $&minus 38meg ]
 tran 0.25n 2u 0 0.25n
 write oob_high.raw v(outp) v(outn) v(inp) v(inn)
 .endc

@@ -57,7 +57,8 @@ xmga     gm_mir     gm_rep     gm_tail    gm_tail    sg13_lv_pmos  w=8u    l=2u 
 xmgb     vbn_drv    vicm       gm_tail    gm_tail    sg13_lv_pmos  w=8u    l=2u    ng=1
 xmgla    gm_mir     gm_mir     vss        vss        sg13_lv_nmos  w=2u    l=4u    ng=1  $ long L against systematic offset
 xmglb    vbn_drv    gm_mir     vss        vss        sg13_lv_nmos  w=2u    l=4u    ng=1
-xcvbn    vbn_drv    vss        cap_cmim   w=115u  l=115u                                 $ 20 pF, dominant pole
+xcvbn    vbn_zero   vss        cap_cmim   w=115u  l=115u                                 $ 20 pF, dominant pole
+xrzvbn   vbn_drv    vbn_zero   vss                   rppd          w=2u    l=4u          $ about 0.6 kohm, zero near 15 MHz in the Gm bias loop
 
 * ================================================================
 * Common-mode references
