@@ -16,6 +16,12 @@ xnc_diode   bias_nc   bias_nc   vss       vss      sg13_lv_nmos w=0.3u  l=0.3u  
 xpc_sink    bias_pc   ibn       vss       vss      sg13_lv_nmos w=4u    l=1u    ng=1   $ 10 uA
 xpc_diode   bias_pc   bias_pc   vdd       vdd      sg13_lv_pmos w=0.45u l=0.3u  ng=1   $ splits headroom between loads and cascodes at fast_hot
 
+* The tail follows the input common mode, which the stage's feedback network
+* carries over from the output, and the tail's gate-drain capacitance pulls ibp
+* along. Without this capacitor the tail current works against the CMFB near
+* the common-mode crossover, which cost those loops 10 to 16 deg.
+xibp_hold   ibp       vdd       cap_cmim w=72u l=36u                                   $ 3.9 pF, about twice the gate load on ibp, as high as the capacitor row
+
 * ----------------------------------------------------------------
 * first stage
 * ----------------------------------------------------------------

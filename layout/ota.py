@@ -83,6 +83,7 @@ DEVICES = {
     "cc_p":        ("cmim", 26,    26,   1,  "caps",     "miller_p outp"),
     "cc_n":        ("cmim", 26,    26,   1,  "caps",     "miller_n outn"),
     "tr_cap":      ("cmim", 36,    36,   1,  "caps_right","trim vdd"),
+    "ibp_hold":    ("cmim", 72,    36,   1,  "caps_right","ibp vdd"),
 }
 
 # ==================================================================
@@ -396,17 +397,17 @@ leads = []
 
 def draw_cap(name, xc):
     plus, minus = DEVICES[name][5].split()
-    side = DEVICES[name][1]
-    pcell = ly.create_cell("cmim", "SG13_dev", {"w": um(side), "l": um(side)})
-    top.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(pya.DVector(xc - side / 2, caps_y))))
+    width, height = DEVICES[name][1], DEVICES[name][2]
+    pcell = ly.create_cell("cmim", "SG13_dev", {"w": um(width), "l": um(height)})
+    top.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(pya.DVector(xc - width / 2, caps_y))))
 
     # bottom plate runs down on Metal5
-    xb = xc + side / 4
+    xb = xc + width / 4
     leads.append((minus, xb, caps_y - 0.6))
 
     # The top plate leaves on TopMetal1 below the plate and drops to Metal5
     # clear of the bottom plate, since a TopVia1 there would short the two.
-    xt = xc - side / 4
+    xt = xc - width / 4
     box(top, "tm1", xt - 1.0, caps_y + 1.0, xt + 1.0, caps_y - 3.4)
     square(top, "tv1", xt, caps_y - 2.6, 0.42)
     box(top, "m5", xt - 0.6, caps_y - 3.2, xt + 0.6, caps_y - 2.0)
