@@ -19,8 +19,8 @@ xpc_diode   bias_pc   bias_pc   vdd       vdd      sg13_lv_pmos w=0.45u l=0.3u  
 * The tail follows the input common mode, which the stage's feedback network
 * carries over from the output, and the tail's gate-drain capacitance pulls ibp
 * along. Without this capacitor the tail current works against the CMFB near
-* the common-mode crossover, which cost those loops 10 to 16 deg.
-xibp_hold   ibp       vdd       cap_cmim w=72u l=36u                                   $ 3.9 pF, about twice the gate load on ibp, as high as the capacitor row
+* the common-mode crossover, which cost those loops up to 16 deg.
+xibp_hold   ibp       vdd       cap_cmim w=72u l=36u                                   $ 3.9 pF, about twice the gate load on ibp, as high as the trim capacitor
 
 * ----------------------------------------------------------------
 * first stage
