@@ -451,3 +451,29 @@ the crossings and at typ.
    * - With every operating point a 100 us start-up transient, the stability bench took 19 CPU minutes at typ (25 operating points) and CI took 77 minutes on commit ed43d6f
      - Newton's method fails from a cold start, and gmin stepping stalls near 86 nS at typ, where gmin outweighs the pseudo-resistors (about 30 nS) and pulls the quasi-floating gates to 0.08 V. The schematic converges only through dynamic gmin stepping, and fails in the same way once its 48-finger tail or sinks are split into single fingers as in the extraction. From a full set of nodesets taken from a solved point, Newton's method converges in a few iterations
      - a deck that runs more than one analysis solves its first operating point by the start-up transient, writes every node with ``wrnodev``, and loads itself again with those nodes as nodesets (``benches/keep_op.sh``), trying Newton's method before the transient from then on. The stability bench then takes 29 s at typ, with every margin within 0.2 deg of the CI run on commit 314df12, and the loop bench 33 s. The seed is unchanged, so a mismatch sample keeps its draw (output offset -4.571 and -4.564 mV before and after the reload in sample 1 of the im3 bench)
+   * - After the nodeset reload, the stability bench at slow_cold printed -820 deg for every stage loop in the wide mode
+     - Newton's method from the narrow mode's nodesets failed after the mode switch, and ngspice's transient fallback then found the right node voltages but left the next ac solving with its supply ramp at zero (every gm near 1e-13 S, loop gain -55 dB). The banks' switched plates and switch gates, which move with the mode pin, were among the nodesets
+     - those nodes get no nodeset, and the reloaded deck runs Newton's method alone (``optran 1 0 0 0``), so an operating point that it cannot find stops the run rather than passing a dead linearization on. Every stage margin is then printed at slow_cold (54.3 deg worst, biquad common mode), and the oob bench raises its tones by ``alter``, because ``reset`` had dropped the reloaded deck's Newton setting
+
+1.9 Crossings
+=============
+
+These were found by running the chain's benches at the crossings of
+``crossings/binquad.toml`` on commit 7520765 and after it, one bench at one
+crossing (``signoff sim crossings/binquad.toml BENCH --corner CROSSING``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - failure
+     - cause
+     - fix
+   * - The stability bench stopped at ss, bcs, 1.08 V, -40 C with a time step too small in its start-up operating point, every node NaN
+     - 100 ns steps in the start-up transient, as had stopped cmstep and one im3 sample before
+     - every bench takes 50 ns steps there (commit af3b2bb), and the bench then runs at that crossing
+   * - The Gm bias loop had 49.7 deg at ff, bcs, 1.32 V, -40 C (own row, at least 50)
+     - with the smaller passives and the fast devices its crossover rose to 11.2 MHz, into the phase of the replica and mirror nodes
+     - 0.6 kohm of rppd (w 2 um, l 4 um) in series with the loop's 20 pF capacitor puts a zero near 15 MHz: 79.7 deg there at 13.1 MHz, 84.6 deg at typ, and the slow_cold recovery unchanged at 13.0 us (commit aa31e2a)
+   * - The common-mode loops missed 50 deg at three crossings: TIA 48.0 and biquad 47.3 deg at ff, bcs, 1.08 V, 105 C, and biquad 48.8 deg at ss, bcs, 1.08 V, -40 C
+     - the stage's feedback network carries the output common mode to the OTA inputs and the tail (0.77 of it at that crossing), and the 576 um tail couples it into ibp through its gate-drain capacitance. ibp, held only by the 10 uA diode and its gates, moves, so the tail current falls as the output common mode rises, and the folding side cancelled two thirds of the in-phase CMFB current. The bcs passives shrink the sense and Miller capacitors and raise the currents, so the crossover rises up this feedthrough
+     - 3.9 pF of cap_cmim from ibp to VDD in the OTA, drawn beside the trim capacitor at no cost in area (commit 1d52a31). The worst common-mode margin over the corners and crossings is then 58.0 deg (biquad, ff, bcs, 1.08 V, 105 C), and no differential margin moved by more than 0.01 deg
