@@ -93,7 +93,7 @@ xru9     sink_r8    sink_r9    vss                   rppd          w=2u    l=25.
 xru10    sink_r9    sink_drain vss                   rppd          w=2u    l=25.5u
 
 * replica sink
-xmrsink  sink_drain vsink      vss        vss        sg13_lv_nmos  w=2u    l=3u    ng=1  $ one finger of the sink unit w=20u l=3u ng=10
+xmrsink  sink_drain vsink      vss        vss        sg13_lv_nmos  w=12u   l=6u    ng=1  $ one finger of the biquad sink w=240u l=6u ng=20
 
 * sink amplifier
 xmstail  sink_tail  core_pg    vdd        vdd        sg13_lv_pmos  w=4u    l=2u    ng=1  $ 4 uA

@@ -28,8 +28,11 @@ xc2p  fbp vgp wide vdd vss  cap_bank  nwide=8  nswitched=12
 xc2n  fbn vgn wide vdd vss  cap_bank  nwide=8  nswitched=12
 
 * sinks at node X, where R2 carries no DC and R1 || R3 sets the current
-xsinkp  xp vsink vss vss  sg13_lv_nmos  w=40u  l=3u  ng=20   $ two sink units, (vocm - vicm) / (R1 || R3)
-xsinkn  xn vsink vss vss  sg13_lv_nmos  w=40u  l=3u  ng=20   $ two sink units, (vocm - vicm) / (R1 || R3)
+* Node X sits at vicm and swings 35 mV at full scale, so the sinks need a
+* saturation voltage well under vicm. At W/L 13 they saturated only just at
+* ss, 1.08 V, 105 C and bent the swing into IM3. W/L 40 leaves 80 mV there.
+xsinkp  xp vsink vss vss  sg13_lv_nmos  w=240u l=6u  ng=20   $ (vocm - vicm) / (R1 || R3), W/L 40 for headroom
+xsinkn  xn vsink vss vss  sg13_lv_nmos  w=240u l=6u  ng=20   $ L 6u for gate area against flicker
 
 * wire loads
 cw_xp   xp  vss  30f   $ wire estimate
