@@ -101,7 +101,7 @@ xmsa     sink_mir   sink_drain sink_tail  sink_tail  sg13_lv_pmos  w=8u    l=2u 
 xmsb     vsink_drv  vicm       sink_tail  sink_tail  sg13_lv_pmos  w=8u    l=2u    ng=1
 xmsla    sink_mir   sink_mir   vss        vss        sg13_lv_nmos  w=2u    l=4u    ng=1  $ long L against systematic offset
 xmslb    vsink_drv  sink_mir   vss        vss        sg13_lv_nmos  w=2u    l=4u    ng=1
-xcsink   vsink_drv  vss        cap_cmim   w=45u   l=45u                                  $ 3 pF, 70 deg with six sink units
+xcsink   vsink_drv  vss        cap_cmim   w=45u   l=45u                                  $ 3 pF, 81 deg at worst with the biquad sink gates
 
 * ================================================================
 * Input common-mode loop
