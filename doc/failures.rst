@@ -477,3 +477,18 @@ crossing (``signoff sim crossings/binquad.toml BENCH --corner CROSSING``).
    * - The common-mode loops missed 50 deg at three crossings: TIA 48.0 and biquad 47.3 deg at ff, bcs, 1.08 V, 105 C, and biquad 48.8 deg at ss, bcs, 1.08 V, -40 C
      - the stage's feedback network carries the output common mode to the OTA inputs and the tail (0.77 of it at that crossing), and the 576 um tail couples it into ibp through its gate-drain capacitance. ibp, held only by the 10 uA diode and its gates, moves, so the tail current falls as the output common mode rises, and the folding side cancelled two thirds of the in-phase CMFB current. The bcs passives shrink the sense and Miller capacitors and raise the currents, so the crossover rises up this feedthrough
      - 3.9 pF of cap_cmim from ibp to VDD in the OTA, drawn beside the trim capacitor at no cost in area (commit 1d52a31). The worst common-mode margin over the corners and crossings is then 58.0 deg (biquad, ff, bcs, 1.08 V, 105 C), and no differential margin moved by more than 0.01 deg
+   * - Narrow in-band IM3 of -52.95 dBc at the crossing ss, wcs, 1.08 V, 105 C
+     - the biquad's sinks at node X sat 2 mV over their saturation voltage there (0.294 V against 0.292 V at 133 uA, W/L 13), and the 35 mV full-scale swing at X took them out of saturation on each negative peak. Node by node the TIA output held -66.9 dBc and node X fell to -49.8 dBc, and 30 % more current in the biquad's OTA moved the figure by 0.4 dB
+     - sinks at W/L 40 (w = 240 um, l = 6 um) and the replica finger alike, 84 mV over saturation there: -67.35 dBc (``im3_narrow`` at that crossing, with the sinks of commit 87c2579), and -69.4 dBc at fast_hot against -62.5 before
+   * - Input noise of 8.89 nV/rtHz at the same crossing, 8.87 with the wider sinks
+     - per device, input-referred: the Gm inverters 5.3, the biquad's OTA 4.2 (folding sinks 2.2, trim and fixed loads of l = 0.3 um 2.1 and 1.9, pair 1.8, mostly flicker), R2 3.3, the biquad sinks 2.7 and the TIA's OTA 2.4, at a gain of 19.2 dB. R2's noise reaches the output with 2 + j w C1 R1 times the signal's gain, and the OTA's noise with 2.4 times, so both outweigh R1 and R3
+     - not mended; the three attempts below, none kept
+   * - First attempt: 8.69 nV/rtHz
+     - 15 % less current in the biquad OTA's folding sinks and loads (``xmibn2`` w = 8.5 um), so that they weigh less against the pair. More tail current is no help: ``ibp`` also feeds the folding cascodes' bias, and 40 % more left them 65 mV across at this crossing
+     - not kept: the row still misses, and the fast CMFB path loses the same 15 % of its current where the biquad's common-mode margin is 50.3 deg at fast_hot
+   * - Second attempt: 8.53 nV/rtHz
+     - the first, and R2 as two units in parallel with C1 at 240 and 96 units and C2 at 30 and 12 for the same pole pair; R2's share falls by 0.76 and the OTA's rises by 1.09
+     - not kept: 28 pF more capacitance for 0.16 nV/rtHz
+   * - Third attempt: 8.14 nV/rtHz on the schematic
+     - the second, and in the OTA the fixed and trim loads at l = 1 um and the folding sinks at l = 2 um with the same W/L, against their flicker
+     - not drawn, because the schematic already misses. With 20 % more Gm current as well the crossing gives 7.53 nV/rtHz, but the gain at typ rises to 21.1 dB against its limit of 21.5
