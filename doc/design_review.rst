@@ -170,9 +170,11 @@ plan. Each holds for the first release as it stood.
 =============
 
 The crossings of process, passives, supply and temperature that the
-specification's ranges allow were run with ``make crossings`` on commit
-314df12. The run was stopped before it finished, and its record is in
-``doc/crossings.rst``. The cases below were found there.
+specification's ranges allow were run with ``make crossings``, first on commit
+314df12 (stopped before it finished) and then whole on commit 7520765, and
+each case below was then run alone after its fix. The record of the final
+design is ``doc/crossings.rst``. The mended crossings stay in CI through
+``signoff/crossed.toml``, with the bench that failed there.
 
 .. list-table::
    :header-rows: 1
@@ -182,15 +184,31 @@ specification's ranges allow were run with ``make crossings`` on commit
      - severity
      - fix
      - covered by
-   * - At ss, wcs, 1.08 V, 105 C the input noise is 8.89 nV/rtHz against 8. The Gm cell and TIA alone give 6.19 nV/rtHz there (``.noise`` to the TIA output), so the biquad adds 6.4 nV/rtHz at the input, against 3.9 nV/rtHz in the budget at typ
+   * - At ss, wcs, 1.08 V, 105 C the narrow in-band IM3 is -52.95 dBc against -55. The biquad's sinks at node X sit 2 mV over their saturation voltage there, and the swing at X takes them out of it
      - serious
-     - none yet; the row stands on the pending list
-     - ``noise`` bench at that crossing
-   * - At the same crossing the narrow in-band IM3 is -52.95 dBc against -55
+     - sinks at W/L 40 and their replica alike, 84 mV over saturation there (-67.35 dBc)
+     - ``im3_narrow`` at that crossing in ``signoff/crossed.toml``
+   * - At the same crossing the input noise is 8.89 nV/rtHz against 8. The biquad adds 6.4 nV/rtHz at the input against 3.9 in the budget, from its OTA (folding sinks and short loads, mostly flicker), R2 and its sinks, and the Gm gain falls to 19.2 dB there
      - serious
-     - none yet; the row stands on the pending list
-     - ``im3_narrow`` bench at that crossing
-   * - With the extracted OTA every chain operating point needs a 100 us start-up transient, which makes a stability run about 30 CPU minutes at a slow corner, and the crossing run could not finish
+     - none: three attempts gave 8.69, 8.53 and 8.14 nV/rtHz (the last on the schematic). A quieter OTA and a Gm bias that holds gm R_f at 10 there are needed, and the row stands on the pending list
+     - ``noise`` at that crossing in ``signoff/crossed.toml``
+   * - At ss, bcs, 1.08 V, -40 C the stability bench stopped in its start-up operating point (100 ns steps)
+     - serious
+     - 50 ns steps in every bench's start-up operating point
+     - ``stability`` at that crossing in ``signoff/crossed.toml``
+   * - Common-mode loop margins of 47.3 to 48.8 deg at ff, bcs, 1.08 V, 105 C and ss, bcs, 1.08 V, -40 C, because the tail's gate-drain capacitance moves ibp with the output common mode and the tail current then works against the CMFB
+     - serious
+     - 3.9 pF from ibp to VDD in the OTA: 58.0 deg worst over the corners and crossings
+     - ``stability`` at those crossings in ``signoff/crossed.toml``, and ``signoff/ota.toml``
+   * - Gm bias loop margin of 49.7 deg at ff, bcs, 1.32 V, -40 C
      - minor
-     - none yet; the unfinished runs stand on the pending list
-     - ``make crossings``
+     - a 0.6 kohm zero resistor in series with the loop's 20 pF: 79.7 deg there
+     - ``stability`` at that crossing in ``signoff/crossed.toml``
+   * - At ss, bcs, 1.08 V, -40 C a source common-mode step to 0.40 VDD recovers in 66 us and one to 0 in 59 us, against 20. The TIA OTA's CMFB sense node keeps the charge that it took during the step, because its settle-gated return is too weak when cold, and the trim integrator runs to the rail against it
+     - serious
+     - RECOVERY_FIX
+     - ``cmstep`` at that crossing in ``signoff/crossed.toml``
+   * - With the extracted OTA every chain operating point needed a 100 us start-up transient, so a stability run took about 30 CPU minutes at a slow corner and the first crossing run could not finish
+     - minor
+     - a deck keeps its first operating point as nodesets and finds the later ones by Newton's method (29 s for the stability bench at typ)
+     - every chain bench in CI

@@ -211,20 +211,18 @@ because extraction numbers the fingers as it finds them. It reads the tail
 and pair margins from one probe finger of each, whose terminals follow the
 amplifier's own node voltages.
 
-With the extracted OTA, Newton's method fails to find the chain's operating
-point at every corner, and gmin and source stepping end in NaN or in a
-spurious state with the settle timer held low. Every bench gives the settle
-timer a nodeset, and where Newton's method fails, the operating point is the
-end of a 100 us start-up with a 10 us supply ramp in 100 ns steps (50 ns in
-the im3 and cmstep benches), with no stepping before it. The chain has then
-powered up with `settle` low. ngspice's own short fallback left `settle` high
-with the Gm gates and quasi-floating gates shorted. Each analysis finds its
-own operating point in this way. The stability and loop benches print no
-margin when their operating point has `settle` high.
-
-Each operating point that falls back to the start-up transient costs about
-35 s of CPU at typ and 60 s at slow_cold, and the stability bench finds 25
-of them. It is the longest run, near 30 CPU minutes at a slow corner.
+Newton's method does not find the chain's operating point from a cold start,
+with the schematic OTA or the extracted one, and gmin stepping stalls where
+gmin outweighs the pseudo-resistors of the quasi-floating gates. Each deck's
+first operating point is therefore the end of a 100 us start-up with a 10 us
+supply ramp in 50 ns steps, and every bench gives the settle timer a nodeset.
+A deck that runs more than one analysis then writes every node of that point
+and loads itself again with them as nodesets (`benches/keep_op.sh`), so each
+later analysis finds its operating point by Newton's method in a few
+iterations, in both modes. The copy has no transient fallback, so an operating
+point that Newton's method cannot find stops the run. The stability bench
+takes about 30 s at typ in this way, against 19 minutes when every analysis
+went through the start-up transient.
 
 ## 5. Own rows
 
