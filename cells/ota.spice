@@ -108,15 +108,16 @@ xcm_psrc    cm_pg     ibp       vdd       vdd      sg13_lv_pmos w=0.3u  l=2u    
 xcm_prep    cm_pg     cm_pg     ibn       vss      sg13_lv_nmos w=5u    l=1u    ng=1   $ weak inversion replica
 xcm_pseudo  cm_cap    cm_pg     ibn       vss      sg13_lv_nmos w=0.15u l=20u   ng=1   $ same pseudo-resistor as the output gates
 
-* While settle is high, a pseudo-resistor 15 times stronger returns cm_cap to
-* ibn, so the charge that the supply ramp leaves there is gone when settle
-* falls and the trim starts from its settled value. It is weak enough to keep
-* the fast loop closed, where a plain switch let the chain's common mode
-* oscillate at typ. The switch sits on the cm_cap side, because a floating
-* node between it and ibn stopped the operating point from converging at
-* slow_cold.
+* While settle is high, xcm_switch ties cm_cap to ibn through a triode NMOS
+* of about 1 Mohm, which empties the charge that the supply ramp or a
+* common-mode alarm leaves there. A pseudo-resistor here pumped cm_cap up
+* instead, since it conducts hard below ibn and only nanoamperes above. The
+* resistance keeps the fast loop closed, where a plain switch let the chain's
+* common mode oscillate at typ. The switch sits on the cm_cap side, because a
+* floating node between it and ibn stopped the operating point from
+* converging at slow_cold.
 xcm_switch  cm_cap    settle    cm_return vss      sg13_lv_nmos w=0.5u  l=0.5u  ng=1   $ as the QFG reset
-xcm_restore cm_return cm_pg     ibn       vss      sg13_lv_nmos w=0.45u l=4u    ng=1   $ 15 x xcm_pseudo, a few us on cm_cap
+xcm_restore cm_return vdd       ibn       vss      sg13_lv_nmos w=0.15u l=30u   ng=1   $ 0.5 to 2 Mohm over corners, under 1 us on cm_cap
 
 * The slow trim integrates the remaining common-mode error on xtr_cap and
 * removes the offset left by the fixed and fast shares.

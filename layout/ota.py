@@ -64,7 +64,7 @@ DEVICES = {
     "cm_amp":      ("nmos", 12,    1,    3,  "r0",       "cmfb_out cm_cap vss vss"),
     "cm_prep":     ("nmos", 5,     1,    1,  "r0",       "cm_pg cm_pg ibn vss"),
     "cm_switch":   ("nmos", 0.5,   0.5,  1,  "r0",       "cm_cap settle cm_return vss"),
-    "cm_restore":  ("nmos", 0.45,  4,    1,  "r0",       "cm_return cm_pg ibn vss"),
+    "cm_restore":  ("nmos", 0.15,  30,   1,  "r0",       "cm_return vdd ibn vss"),
     "cm_pseudo":   ("nmos", 0.15,  20,   1,  "r0",       "cm_cap cm_pg ibn vss"),
     "tr_tail_a":   ("nmos", 0.4,   4,    1,  "r0",       "tr_tail_a ibn vss vss"),
     "tr_sense_p":  ("nmos", 2,     4,    1,  "r0",       "trim senp tr_tail_a vss"),
