@@ -204,9 +204,9 @@ design is ``doc/crossings.rst``. The mended crossings stay in CI through
      - minor
      - a 0.6 kohm zero resistor in series with the loop's 20 pF: 79.7 deg there
      - ``stability`` at that crossing in ``signoff/crossed.toml``
-   * - At ss, bcs, 1.08 V, -40 C a source common-mode step to 0.40 VDD recovers in 66 us and one to 0 in 59 us, against 20. The TIA OTA's CMFB sense node keeps the charge that it took during the step, because its settle-gated return is too weak when cold, and the trim integrator runs to the rail against it
+   * - At ss, bcs, 1.08 V, -40 C a source common-mode step to 0.40 VDD recovers in 66 us and one to 0 in 59 us, against 20. The TIA OTA's CMFB sense node keeps the charge that it took during the step, because its settle-gated return was a pseudo-resistor, which conducts hard below ibn and only nanoamperes above, and the trim integrator runs to the rail against it
      - serious
-     - RECOVERY_FIX
+     - the return is a triode NMOS with its gate on VDD (0.5 to 2 Mohm over the corners, under 1 us on the sense node): 7.7 us worst at that crossing
      - ``cmstep`` at that crossing in ``signoff/crossed.toml``
    * - With the extracted OTA every chain operating point needed a 100 us start-up transient, so a stability run took about 30 CPU minutes at a slow corner and the first crossing run could not finish
      - minor

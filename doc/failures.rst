@@ -492,3 +492,7 @@ crossing (``signoff sim crossings/binquad.toml BENCH --corner CROSSING``).
    * - Third attempt: 8.14 nV/rtHz on the schematic
      - the second, and in the OTA the fixed and trim loads at l = 1 um and the folding sinks at l = 2 um with the same W/L, against their flicker
      - not drawn, because the schematic already misses. With 20 % more Gm current as well the crossing gives 7.53 nV/rtHz, but the gain at typ rises to 21.1 dB against its limit of 21.5
+   * - At ss, bcs, 1.08 V, -40 C a source common-mode step to 0.40 VDD recovered in 66.1 us and one to 0 in 58.9 us (own row, at most 20)
+     - the step trips the low alarm, and while settle is high the TIA OTA's CMFB sense node cm_cap dips to 0.08 V and then charges to 0.52 V against its settled 0.41 V. Its settle-gated return was a pseudo-resistor, which conducts hard below ibn and only nanoamperes above, so it pumped cm_cap up rather than back. After settle fell cm_cap kept its 110 mV for about 60 us, the trim integrator ran to the rail against it, and the TIA output common mode sat 100 to 240 mV low
+     - the return is a long NMOS with its gate on VDD (w 0.15 um, l 30 um), 0.5 to 2 Mohm over the corners, which empties cm_cap in under 1 us and keeps the fast loop closed (commit 68012ca): 7.7 us worst of the eight steps at that crossing, 4.0 us for the step to 0.40 VDD
+
