@@ -69,6 +69,7 @@ def test_marks():
 @pytest.mark.parametrize("code, output, reason", [
     (2, "SIGNOFF ERROR: deck failed", "exit status 2"),
     (0, "nothing printed\n", "printed no figure"),
+    (1, "op skew_sf: ngspice: Error: timestep too small\nrow op_tail_margin, not measured: 1 of 1 runs gave no value\n", "exit status 1"),
 ])
 def test_failed_runs_are_recorded(monkeypatch, tmp_path, code, output, reason):
     def fake(argv, **kwargs):
@@ -106,3 +107,20 @@ def test_figures_read_back_from_logs(tmp_path, monkeypatch):
     assert found == [] and "not measured" in failure
     assert crossings.from_log("noise", "slow_cold_bcs") == ({}, None)
     assert crossings.logged_revision() == "0000000"
+
+
+def test_missed_row_is_judged_not_failed(monkeypatch, tmp_path):
+    output = ("noise slow_hot_low_wcs: vn_1mhz_nv=8.8747\n"
+              "row noise, missed on the schematic: 8.874723 nV/rtHz (at most 8) at slow_hot_low_wcs\n")
+
+    def fake(argv, **kwargs):
+        return subprocess.CompletedProcess(argv, 1, output, "")
+    monkeypatch.setattr(crossings.subprocess, "run", fake)
+    monkeypatch.setattr(crossings, "BUILD", str(tmp_path))
+    monkeypatch.setattr(crossings, "ROOT", Path("/"))
+    found, failure = crossings.run("noise", "slow_hot_low_wcs", [])
+    assert failure is None and found == [{"vn_1mhz_nv": [8.8747]}]
+    row = {"name": "noise", "figure": "noise.vn_1mhz_nv", "max": 8, "file": "x"}
+    results = {("noise", "slow_hot_low_wcs"): (found, failure)}
+    assert crossings.cell(row, "slow_hot_low_wcs", results) == "**8.875 MISS**"
+

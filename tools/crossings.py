@@ -113,12 +113,21 @@ def run(bench, corner, rows):
     log.parent.mkdir(parents=True, exist_ok=True)
     log.write_text(shlex.join(argv) + "\n" + done.stdout + done.stderr)
     found = figures(done.stdout, bench)
-    if done.returncode != 0:
+    # A missed row also ends signoff sim with status 1. Its figure is then
+    # judged here, and only a run that failed counts as a failure.
+    if done.returncode != 0 and (done.returncode != 1 or trouble(done.stdout + done.stderr)):
         last = (done.stdout + done.stderr).strip().splitlines()[-1:] or ["no output"]
         return found, f"exit status {done.returncode}: {last[0]}"
     if not found:
         return found, "printed no figure"
     return found, None
+
+
+def trouble(text):
+    """Lines of signoff's output that say a run failed, rather than that a row missed."""
+    return [line for line in text.splitlines()
+            if "not measured" in line or "ngspice: Error" in line or "SIGNOFF ERROR" in line
+            or line.startswith("Traceback")]
 
 
 def logged_revision():
@@ -134,10 +143,9 @@ def from_log(bench, corner):
         return {}, None
     text = log.read_text()
     found = figures(text, bench)
-    trouble = [line for line in text.splitlines()
-               if "not measured" in line or "ngspice: Error" in line or line.startswith("Traceback")]
-    if trouble:
-        return found, f"as logged: {trouble[0].strip()}"
+    lines = trouble(text)
+    if lines:
+        return found, f"as logged: {lines[0].strip()}"
     if not found:
         return found, "printed no figure"
     return found, None
