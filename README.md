@@ -170,7 +170,7 @@ writes `build/gds/ota.gds` (`make layout`).
 | tia | cells/tia.spice | OTA, R_f, C_f banks, sinks at the virtual grounds |
 | biquad | cells/biquad.spice | OTA, R1 to R3, C1 and C2 banks, sinks at node X |
 | gm_cell | cells/gm_cell.spice | coupling capacitors, rhigh bias resistors, pre-charge switches, inverters |
-| ota | cells/ota.spice | folded PMOS pair, class-AB QFG output, Miller and nulling R, CMFB |
+| ota | cells/ota.spice | folded PMOS pair, class-AB QFG output, Miller and nulling R, CMFB with a settle-gated return of its sense node, tail-gate hold capacitor |
 | cap_bank | cells/cap_bank.spice | switched cap_cmim units, wide-mode tie and gate inverter |
 | bias | cells/bias.spice | constant-gm core and start-up, settle timer, dividers, replica loops, input common-mode loop, common-mode alarm |
 
@@ -244,15 +244,34 @@ budgets the worst case.
 
 `signoff/pending` lists every row not met and every part not built yet. The
 chain model with its agreement row, its benches and its planted fault are not
-built. They belong to the next release. The crossing at ss, wcs, 1.08 V and
-105 C misses the input noise and the narrow in-band IM3, and most crossing
-runs are not made yet (section 1).
+built. They belong to the next release.
 
-The decks were mended after the CI run that made the tables, so the
-stability, cmstep and im3 benches and the CMFB fault have not yet run whole
-through CI in their present form. The CI run also takes far longer than its
-30-minute aim, because every operating point with the extracted OTA falls
-back to a start-up transient.
+The input noise at the crossing ss, wcs, 1.08 V, 105 C is 8.87 nV/rtHz against
+8, and three attempts have not brought it under (best 8.53 nV/rtHz extracted,
+8.14 on the schematic). The biquad adds 6.4 nV/rtHz at the input there, most
+of it from its OTA, whose folding sinks and short loads outweigh its input
+pair, and the Gm gain falls to 19.2 dB, so everything after the Gm cell is
+referred through 9.0 in place of 10. Meeting the row needs a folded stage
+whose pair carries more of its current and a Gm bias that holds gm R_f at 10
+there. The row runs in CI through `signoff/crossed.toml` and stands on the
+pending list with its attempts.
+
+These were seen in the crossing work and are not held by any row yet.
+
+- The drawn OTA's coupling capacitances are not mirrored (for example outn to
+  pseudo_g 5.8 fF against 0.06 fF from outp), although its devices,
+  junctions and totals to ground are. At ss, wcs, 1.08 V, 105 C this turns
+  0.75 % of the TIA's differential swing into common mode and gives a
+  second harmonic of -73 dBc at the output, against -109 dBc on the
+  schematic. It moves the IM3 by 0.6 dB.
+- The Gm cell's own third-order product is about 7 dB worse with the
+  extracted OTA than with the schematic at that crossing (-67.5 against
+  -74.8 dBc at the Gm output). The cause is not found.
+- The TIA's sinks sit at the edge of saturation at that crossing (0.296 V
+  against 0.290 V). Their drain is a virtual ground, so this is harmless
+  now, but no row holds the sinks' headroom.
+- The OTA's noise is over its budget at typ too (2.9 nV/rtHz in the biquad
+  position and 1.6 in the TIA, input-referred, against 1.5 and 0.9).
 
 Some block targets of the plan are not reached. No row holds them. The first four were measured while the blocks were
 designed, with block benches that are not part of this release.
