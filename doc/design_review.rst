@@ -115,7 +115,7 @@ figures come from the startup and cmstep benches at slow_cold on commit
      - ``cmstep`` bench at steps of +-1, +-2 and +-5 % of VDD and to 0 and VDD, ``cm_recovery`` row, ``icm_pm`` row, every corner
    * - The CMFB sense node keeps the charge that it takes during the supply ramp, so the trim sits at its limit and the start-up takes 92.1 us at slow_cold with the 100 us ramp
      - serious
-     - while ``settle`` is high a second pseudo-resistor, 15 times stronger and biased like the first, returns the sense node to ibn, so the sense node and the trim start from their settled values when ``settle`` falls
+     - while ``settle`` is high a return device ties the sense node to ibn, so the sense node and the trim start from their settled values when ``settle`` falls. It was first a pseudo-resistor 15 times stronger than the sense node's own, and is now a triode NMOS of 0.5 to 2 Mohm, because the pseudo-resistor pumped the node up after a common-mode step (section 1.5)
      - ``startup`` row at ramps of 1 and 100 us and source common modes of 0 and VDD, every corner, and the crossings
    * - The start-up criterion held each QFG gate within 10 mV of its bias node while the op row allows 30 mV, so a legal leakage offset would never count as settled
      - minor

@@ -361,7 +361,7 @@ steps were mended. The start-up figures are for the 100 us ramp.
      - the sense node returns to ibn while ``settle`` is high (the three attempts below). On commit 4fd201a the startup bench gives 39.9 us at slow_cold with the 100 us ramp, and 43.2 us with the 1 us ramp, where the settle timer sets the figure
    * - First attempt: a settle-gated NMOS of 0.15 by 10 um from the sense node to ibn gave 39.9 us at slow_cold, but at typ with the 1 us ramp the chain's common mode oscillated with a 7 us period and ``settle`` never fell
      - at typ the switch's low resistance opened the fast loop over a wide band, the common-mode loops oscillated, and each swing of the TIA's input common mode below the lower alarm tap restarted the timer
-     - a return device gated from the pseudo-resistor's own bias (cm_pg) at 15 times its W / L, so its resistance follows the pseudo-resistor over the corners, in series with a settle switch
+     - a return device gated from the pseudo-resistor's own bias (cm_pg) at 15 times its W / L, so its resistance follows the pseudo-resistor over the corners, in series with a settle switch. It was later replaced by a triode NMOS with its gate on VDD (section 1.9)
    * - Second attempt: the operating point failed at slow_cold, and ngspice's transient fallback left ``settle`` high
      - the inner node between the return device on the sense node and the switch on ibn floated while ``settle`` was low
      - the switch on the sense node and the return device on ibn, so the inner node follows ibn
