@@ -29,43 +29,36 @@ bench simulates its extracted netlist in both positions.
 
 The tables below give the worst figure at each corner. They were printed by
 `tools/results_table.py` from the values of the run of `.ci/run` on a clean
-clone of commit 314df12 (2026-12-20), which ended in `SIGNOFF FAIL` for the
-deck faults described below the first table. Every chain figure simulates the extracted
-OTA in both the TIA and the biquad, while the Gm cell, the bias block and the
-banks are schematics with estimated wire loads. The netlist column says so for
-each row.
+clone of commit 5cfe499 (2026-12-20), which ended with `SIGNOFF OPEN` for the
+chain, `SIGNOFF OPEN` for the kept crossings and `SIGNOFF PASS` for the drawn
+OTA, and exit status 0. Every chain figure simulates the extracted OTA in both
+the TIA and the biquad, while the Gm cell, the bias block and the banks are
+schematics with estimated wire loads. The netlist column says so for each row.
 
 | Figure | Limit | Netlist | typ | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| Passband gain at 100 kHz, narrow (dB) | 18.5 to 21.5 | extracted ota, rest schematic | 20.02 | 19.75 | 19.98 |
-| Passband gain at 100 kHz, wide (dB) | 18.5 to 21.5 | extracted ota, rest schematic | 20.02 | 19.75 | 19.98 |
-| -3 dB corner, narrow (MHz) | 3 to 5 | extracted ota, rest schematic | 3.84 | 3.20 | 4.62 |
-| Wide over narrow corner | 2.4 to 2.6 | extracted ota, rest schematic | 2.512 | 2.508 | 2.510 |
-| In-band IM3, narrow (dBc) | at most -55 | extracted ota, rest schematic | -68.9 | -69.3 | -62.5 |
-| In-band IM3, wide (dBc) | at most -55 | extracted ota, rest schematic | -72.6 | -68.3 | -68.4 |
-| Out-of-band IIP3 (dBVp) | at least -10 | extracted ota, rest schematic | 8.7 | 3.1 | 13.5 |
-| Input noise at 1 MHz (nV/rtHz) | at most 8 | extracted ota, rest schematic | 6.72 | 6.42 | 7.32 |
+| Passband gain at 100 kHz, narrow (dB) | 18.5 to 21.5 | extracted ota, rest schematic | 20.01 | 19.74 | 19.97 |
+| Passband gain at 100 kHz, wide (dB) | 18.5 to 21.5 | extracted ota, rest schematic | 20.01 | 19.74 | 19.97 |
+| -3 dB corner, narrow (MHz) | 3 to 5 | extracted ota, rest schematic | 3.83 | 3.18 | 4.68 |
+| Wide over narrow corner | 2.4 to 2.6 | extracted ota, rest schematic | 2.511 | 2.507 | 2.508 |
+| In-band IM3, narrow (dBc) | at most -55 | extracted ota, rest schematic | -71.6 | -67.7 | -69.5 |
+| In-band IM3, wide (dBc) | at most -55 | extracted ota, rest schematic | -70.9 | -67.8 | -69.6 |
+| Out-of-band IIP3 (dBVp) | at least -10 | extracted ota, rest schematic | 8.6 | 3.1 | 14.2 |
+| Input noise at 1 MHz (nV/rtHz) | at most 8 | extracted ota, rest schematic | 6.83 | 6.55 | 7.37 |
 | Supply current (mA) | at most 10, typ only | extracted ota, rest schematic | 5.13 |  |  |
-| Selectivity, 1 MHz over 20 MHz (dB) | at least 30 | extracted ota, rest schematic | 42.2 | 46.8 | 37.2 |
-| TIA differential phase margin (deg) | at least 50 | extracted ota, rest schematic | 64.2* | 68.4* | 56.2* |
-| TIA common-mode phase margin (deg) | at least 50 | extracted ota, rest schematic | 57.7* | 58.7* | 53.2* |
-| Biquad differential phase margin (deg) | at least 50 | extracted ota, rest schematic | 64.4* | 66.3* | 60.3* |
-| Biquad common-mode phase margin (deg) | at least 50 | extracted ota, rest schematic | 53.0* | 54.1* | 50.4* |
-| Start-up settling, worst case (us) | at most 100 | extracted ota, rest schematic | 18.8 | 43.2 | 11.5 |
+| Selectivity, 1 MHz over 20 MHz (dB) | at least 30 | extracted ota, rest schematic | 42.2 | 46.9 | 37.2 |
+| TIA differential phase margin (deg) | at least 50 | extracted ota, rest schematic | 64.3 | 69.0 | 56.2 |
+| TIA common-mode phase margin (deg) | at least 50 | extracted ota, rest schematic | 69.6 | 71.3 | 66.9 |
+| Biquad differential phase margin (deg) | at least 50 | extracted ota, rest schematic | 64.6 | 66.9 | 60.3 |
+| Biquad common-mode phase margin (deg) | at least 50 | extracted ota, rest schematic | 63.2 | 64.3 | 61.1 |
+| Start-up settling, worst case (us) | at most 100 | extracted ota, rest schematic | 18.7 | 43.2 | 11.5 |
 
-Cells marked * were read from the margins and recovery times that the
-stability and cmstep benches wrote to their logs in that run, because the
-benches gave the sign-off no value there. The stability bench made its
-figures after its first analysis, so its closing print could not find them.
-The cmstep bench's operating point stopped at typ with a time step too small,
-and so did one of the eight mismatch samples of the narrow IM3. These deck
-faults are mended in the commit that follows this table, which has not been
-run whole through CI in this session. The recovery at typ has no figure yet.
-
-Every other row of the specification is met at every corner except the
-model's agreement row, whose bench is not built yet. The stretch rows for
-in-band IM3 at typ (-62 dBc) are met, at -68.9 dBc narrow and -72.6 dBc wide.
-The SFDR stretch row needs the model and is not measured.
+Every row of the specification is met at every corner except the model's
+agreement row, whose bench is not built yet. The stretch rows for in-band
+IM3 at typ (-62 dBc) are met, at -71.6 dBc narrow and -70.9 dBc wide. The
+SFDR stretch row needs the model and is not measured. The supply current is
+held at typ by the specification and runs from 3.12 mA (slow_cold) to 8.19 mA
+(fast_hot), as the own row below shows.
 
 The rows of the project's own configuration hold the headroom, the bias
 errors, the bias loops, the recovery from source common-mode steps and the
@@ -74,15 +67,15 @@ supply current at every corner. They are described in section 5.
 | Figure | Limit | Netlist | typ | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | OTA tail margin over saturation (mV) | at least 30 | extracted ota, rest schematic | 219 | 150 | 284 |
-| OTA pair margin over saturation (mV) | at least 30 | extracted ota, rest schematic | 409 | 492 | 289 |
+| OTA pair margin over saturation (mV) | at least 30 | extracted ota, rest schematic | 407 | 490 | 287 |
 | QFG gate offset from its bias (mV) | at most 30 | extracted ota, rest schematic | 1.46 | 3.86 | 0.53 |
 | Stage input common mode error (mV) | at most 15 | extracted ota, rest schematic | 3.6 | 3.0 | 4.1 |
-| Gm leftover current (uA) | at most 4.5 | extracted ota, rest schematic | 0.79 | 0.36 | 2.62 |
-| Sink replica loop phase margin (deg) | at least 50 | extracted ota, rest schematic | 68.9* | 68.4* | 72.3* |
-| Gm bias loop phase margin (deg) | at least 50 | extracted ota, rest schematic | 56.7* | 58.3* | 56.7* |
-| Input common-mode loop phase margin (deg) | at least 50 | extracted ota, rest schematic | 73.0* | 69.0* | 78.9* |
-| Recovery after a common-mode step (us) | at most 20 | extracted ota, rest schematic | no value | 13.0* | 5.4* |
-| Supply current at every corner (mA) | at most 10 | extracted ota, rest schematic | 5.13 | 3.11 | 8.19 |
+| Gm leftover current (uA) | at most 4.5 | extracted ota, rest schematic | 0.79 | 0.35 | 2.62 |
+| Sink replica loop phase margin (deg) | at least 50 | extracted ota, rest schematic | 81.9 | 82.2 | 81.6 |
+| Gm bias loop phase margin (deg) | at least 50 | extracted ota, rest schematic | 84.6 | 86.6 | 82.3 |
+| Input common-mode loop phase margin (deg) | at least 50 | extracted ota, rest schematic | 73.1 | 69.1 | 78.9 |
+| Recovery after a common-mode step (us) | at most 20 | extracted ota, rest schematic | 7.4 | 13.0 | 5.4 |
+| Supply current at every corner (mA) | at most 10 | extracted ota, rest schematic | 5.13 | 3.12 | 8.19 |
 
 The drawn OTA is judged on its own by `signoff/ota.toml`, which runs the
 kit's DRC and LVS on its layout and Tian's probe in the TIA's loops around its
@@ -90,39 +83,46 @@ extracted netlist, with the real bias block, Gm cell and biquad around it.
 
 | Figure | Limit | Netlist | typ | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| Extracted OTA, TIA differential loop margin, worse mode (deg) | at least 50 | extracted | 64.2 | 68.4 | 56.2 |
-| Extracted OTA, TIA common-mode loop margin, worse mode (deg) | at least 50 | extracted | 57.7 | 58.7 | 53.2 |
+| Extracted OTA, TIA differential loop margin (deg) | at least 50 | layout | 64.3 | 69.0 | 56.2 |
+| Extracted OTA, TIA common-mode loop margin (deg) | at least 50 | layout | 69.6 | 71.3 | 66.9 |
 
-These figures come from `signoff run signoff/ota.toml` on a clean clone of
-commit 5865fd0, which ended in `SIGNOFF PASS` in 6.5 minutes. It found zero
-DRC errors and an LVS match, an area of 72,716 um2 (653.6 by 111.3 um), and
-the planted layout fault `pair_well_on_vdd` caught by LVS. An earlier run on
-commit 0bff326 found 1,624 fF of wiring capacitance in the extraction.
+In the same run `signoff/ota.toml` found zero DRC errors and an LVS match, an
+area of 75,616 um2 (679.6 by 111.3 um), and the planted layout fault
+`pair_well_on_vdd` caught by LVS. The planted circuit faults
+`cmfb_sign_inverted` and `no_core_startup` were caught by the chain's
+configuration.
 
 The layout is shown in `doc/ota_layout.png` (made by `make layout-png`). The
 input pair is an ABBA common centroid with dummies in its own n-well, tied to
 the tail. The folding sinks, the loads, the output halves, the QFG and Miller
 capacitors and the nulling resistors are mirrored about the amplifier's axis.
 
-Mismatch is drawn with signoff's fixed seeds at typ, eight samples.
-The seven narrow IM3 samples that gave a figure lie from -70.5
-to -68.3 dBc, and the corner ratios of all eight lie from 2.510 to 2.513.
-The eighth sample gives -68.1 dBc with the mended im3 deck (`signoff sim`
-of the im3 bench at typ with eight samples, commit f8493e2). In the extracted OTA every finger is a device of its own with
-its own draw. The bank units are one instance each with `m`, and such copies
-share one draw, so a bank's capacitance error is that of a single unit rather
-than the average over its units. The ratio's mismatch figure is therefore
-pessimistic.
+Mismatch is drawn with signoff's fixed seeds at typ, eight samples, in the
+same run. The narrow IM3 of the eight samples lies from -72.2 to -70.1 dBc,
+and the corner ratio from 2.510 to 2.513. In the extracted OTA every finger is
+a device of its own with its own draw. The bank units are one instance each
+with `m`, and such copies share one draw, so a bank's capacitance error is
+that of a single unit rather than the average over its units. The ratio's
+mismatch figure is therefore pessimistic.
 
 The crossings of process, passives, supply and temperature that the
 specification allows beyond the sign-off corners are recorded in
-`doc/crossings.rst`. The crossing run on commit 314df12 was stopped before
-it finished, because every operating point now takes a 100 us start-up
-transient. Its finished runs (ac, noise, op and the narrow im3 at two
-crossings, and startup at one) meet every row that they measure at ss, bcs,
-1.08 V, -40 C, with start-up in 23.9 us. At ss, wcs, 1.08 V, 105 C they miss the input noise
-(8.89 nV/rtHz against 8) and the narrow in-band IM3 (-52.95 dBc against -55),
-which stand on the pending list with the runs that were not made.
+`doc/crossings.rst`, from `make crossings` on commit 8cde029 (the circuits of
+the CI run). Every row that those benches measure is met at all seven
+crossings, with start-up in 23.9 us at worst and common-mode recovery in 9.1
+us at worst, except the input noise at ss, wcs, 1.08 V, 105 C (8.87 nV/rtHz
+against 8), which is on the pending list after three attempts (section 6).
+The crossings where a run stopped or a row missed keep the bench that failed
+there in CI, through `signoff/crossed.toml`. In the CI run above they gave the
+figures below (worst over the crossings named).
+
+| Figure | Limit | Crossings | Worst |
+|---|---|---|---|
+| Stage loop margins, four loops, both modes (deg) | at least 50 | ss bcs 1.08 V -40 C, ff bcs 1.08 V 105 C, ff bcs 1.32 V -40 C | 54.3 (TIA differential, ff bcs 1.32 V -40 C) |
+| Bias loop margins, three loops (deg) | at least 50 | the same | 66.1 (input common mode, ff bcs 1.32 V -40 C) |
+| Recovery after a common-mode step (us) | at most 20 | ss bcs 1.08 V -40 C | 7.7 |
+| In-band IM3, narrow (dBc) | at most -55 | ss wcs 1.08 V 105 C | -67.4 |
+| Input noise at 1 MHz (nV/rtHz) | at most 8 | ss wcs 1.08 V 105 C | 8.87, not met |
 
 ## 2. Setting up and running
 
@@ -144,12 +144,15 @@ make test
 
 `make signoff` runs the chain's whole sign-off (every corner, the mismatch
 samples and the planted faults), and `bash .ci/run` is what CI runs. It signs
-off both configurations, `signoff/binquad.toml` for the chain and
-`signoff/ota.toml` for the drawn OTA. The run of `.ci/run` on commit 314df12 took
-55 minutes for the chain's rows alone, shared with a crossing run for its
-first 20 minutes, and more with the faults and the OTA, against the 30
-minutes that CI aims at. Nearly all of it is the start-up transient that
-stands in for each operating point.
+off three configurations: `signoff/binquad.toml` for the chain,
+`signoff/crossed.toml` for the crossings kept in CI and `signoff/ota.toml`
+for the drawn OTA. The run of `.ci/run` on commit 5cfe499 took 47 minutes on
+8 cores (2,829 s), against the 30 minutes that CI aims at. The chain's rows
+took 30 minutes of it and its two planted faults 11, the kept crossings 5 and
+the OTA 2. A helper's simulations shared the machine during its first 15
+minutes. Most of the time goes to the transients of the start-up, cmstep, im3
+and oob benches, and to the start-up fault, which reruns the start-up row at
+every corner.
 
 `make crossings` runs the chain's shorter benches once at each crossing corner
 of `crossings/binquad.toml`, the combinations of process, passives, supply and
@@ -282,7 +285,10 @@ designed, with block benches that are not part of this release.
 | OTA supply current with CMFB | at most 2.2 mA | 2.23 mA at fast_hot, schematic |
 | Gm inverter noise, input-referred at 1 MHz | 4.0 nV/rtHz | 4.3 nV/rtHz at typ |
 | input high-pass corner | near 4 kHz | about 1.3 kHz, with 27 pF coupling for the gate divider |
-| OTA phase margin at typ, differential and common mode | at least 60 deg | 57.7 deg common mode and 64.2 deg differential, TIA position, extracted (run on 5865fd0) |
+
+The plan's OTA phase margin of 60 deg at typ is now met, at 64.3 deg
+differential and 69.6 deg common mode in the TIA position (extracted, CI run
+on 5cfe499).
 
 The planted fault that removes the core's start-up device is caught at typ and
 slow_cold. At fast_hot the core starts from leakage without it.
