@@ -208,15 +208,19 @@ by the `binquad` package (`python3 -m binquad.measure`).
 | cmstep | binquad | source common-mode steps from 0.45 VDD by +-1, +-2 and +-5 % of VDD and to 0 and VDD after settle, 200 us (eight runs) |
 | loop | ota | Tian's probe in the TIA's differential and common-mode loops around the extracted OTA, both modes |
 
+`signoff/crossed.toml` runs the stability, cmstep, noise and narrow-only im3
+benches at the crossings named in section 1.
+
 The intercept is given only where the two levels agree within 1 dB, so that
 the product is known to be cubic. The op bench cannot name the OTA's devices,
 because extraction numbers the fingers as it finds them. It reads the tail
 and pair margins from one probe finger of each, whose terminals follow the
 amplifier's own node voltages.
 
-Newton's method does not find the chain's operating point from a cold start,
-with the schematic OTA or the extracted one, and gmin stepping stalls where
-gmin outweighs the pseudo-resistors of the quasi-floating gates. Each deck's
+Newton's method does not find the chain's operating point from a cold start.
+gmin stepping carries the schematic through at typ, but with the extracted OTA
+it stalls where gmin outweighs the pseudo-resistors of the quasi-floating
+gates. Each deck's
 first operating point is therefore the end of a 100 us start-up with a 10 us
 supply ramp in 50 ns steps, and every bench gives the settle timer a nodeset.
 A deck that runs more than one analysis then writes every node of that point
