@@ -13,9 +13,8 @@
 #
 # The banks' switched plates and switch gates move with the mode pin, so they
 # get no nodeset. With them, Newton's method failed in the wide mode at
-# slow_cold. The copy has no
-# transient fallback, so an operating point that Newton's method cannot find
-# stops the run. Where Newton's method had failed first, ngspice's fallback
+# slow_cold. The copy has no transient fallback, so an operating point that
+# Newton's method cannot find stops the run. Where Newton's method had failed first, ngspice's fallback
 # found the right node voltages but left ac with a wrong linearization (the
 # stage loops of the stability bench without a unity crossing).
 set -e
