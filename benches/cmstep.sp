@@ -4,7 +4,7 @@ Binquad cmstep bench
 * ------------------------------------------------------------------
 .include ../cells/binquad.spice
 
-.param incm=0.45 target=0 tend=200u
+.param incm=0.45 target=0 tend=100u
 
 * supplies and mode pin
 vdd   vdd  0  {vdd}
@@ -25,12 +25,21 @@ cadcn outn 0 2p
 .nodeset v(xdut.xbias.timer)=1.0
 
 * As in the startup bench, the step collapsed at a settle edge with a 1 pA
-* current tolerance and a 100 ns maximum step.
+* current tolerance, and on an earlier circuit with a 100 ns maximum step. On
+* this one, 100 ns and 30 ns steps give the same recovery within 10 ns (step
+* to 0 at ss, bcs, 1.08 V, -40 C). 100 us judge a recovery of up to 20 us and
+* hold it for 80 us more.
 .options abstol=1e-11
-.tran 20n {tend} 0 30n
+.tran 20n {tend} 0 100n
 
 .control
 set num_threads=1
+
+* The start-up operating point, polished by Newton's method from its nodes
+op
+wrnodev keep_op.ic
+shell sh $ROOT/benches/keep_op.sh
+source keep_op.cir
 
 run
 

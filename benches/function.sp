@@ -30,7 +30,16 @@ cadcn outn 0 2p
 
 .control
 set num_threads=1
-tran 0.5n 6u 0 0.5n
+
+* The start-up operating point, polished by Newton's method from its nodes
+op
+wrnodev keep_op.ic
+shell sh $ROOT/benches/keep_op.sh
+source keep_op.cir
+
+* 1.5 us to settle and a 1 us window. At typ a window from 1 to 2 us gives the
+* figure of one from 2 to 6 us within 0.001 dB; 1 ns steps moved it 0.1 dB.
+tran 0.5n 2.5u 0 0.5n
 write function.raw v(outp) v(outn) v(inp) v(inn)
 .endc
 .end

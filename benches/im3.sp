@@ -43,6 +43,9 @@ source keep_op.cir
 * mode and tones by alter
 
 * size each tone for 0.3 V peak differential at the output, then run
+* 5 us to settle and a 5 us window, which holds whole periods of both tones
+* and both products. At typ, 4 ns steps give the 2 ns steps' figure within
+* 0.01 dB, and reltol 1e-5 moves it by under 0.01 dB.
 * narrow_only=1 leaves the wide mode out, for sweeps outside sign-off
 foreach level 0 1
   if $level = 0 or narrow_only = 0
@@ -62,7 +65,7 @@ foreach level 0 1
     alter @vp2[sin] = [ 0 $&half2 1.2meg ]
     alter @vn1[sin] = [ 0 $&minus1 1.0meg ]
     alter @vn2[sin] = [ 0 $&minus2 1.2meg ]
-    tran 2n 15u 0 2n
+    tran 4n 10u 0 4n
     if $level = 0
       write im3_narrow.raw v(outp) v(outn)
     else

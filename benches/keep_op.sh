@@ -3,10 +3,11 @@
 # keep_op.sh   deck again, with its operating point as nodesets
 # ------------------------------------------------------------------
 #
-# Run by a deck in its signoff run folder, after its first op and
-# wrnodev keep_op.ic. Newton's method fails on the chain from a cold start,
-# so that op is the start-up transient, and from every node of it Newton's
-# method converges in a few iterations. The deck that signoff wrote (run.sp)
+# Run by a deck in its signoff run folder, after its first op (in the
+# startup bench, after its supply ramp) and wrnodev keep_op.ic. Newton's
+# method fails on the chain from a cold start, so that op is the start-up
+# transient, and from every node of it Newton's method converges in a few
+# iterations. The deck that signoff wrote (run.sp)
 # is copied without its control section, hints and end card, with the
 # nodesets added. The seed and the cards are unchanged, so the mismatch draw
 # is the same.

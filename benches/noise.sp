@@ -29,6 +29,13 @@ cadcn outn 0 2p
 
 .control
 set num_threads=1
+
+* The start-up operating point, polished by Newton's method from its nodes
+op
+wrnodev keep_op.ic
+shell sh $ROOT/benches/keep_op.sh
+source keep_op.cir
+
 noise v(outp,outn) vsrc lin 1 1meg 1meg
 setplot noise1
 let vn_density = mean(inoise_spectrum)

@@ -55,6 +55,13 @@ xpair_bq      pbp_d  pbp_g  pbp_s  pbp_s  finger_probe  w=12u l=1u
 
 .control
 set num_threads=1
+
+* The start-up operating point, polished by Newton's method from its nodes
+op
+wrnodev keep_op.ic
+shell sh $ROOT/benches/keep_op.sh
+source keep_op.cir
+
 save all
 save @n.xtail_tia.xfinger.nsg13_lv_pmos[vds] @n.xtail_tia.xfinger.nsg13_lv_pmos[vdss]
 save @n.xtail_bq.xfinger.nsg13_lv_pmos[vds] @n.xtail_bq.xfinger.nsg13_lv_pmos[vdss]

@@ -6,7 +6,7 @@ Binquad startup bench
 
 .param ramp_us=1 incm=0.5
 .param core_stuck=5.9m
-.param tend={ramp_us*1u + 150u}
+.param tend={ramp_us*1u + 110u}
 
 * supply ramp and mode pin
 vdd   vdd  0  dc {vdd} pwl(0 0 {ramp_us*1u} {vdd})
@@ -32,21 +32,31 @@ cadcn outn 0 2p
 .nodeset v(xdut.xbias.timer)=1.0
 
 * The step collapsed at the settle edge at typ and fast_hot with a 1 pA
-* current tolerance, and at typ with a 50 ns maximum step.
+* current tolerance, and at typ with a 50 ns maximum step on an earlier
+* circuit. On this one, 100 ns steps give the 30 ns steps' settling within
+* 10 ns at typ (1 and 100 us ramps). 110 us after the ramp judge a settling of
+* up to 100 us and leave 10 us for the idle current.
 .options abstol=1e-11
-.tran 50n {tend} 0 30n uic
+.tran 50n {tend} 0 100n uic
 
 .control
 set num_threads=1
 
-* supply ramp from zero
+* supply ramp from zero. Under uic, Newton's method alone returns at once; the
+* configuration's start-up operating point would run a whole start-up first,
+* which this run does not use (same figures at typ without it).
+optran 1 0 0 0 100u 10u
 run
 set ramp = $curplot
 
 * Each QFG gate is judged against its bias node plus its own offset in the
 * operating point, which holds the pseudo-resistor's leakage. The offset rather
 * than the level is taken, so a transient fallback of the operating point
-* gives the bias node itself.
+* gives the bias node itself. Newton's method finds it from the run's last
+* point.
+wrnodev keep_op.ic
+shell sh $ROOT/benches/keep_op.sh
+source keep_op.cir
 op
 set reference = $curplot
 let qfg_tia_p = v(xdut.xtia.xota.qfg_p) - v(xdut.xtia.xota.qfg_bias)
