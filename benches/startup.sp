@@ -49,55 +49,64 @@ optran 1 0 0 0 100u 10u
 run
 set ramp = $curplot
 
-* Each QFG gate is judged against its bias node plus its own offset in the
-* operating point, which holds the pseudo-resistor's leakage. The offset rather
-* than the level is taken, so a transient fallback of the operating point
-* gives the bias node itself. Newton's method finds it from the run's last
-* point.
-wrnodev keep_op.ic
-shell sh $ROOT/benches/keep_op.sh
-source keep_op.cir
-op
-set reference = $curplot
-let qfg_tia_p = v(xdut.xtia.xota.qfg_p) - v(xdut.xtia.xota.qfg_bias)
-let qfg_tia_n = v(xdut.xtia.xota.qfg_n) - v(xdut.xtia.xota.qfg_bias)
-let qfg_biquad_p = v(xdut.xbiquad.xota.qfg_p) - v(xdut.xbiquad.xota.qfg_bias)
-let qfg_biquad_n = v(xdut.xbiquad.xota.qfg_n) - v(xdut.xbiquad.xota.qfg_bias)
-setplot $ramp
-
-* each node against its reference in the same run
+* each group but the QFG gates against its reference in the same run
 let vcc = v(vdd)
 let gm_bad = (abs(v(xdut.xgm.gate_np) - v(xdut.vbn)) gt 3m) or (abs(v(xdut.xgm.gate_nn) - v(xdut.vbn)) gt 3m)
 let gm_bad = gm_bad or (abs(v(xdut.xgm.gate_pp) - v(xdut.vbp)) gt 3m) or (abs(v(xdut.xgm.gate_pn) - v(xdut.vbp)) gt 3m)
-let qfg_bad = (abs(v(xdut.xtia.xota.qfg_p) - v(xdut.xtia.xota.qfg_bias) - {$reference}.qfg_tia_p) gt 10m)
-let qfg_bad = qfg_bad or (abs(v(xdut.xtia.xota.qfg_n) - v(xdut.xtia.xota.qfg_bias) - {$reference}.qfg_tia_n) gt 10m)
-let qfg_bad = qfg_bad or (abs(v(xdut.xbiquad.xota.qfg_p) - v(xdut.xbiquad.xota.qfg_bias) - {$reference}.qfg_biquad_p) gt 10m)
-let qfg_bad = qfg_bad or (abs(v(xdut.xbiquad.xota.qfg_n) - v(xdut.xbiquad.xota.qfg_bias) - {$reference}.qfg_biquad_n) gt 10m)
 let icm_bad = (abs((v(xdut.vgp) + v(xdut.vgn)) / 2 - v(xdut.vicm)) gt 30m) or (abs((v(xdut.xbiquad.vgp) + v(xdut.xbiquad.vgn)) / 2 - v(xdut.vicm)) gt 30m)
 let ocm_bad = (abs((v(xdut.tp) + v(xdut.tn)) / 2 - vcc / 2) gt 10m) or (abs((v(outp) + v(outn)) / 2 - vcc / 2) gt 10m)
 let core_bad = v(xdut.xbias.core_rb) lt vecmax(v(par_stuck))
 let release_bad = v(xdut.settle) gt vcc / 2
-let bad = gm_bad or qfg_bad or icm_bad or ocm_bad or core_bad or release_bad
+let others_bad = gm_bad or icm_bad or ocm_bad or core_bad or release_bad
 
 * last moment each group was off, counted from the end of the ramp
 let ramp_end = vecmax(v(par_ramp)) * 1e-6
 let final = length(time) - 1
 let gm_us = (vecmax(time * gm_bad) - ramp_end) * 1e6
-let qfg_us = (vecmax(time * qfg_bad) - ramp_end) * 1e6
 let icm_us = (vecmax(time * icm_bad) - ramp_end) * 1e6
 let ocm_us = (vecmax(time * ocm_bad) - ramp_end) * 1e6
 let core_us = (vecmax(time * core_bad) - ramp_end) * 1e6
 let release_us = (vecmax(time * release_bad) - ramp_end) * 1e6
-print gm_us qfg_us icm_us ocm_us core_us release_us
-let settle_us = (vecmax(time * bad) - ramp_end) * 1e6
-if settle_us < 0
-  let settle_us = 0
-end
-let ends_bad = bad[final]
-if ends_bad > 0
+print gm_us icm_us ocm_us core_us release_us
+
+* A chain that has not settled has no figure, and its operating point is not
+* looked for: from a core that never started, Newton's method fails.
+let others_end_bad = others_bad[final]
+if others_end_bad > 0
   echo "not settled at the end of the run"
 else
-  print settle_us
+  * Each QFG gate is judged against its bias node plus its own offset in the
+  * operating point, which holds the pseudo-resistor's leakage. The offset
+  * rather than the level is taken, so a transient fallback of the operating
+  * point gives the bias node itself. Newton's method finds it from the run's
+  * last point.
+  wrnodev keep_op.ic
+  shell sh $ROOT/benches/keep_op.sh
+  source keep_op.cir
+  op
+  set reference = $curplot
+  let qfg_tia_p = v(xdut.xtia.xota.qfg_p) - v(xdut.xtia.xota.qfg_bias)
+  let qfg_tia_n = v(xdut.xtia.xota.qfg_n) - v(xdut.xtia.xota.qfg_bias)
+  let qfg_biquad_p = v(xdut.xbiquad.xota.qfg_p) - v(xdut.xbiquad.xota.qfg_bias)
+  let qfg_biquad_n = v(xdut.xbiquad.xota.qfg_n) - v(xdut.xbiquad.xota.qfg_bias)
+  setplot $ramp
+  let qfg_bad = (abs(v(xdut.xtia.xota.qfg_p) - v(xdut.xtia.xota.qfg_bias) - {$reference}.qfg_tia_p) gt 10m)
+  let qfg_bad = qfg_bad or (abs(v(xdut.xtia.xota.qfg_n) - v(xdut.xtia.xota.qfg_bias) - {$reference}.qfg_tia_n) gt 10m)
+  let qfg_bad = qfg_bad or (abs(v(xdut.xbiquad.xota.qfg_p) - v(xdut.xbiquad.xota.qfg_bias) - {$reference}.qfg_biquad_p) gt 10m)
+  let qfg_bad = qfg_bad or (abs(v(xdut.xbiquad.xota.qfg_n) - v(xdut.xbiquad.xota.qfg_bias) - {$reference}.qfg_biquad_n) gt 10m)
+  let qfg_us = (vecmax(time * qfg_bad) - ramp_end) * 1e6
+  print qfg_us
+  let bad = others_bad or qfg_bad
+  let settle_us = (vecmax(time * bad) - ramp_end) * 1e6
+  if settle_us < 0
+    let settle_us = 0
+  end
+  let ends_bad = bad[final]
+  if ends_bad > 0
+    echo "not settled at the end of the run"
+  else
+    print settle_us
+  end
 end
 
 * idle current over the last 10 us
