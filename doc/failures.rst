@@ -514,7 +514,7 @@ the project, not kept), except where ``signoff sim`` is named.
      - fix
    * - CI took 47 minutes (2,829 s) on 5cfe499 and 45 minutes (2,706 s) on 046d73b, against 30
      - 76 chain runs each began with the configuration's 100 us start-up transient in 50 ns steps (about 32 s of a cmstep run at typ, alone). The startup bench ran that start-up once more before its uic ramp, which does not use it, and a third time for its QFG reference. The startup and cmstep transients ran 150 us after the ramp and 200 us after the step in 30 ns steps where the rows judge 100 and 20 us, im3 ran 15 us a mode in 2 ns steps and function 6 us. The two other configurations waited for the chain's, whose fault reruns kept only four cores busy
-     - every deck polishes the start-up point by Newton's method from its nodes (below), so the start-up runs 50 us; the startup bench runs Newton's method alone before its ramp (which returns at once under uic), takes its reference by Newton's method from the ramp's last point, and runs 110 us after the ramp in 100 ns steps; cmstep runs 100 us in 100 ns steps; im3 runs 10 us in 4 ns steps with a 5 us window; function 2.5 us with a 1 us window; ``.ci/run`` runs the chain's configuration on every core and the other two beside it on two. Figures, alone at typ: startup with a 100 us ramp 212 to 82 s (settling 15.119 to 15.116 us), im3 275 to 126 s, cmstep to 0 V 100 to 64 s (recovery 5.916 to 5.911 us)
+     - every deck polishes the start-up point by Newton's method from its nodes (below), so the start-up runs 50 us; the startup bench runs Newton's method alone before its ramp (which returns at once under uic), takes its reference by Newton's method from the ramp's last point, and runs 110 us after the ramp in 100 ns steps; cmstep runs 100 us in 100 ns steps; im3 runs 10 us in 4 ns steps with a 5 us window; function 2.5 us with a 1 us window; ``.ci/run`` runs the chain's configuration on every core and the other two beside it on two. Figures, alone at typ: startup with a 100 us ramp 212 to 82 s (settling 15.119 to 15.116 us), im3 275 to 126 s, cmstep to 0 V 100 to 64 s (recovery 5.916 to 5.911 us). The CI run on c31387d took 18.5 minutes (1,113 s)
    * - The decks with one analysis (op, noise, function, cmstep) took the start-up transient's last point as their operating point, and the startup bench took its QFG reference from it, though slow nodes had not settled by 100 us
      - the pseudo-resistors and the 108 us input time constant
      - the polished point is the exact one. The op bench's QFG offset at typ is 0.16 mV there against 1.46 mV before, and its Gm leftover current 1.10 against 0.79 uA; cmstep's recovery after the step to 0 at ss, bcs, 1.08 V, -40 C is 3.84 us against 4.36 us; the startup bench's settling at fast_hot with the 1 us ramp is 10.88 us against 11.50 us (only the QFG group moved). The ac figures at slow_cold and the stability margins at ss, bcs, 1.08 V, -40 C did not move in the fourth digit with the 50 us start-up
@@ -523,4 +523,16 @@ the project, not kept), except where ``signoff sim`` is named.
      - it stops before the supply reaches its range, and the start-up row is met there (6.9 us after the ramp). It takes 6,900 of that run's 8,950 time points
    * - In the CI run on 508e658 the planted fault ``no_core_startup`` was not caught: at typ and slow_cold its startup runs stopped with an ngspice error, which signoff counts as no value rather than a failed row
      - the reference operating point was looked for by Newton's method from the ramp's last point, where the core had never started, and Newton's method failed there
-     - the bench looks for the reference only when every group but the QFG gates has settled at the end of the run; otherwise it prints that the chain has not settled and gives no figure, as before. With the fault applied to a copy, ``signoff sim`` of the startup bench at typ gave no figure in all four runs and no error, and without it the figures above
+     - the bench looks for the reference only when every group but the QFG gates has settled at the end of the run; otherwise it prints that the chain has not settled and gives no figure, as before. With the fault applied to a copy, ``signoff sim`` of the startup bench at typ gave no figure in all four runs and no error, and without it 18.74 and 15.12 us as before. The CI run on c31387d caught the fault again
+
+The shortened transients were checked at typ as in section 1.5, from the
+decks of the CI run on 5cfe499 run by hand. The im3 bench in 4 ns steps over
+10 us, measured over its last 5 us, gave -71.536 and -70.803 dBc (narrow and
+wide) at reltol 1e-4, -71.534 and -70.799 dBc at 1e-5, and -71.535 and -70.802
+dBc in 2 ns steps; 8 ns steps gave -71.555 and -70.819 dBc. In the 15 us
+record of that CI run, 5 us windows ending at 10 and at 15 us differ by 0.12
+dB, so the figure carries that much from where the window falls. The function
+bench's 6 us record of that run gives 42.2256 dB over 1 us windows from 1 to 2
+us and from 5 to 6 us and over the 4 us window. The bench as it now stands
+gave 42.2277 dB at typ in the CI run on c31387d, and 42.2259 dB with that
+run's deck at reltol 1e-5.

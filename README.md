@@ -29,7 +29,7 @@ bench simulates its extracted netlist in both positions.
 
 The tables below give the worst figure at each corner. They were printed by
 `tools/results_table.py` from the values of the run of `.ci/run` on a clean
-clone of commit 5cfe499 (2026-12-20), which ended with `SIGNOFF OPEN` for the
+clone of commit c31387d (2026-12-20), which ended with `SIGNOFF OPEN` for the
 chain, `SIGNOFF OPEN` for the kept crossings and `SIGNOFF PASS` for the drawn
 OTA, and exit status 0. Every chain figure simulates the extracted OTA in both
 the TIA and the biquad, while the Gm cell, the bias block and the banks are
@@ -41,23 +41,23 @@ schematics with estimated wire loads. The netlist column says so for each row.
 | Passband gain at 100 kHz, wide (dB) | 18.5 to 21.5 | extracted ota, rest schematic | 20.01 | 19.74 | 19.97 |
 | -3 dB corner, narrow (MHz) | 3 to 5 | extracted ota, rest schematic | 3.83 | 3.18 | 4.68 |
 | Wide over narrow corner | 2.4 to 2.6 | extracted ota, rest schematic | 2.511 | 2.507 | 2.508 |
-| In-band IM3, narrow (dBc) | at most -55 | extracted ota, rest schematic | -71.6 | -67.7 | -69.5 |
-| In-band IM3, wide (dBc) | at most -55 | extracted ota, rest schematic | -70.9 | -67.8 | -69.6 |
+| In-band IM3, narrow (dBc) | at most -55 | extracted ota, rest schematic | -71.5 | -67.6 | -69.5 |
+| In-band IM3, wide (dBc) | at most -55 | extracted ota, rest schematic | -70.8 | -67.7 | -69.6 |
 | Out-of-band IIP3 (dBVp) | at least -10 | extracted ota, rest schematic | 8.6 | 3.1 | 14.2 |
-| Input noise at 1 MHz (nV/rtHz) | at most 8 | extracted ota, rest schematic | 6.83 | 6.55 | 7.37 |
-| Supply current (mA) | at most 10, typ only | extracted ota, rest schematic | 5.13 |  |  |
+| Input noise at 1 MHz (nV/rtHz) | at most 8 | extracted ota, rest schematic | 6.84 | 6.55 | 7.37 |
+| Supply current (mA) | at most 10, typ only | extracted ota, rest schematic | 5.11 |  |  |
 | Selectivity, 1 MHz over 20 MHz (dB) | at least 30 | extracted ota, rest schematic | 42.2 | 46.9 | 37.2 |
 | TIA differential phase margin (deg) | at least 50 | extracted ota, rest schematic | 64.3 | 69.0 | 56.2 |
 | TIA common-mode phase margin (deg) | at least 50 | extracted ota, rest schematic | 69.6 | 71.3 | 66.9 |
 | Biquad differential phase margin (deg) | at least 50 | extracted ota, rest schematic | 64.6 | 66.9 | 60.3 |
 | Biquad common-mode phase margin (deg) | at least 50 | extracted ota, rest schematic | 63.2 | 64.3 | 61.1 |
-| Start-up settling, worst case (us) | at most 100 | extracted ota, rest schematic | 18.7 | 43.2 | 11.5 |
+| Start-up settling, worst case (us) | at most 100 | extracted ota, rest schematic | 18.7 | 43.2 | 10.9 |
 
 Every row of the specification is met at every corner except the model's
 agreement row, whose bench is not built yet. The stretch rows for in-band
-IM3 at typ (-62 dBc) are met, at -71.6 dBc narrow and -70.9 dBc wide. The
+IM3 at typ (-62 dBc) are met, at -71.5 dBc narrow and -70.8 dBc wide. The
 SFDR stretch row needs the model and is not measured. The supply current is
-held at typ by the specification and runs from 3.12 mA (slow_cold) to 8.19 mA
+held at typ by the specification and runs from 3.09 mA (slow_cold) to 8.19 mA
 (fast_hot), as the own row below shows.
 
 The rows of the project's own configuration hold the headroom, the bias
@@ -68,14 +68,14 @@ supply current at every corner. They are described in section 5.
 |---|---|---|---|---|---|
 | OTA tail margin over saturation (mV) | at least 30 | extracted ota, rest schematic | 219 | 150 | 284 |
 | OTA pair margin over saturation (mV) | at least 30 | extracted ota, rest schematic | 407 | 490 | 287 |
-| QFG gate offset from its bias (mV) | at most 30 | extracted ota, rest schematic | 1.46 | 3.86 | 0.53 |
+| QFG gate offset from its bias (mV) | at most 30 | extracted ota, rest schematic | 0.16 | 0.22 | 0.21 |
 | Stage input common mode error (mV) | at most 15 | extracted ota, rest schematic | 3.6 | 3.0 | 4.1 |
-| Gm leftover current (uA) | at most 4.5 | extracted ota, rest schematic | 0.79 | 0.35 | 2.62 |
+| Gm leftover current (uA) | at most 4.5 | extracted ota, rest schematic | 1.10 | 0.48 | 3.19 |
 | Sink replica loop phase margin (deg) | at least 50 | extracted ota, rest schematic | 81.9 | 82.2 | 81.6 |
 | Gm bias loop phase margin (deg) | at least 50 | extracted ota, rest schematic | 84.6 | 86.6 | 82.3 |
 | Input common-mode loop phase margin (deg) | at least 50 | extracted ota, rest schematic | 73.1 | 69.1 | 78.9 |
-| Recovery after a common-mode step (us) | at most 20 | extracted ota, rest schematic | 7.4 | 13.0 | 5.4 |
-| Supply current at every corner (mA) | at most 10 | extracted ota, rest schematic | 5.13 | 3.12 | 8.19 |
+| Recovery after a common-mode step (us) | at most 20 | extracted ota, rest schematic | 7.1 | 11.6 | 5.4 |
+| Supply current at every corner (mA) | at most 10 | extracted ota, rest schematic | 5.11 | 3.09 | 8.19 |
 
 The drawn OTA is judged on its own by `signoff/ota.toml`, which runs the
 kit's DRC and LVS on its layout and Tian's probe in the TIA's loops around its
@@ -98,7 +98,7 @@ the tail. The folding sinks, the loads, the output halves, the QFG and Miller
 capacitors and the nulling resistors are mirrored about the amplifier's axis.
 
 Mismatch is drawn with signoff's fixed seeds at typ, eight samples, in the
-same run. The narrow IM3 of the eight samples lies from -72.2 to -70.1 dBc,
+same run. The narrow IM3 of the eight samples lies from -72.1 to -70.0 dBc,
 and the corner ratio from 2.510 to 2.513. In the extracted OTA every finger is
 a device of its own with its own draw. The bank units are one instance each
 with `m`, and such copies share one draw, so a bank's capacitance error is
@@ -108,7 +108,8 @@ mismatch figure is therefore pessimistic.
 The crossings of process, passives, supply and temperature that the
 specification allows beyond the sign-off corners are recorded in
 `doc/crossings.rst`, from `make crossings` on commit 8cde029 (the circuits of
-the CI run). Every row that those benches measure is met at all seven
+the CI run, with the benches as they were before the changes of Design
+failures, section 1.10). Every row that those benches measure is met at all seven
 crossings, with start-up in 23.9 us at worst and common-mode recovery in 9.1
 us at worst, except the input noise at ss, wcs, 1.08 V, 105 C (8.87 nV/rtHz
 against 8), which is on the pending list after three attempts (section 6).
@@ -120,9 +121,9 @@ figures below (worst over the crossings named).
 |---|---|---|---|
 | Stage loop margins, four loops, both modes (deg) | at least 50 | ss bcs 1.08 V -40 C, ff bcs 1.08 V 105 C, ff bcs 1.32 V -40 C | 54.3 (TIA differential, ff bcs 1.32 V -40 C) |
 | Bias loop margins, three loops (deg) | at least 50 | the same | 66.1 (input common mode, ff bcs 1.32 V -40 C) |
-| Recovery after a common-mode step (us) | at most 20 | ss bcs 1.08 V -40 C | 7.7 |
+| Recovery after a common-mode step (us) | at most 20 | ss bcs 1.08 V -40 C | 7.2 |
 | In-band IM3, narrow (dBc) | at most -55 | ss wcs 1.08 V 105 C | -67.4 |
-| Input noise at 1 MHz (nV/rtHz) | at most 8 | ss wcs 1.08 V 105 C | 8.87, not met |
+| Input noise at 1 MHz (nV/rtHz) | at most 8 | ss wcs 1.08 V 105 C | 8.88, not met |
 
 ## 2. Setting up and running
 
@@ -145,14 +146,16 @@ make test
 `make signoff` runs the chain's whole sign-off (every corner, the mismatch
 samples and the planted faults), and `bash .ci/run` is what CI runs. It signs
 off three configurations: `signoff/binquad.toml` for the chain,
-`signoff/crossed.toml` for the crossings kept in CI and `signoff/ota.toml`
-for the drawn OTA. The run of `.ci/run` on commit 5cfe499 took 47 minutes on
-8 cores (2,829 s), against the 30 minutes that CI aims at. The chain's rows
-took 30 minutes of it and its two planted faults 11, the kept crossings 5 and
-the OTA 2. A helper's simulations shared the machine during its first 15
-minutes. Most of the time goes to the transients of the start-up, cmstep, im3
-and oob benches, and to the start-up fault, which reruns the start-up row at
-every corner.
+`signoff/crossed.toml` for the crossings kept in CI and `signoff/ota.toml` for
+the drawn OTA. The chain's configuration may use every core, and the other two
+run beside it, one after the other, two runs at a time (`signoff run -j 2`);
+each log is printed whole when its run has ended. The run of `.ci/run` on a
+clean clone of commit c31387d took 18.5 minutes on 8 cores (1,113 s,
+2026-12-20), against the 30 minutes that CI aims at: the tests and the layout
+11 s, the chain's configuration 1,102 s (its rows 803 s and its two planted
+faults 298 s), and beside it the kept crossings 444 s and the OTA 126 s. The
+run on 5cfe499 had taken 47 minutes. Design failures, section 1.10, says what
+was shortened and what each change moved.
 
 `make crossings` runs the chain's shorter benches once at each crossing corner
 of `crossings/binquad.toml`, the combinations of process, passives, supply and
@@ -199,13 +202,13 @@ by the `binquad` package (`python3 -m binquad.measure`).
 |---|---|---|
 | ac | binquad | .ac in both modes: passband gain, -3 dB corners and their ratio |
 | noise | binquad | .noise in the narrow mode, source resistance noiseless |
-| im3 | binquad | two tones at 1.0 and 1.2 MHz sized for 1.2 Vpp out, both modes, 15 us each |
+| im3 | binquad | two tones at 1.0 and 1.2 MHz sized for 1.2 Vpp out, both modes, 10 us each in 4 ns steps, the last 5 us measured |
 | oob | binquad | tones at 20 and 38 MHz, -30 and then -24 dBVp each on a held 0.25 ns step, and .ac at 2 MHz for the referral |
-| function | binquad | 1 MHz at -40 dBVp beside a 20 MHz blocker at -20 dBVp |
+| function | binquad | 1 MHz at -40 dBVp beside a 20 MHz blocker at -20 dBVp, 2.5 us in 0.5 ns steps, the last 1 us measured |
 | stability | binquad | Tian's probe in four stage loops, both modes, and in the three bias loops |
-| startup | binquad | supply ramps of 1 and 100 us from zero with uic, source common mode 0, 0.5 and 1 VDD (five runs), QFG gates against an operating point of the same deck |
+| startup | binquad | supply ramps of 1 and 100 us from zero with uic, source common mode 0, 0.5 and 1 VDD (five runs), 110 us after the ramp, QFG gates against an operating point of the same deck |
 | op | binquad | settled transient: headroom from probe fingers of the tail and pair, QFG offsets, Vicm error, Gm leftover current |
-| cmstep | binquad | source common-mode steps from 0.45 VDD by +-1, +-2 and +-5 % of VDD and to 0 and VDD after settle, 200 us (eight runs) |
+| cmstep | binquad | source common-mode steps from 0.45 VDD by +-1, +-2 and +-5 % of VDD and to 0 and VDD after settle, 100 us (eight runs) |
 | loop | ota | Tian's probe in the TIA's differential and common-mode loops around the extracted OTA, both modes |
 
 `signoff/crossed.toml` runs the stability, cmstep, noise and narrow-only im3
@@ -220,16 +223,19 @@ amplifier's own node voltages.
 Newton's method does not find the chain's operating point from a cold start.
 gmin stepping carries the schematic through at typ, but with the extracted OTA
 it stalls where gmin outweighs the pseudo-resistors of the quasi-floating
-gates. Each deck's
-first operating point is therefore the end of a 100 us start-up with a 10 us
-supply ramp in 50 ns steps, and every bench gives the settle timer a nodeset.
-A deck that runs more than one analysis then writes every node of that point
-and loads itself again with them as nodesets (`benches/keep_op.sh`), so each
-later analysis finds its operating point by Newton's method in a few
+gates. Each deck's first operating point is therefore the end of a 50 us
+start-up with a 10 us supply ramp in 50 ns steps, and every bench gives the
+settle timer a nodeset. Every deck then writes every node of that point and
+loads itself again with them as nodesets (`benches/keep_op.sh`), so each
+analysis finds the exact operating point by Newton's method in a few
 iterations, in both modes. The copy has no transient fallback, so an operating
-point that Newton's method cannot find stops the run. The stability bench
-takes about 30 s at typ in this way, against 19 minutes when every analysis
-went through the start-up transient.
+point that Newton's method cannot find stops the run. signoff notes for each
+bench that an operating point converged only by ngspice's transient fallback:
+that is the start-up point, which every deck polishes in this way. The startup
+bench alone starts from zero with uic, and finds its QFG reference by Newton's
+method from the last point of its ramp, once the chain has settled. The
+stability bench takes about 30 s at typ in this way, against 19 minutes when
+every analysis went through the start-up transient.
 
 ## 5. Own rows
 
@@ -253,8 +259,9 @@ budgets the worst case.
 chain model with its agreement row, its benches and its planted fault are not
 built. They belong to the next release.
 
-The input noise at the crossing ss, wcs, 1.08 V, 105 C is 8.87 nV/rtHz against
-8, and three attempts have not brought it under (best 8.53 nV/rtHz extracted,
+The input noise at the crossing ss, wcs, 1.08 V, 105 C is 8.88 nV/rtHz against
+8 (CI run on c31387d; 8.87 before every deck polished its operating point),
+and three attempts have not brought it under (best 8.53 nV/rtHz extracted,
 8.14 on the schematic). The biquad adds 6.4 nV/rtHz at the input there, most
 of it from its OTA, whose folding sinks and short loads outweigh its input
 pair, and the Gm gain falls to 19.2 dB, so everything after the Gm cell is
@@ -263,7 +270,8 @@ whose pair carries more of its current and a Gm bias that holds gm R_f at 10
 there. The row runs in CI through `signoff/crossed.toml` and stands on the
 pending list with its attempts.
 
-These were seen in the crossing work and are not held by any row yet.
+These were seen in the crossing work and in the work on CI time, and are not
+held by any row yet.
 
 - The drawn OTA's coupling capacitances are not mirrored (for example outn to
   pseudo_g 5.8 fF against 0.06 fF from outp), although its devices,
@@ -279,6 +287,14 @@ These were seen in the crossing work and are not held by any row yet.
   now, but no row holds the sinks' headroom.
 - The OTA's noise is over its budget at typ too (2.9 nV/rtHz in the biquad
   position and 1.6 in the TIA, input-referred, against 1.5 and 0.9).
+- During the 100 us supply ramp at fast_hot with the source common mode at
+  VDD, both stages' output common modes oscillate at 3 to 7 MHz with 0.4 to
+  0.55 V peak to peak while VDD rises from 0.58 to 0.76 V (44.5 to 58 us into
+  the ramp). It stops before the supply reaches its range, and the chain then
+  settles 6.9 us after the ramp, but the cause is not traced (Design
+  failures, section 1.10). Seen in the startup bench's deck of that corner
+  from the CI run on 5cfe499, run by hand with the bench changes of c31387d
+  and its output written; no row looks at the ramp itself.
 
 Some block targets of the plan are not reached. No row holds them. The first four were measured while the blocks were
 designed, with block benches that are not part of this release.
@@ -292,7 +308,7 @@ designed, with block benches that are not part of this release.
 
 The plan's OTA phase margin of 60 deg at typ is now met, at 64.3 deg
 differential and 69.6 deg common mode in the TIA position (extracted, CI run
-on 5cfe499).
+on c31387d).
 
 The planted fault that removes the core's start-up device is caught at typ and
 slow_cold. At fast_hot the core starts from leakage without it.
