@@ -519,7 +519,7 @@ the project, not kept), except where ``signoff sim`` is named.
      - the pseudo-resistors and the 108 us input time constant
      - the polished point is the exact one. The op bench's QFG offset at typ is 0.16 mV there against 1.46 mV before, and its Gm leftover current 1.10 against 0.79 uA; cmstep's recovery after the step to 0 at ss, bcs, 1.08 V, -40 C is 3.84 us against 4.36 us; the startup bench's settling at fast_hot with the 1 us ramp is 10.88 us against 11.50 us (only the QFG group moved). The ac figures at slow_cold and the stability margins at ss, bcs, 1.08 V, -40 C did not move in the fourth digit with the 50 us start-up
    * - Seen, not mended: at fast_hot with the 100 us ramp and the source common mode at VDD, both stages' output common modes oscillate at 3 to 7 MHz with 0.4 to 0.55 V peak to peak from 44.5 to 58 us, while VDD rises from 0.58 to 0.76 V
-     - not traced yet. ``settle`` follows VDD during the ramp, so the OTAs' QFG gates are tied to their bias and their CMFB sense nodes to their return while it runs
+     - traced as far as the OTAs' common-mode loops: in both OTAs the CMFB sense node and the load gate (``cm_cap``, ``cmfb_out``) swing 0.25 to 0.36 V and the tail 0.1 to 0.2 V, while vbn, vbp, vocm, the core and the OTA bias current nodes move under 25 mV and vicm and the TIA sink gates up to 36 mV. ``settle`` follows VDD during the ramp, so the QFG gates are tied to their bias and the sense nodes to their return while it runs. Which of the two coupled loops starts it, and why only at 0.58 to 0.76 V, is not traced (the same deck at c31387d run by hand to 10 us after the ramp with these nodes written)
      - it stops before the supply reaches its range, and the start-up row is met there (6.9 us after the ramp). It takes 6,900 of that run's 8,950 time points
    * - In the CI run on 508e658 the planted fault ``no_core_startup`` was not caught: at typ and slow_cold its startup runs stopped with an ngspice error, which signoff counts as no value rather than a failed row
      - the reference operating point was looked for by Newton's method from the ramp's last point, where the core had never started, and Newton's method failed there

@@ -291,8 +291,10 @@ held by any row yet.
   VDD, both stages' output common modes oscillate at 3 to 7 MHz with 0.4 to
   0.55 V peak to peak while VDD rises from 0.58 to 0.76 V (44.5 to 58 us into
   the ramp). It stops before the supply reaches its range, and the chain then
-  settles 6.9 us after the ramp, but the cause is not traced (Design
-  failures, section 1.10). Seen in the startup bench's deck of that corner
+  settles 6.9 us after the ramp. It is in the OTAs' common-mode loops (the
+  CMFB sense nodes swing 0.25 to 0.36 V while the bias block's outputs move
+  36 mV at most), but which loop starts it is not traced (Design failures,
+  section 1.10). Seen in the startup bench's deck of that corner
   from the CI run on 5cfe499, run by hand with the bench changes of c31387d
   and its output written; no row looks at the ramp itself.
 
