@@ -21,7 +21,7 @@ rsp   cm   inp 50
 rsn   cm   inn 50
 
 * the chain as in the top cell, with the probe between the TIA's OTA and its feedback network
-xbias    vocm vicm vbn vbn vbp vsink vsink vsink_tia vsink_tia ibp1 ibn1 ibp2 ibn2 vgp vgn settle vdd 0  bias
+xbias    vocm vicm vbn vbn vbp vfeed vfeed vsink vsink vsink_tia vsink_tia ibp1 ibn1 ibp2 ibn2 vgp vgn settle vdd 0  bias
 xgm      inp inn vgp vgn vbn vbp settle vdd 0  gm_cell
 xtia     vgp vgn top ton tfp tfn vocm vicm vsink_tia ibp1 ibn1 settle wide vdd 0  tia
 xbiquad  tfn tfp outp outn outp outn vocm vicm vsink ibp2 ibn2 settle wide vdd 0  biquad

@@ -17,7 +17,7 @@ rsp   cm   inp 50
 rsn   cm   inn 50
 
 * the chain as in the top cell, with a probe between each OTA output and its feedback network
-xbias    vocm vicm ndrv vbn vbp sdrv vsink idrv vsink_tia ibp1 ibn1 ibp2 ibn2 vgp vgn settle vdd 0  bias
+xbias    vocm vicm ndrv vbn vbp fdrv vfeed sdrv vsink idrv vsink_tia ibp1 ibn1 ibp2 ibn2 vgp vgn settle vdd 0  bias
 xgm      inp inn vgp vgn vbn vbp settle vdd 0  gm_cell
 xtia     vgp vgn top ton tfp tfn vocm vicm vsink_tia ibp1 ibn1 settle wide vdd 0  tia
 xbiquad  tfn tfp bop bon outp outn vocm vicm vsink ibp2 ibn2 settle wide vdd 0  biquad
@@ -45,6 +45,8 @@ vgmb      ndrv vbn        dc 0 ac 0
 igmb      0    ndrv       dc 0 ac 0
 vicm_loop idrv vsink_tia  dc 0 ac 0
 iicm_loop 0    idrv       dc 0 ac 0
+vgmc      fdrv vfeed      dc 0 ac 0
+igmc      0    fdrv       dc 0 ac 0
 
 .control
 set num_threads=1
@@ -55,6 +57,7 @@ let settle_bad = 0
 let replica_pm_deg = -1
 let gm_bias_pm_deg = -1
 let icm_pm_deg = -1
+let constant_gm_pm_deg = -1
 let tia_dm_pm_deg = 1000
 let tia_cm_pm_deg = 1000
 let biquad_dm_pm_deg = 1000
@@ -81,8 +84,9 @@ shell sh $ROOT/benches/keep_op.sh
 source keep_op.cir
 
 * 3 is the sink replica with the biquad sink gates on it, 4 the Gm replica
-* with every Gm gate, 5 the input common-mode loop with the TIA sink gates
-foreach stage 3 4 5
+* with every Gm gate, 5 the input common-mode loop with the TIA sink gates,
+* 6 the constant-gm loop
+foreach stage 3 4 5 6
   if $stage = 3
     set vprobe = vrep
     set iprobe = irep
@@ -97,6 +101,11 @@ foreach stage 3 4 5
     set vprobe = vicm_loop
     set iprobe = iicm_loop
     set node = idrv
+  end
+  if $stage = 6
+    set vprobe = vgmc
+    set iprobe = igmc
+    set node = fdrv
   end
 
   * voltage injection
@@ -134,6 +143,9 @@ foreach stage 3 4 5
   end
   if $stage = 5
     let icm_pm_deg = margin
+  end
+  if $stage = 6
+    let constant_gm_pm_deg = margin
   end
 end
 
@@ -221,12 +233,13 @@ if settle_bad
   let replica_pm_deg = -1
   let gm_bias_pm_deg = -1
   let icm_pm_deg = -1
+  let constant_gm_pm_deg = -1
   let tia_dm_pm_deg = -1
   let tia_cm_pm_deg = -1
   let biquad_dm_pm_deg = -1
   let biquad_cm_pm_deg = -1
 end
-print replica_pm_deg gm_bias_pm_deg icm_pm_deg
+print replica_pm_deg gm_bias_pm_deg icm_pm_deg constant_gm_pm_deg
 print tia_dm_pm_deg tia_cm_pm_deg biquad_dm_pm_deg biquad_cm_pm_deg
 .endc
 .end

@@ -53,21 +53,23 @@ set ramp = $curplot
 let vcc = v(vdd)
 let gm_bad = (abs(v(xdut.xgm.gate_np) - v(xdut.vbn)) gt 3m) or (abs(v(xdut.xgm.gate_nn) - v(xdut.vbn)) gt 3m)
 let gm_bad = gm_bad or (abs(v(xdut.xgm.gate_pp) - v(xdut.vbp)) gt 3m) or (abs(v(xdut.xgm.gate_pn) - v(xdut.vbp)) gt 3m)
+let gmc_bad = abs(v(xdut.xbias.gm_shift) - v(xdut.xbias.gm_rep)) gt 5m
 let icm_bad = (abs((v(xdut.vgp) + v(xdut.vgn)) / 2 - v(xdut.vicm)) gt 30m) or (abs((v(xdut.xbiquad.vgp) + v(xdut.xbiquad.vgn)) / 2 - v(xdut.vicm)) gt 30m)
 let ocm_bad = (abs((v(xdut.tp) + v(xdut.tn)) / 2 - vcc / 2) gt 10m) or (abs((v(outp) + v(outn)) / 2 - vcc / 2) gt 10m)
 let core_bad = v(xdut.xbias.core_rb) lt vecmax(v(par_stuck))
 let release_bad = v(xdut.settle) gt vcc / 2
-let others_bad = gm_bad or icm_bad or ocm_bad or core_bad or release_bad
+let others_bad = gm_bad or gmc_bad or icm_bad or ocm_bad or core_bad or release_bad
 
 * last moment each group was off, counted from the end of the ramp
 let ramp_end = vecmax(v(par_ramp)) * 1e-6
 let final = length(time) - 1
 let gm_us = (vecmax(time * gm_bad) - ramp_end) * 1e6
+let gmc_us = (vecmax(time * gmc_bad) - ramp_end) * 1e6
 let icm_us = (vecmax(time * icm_bad) - ramp_end) * 1e6
 let ocm_us = (vecmax(time * ocm_bad) - ramp_end) * 1e6
 let core_us = (vecmax(time * core_bad) - ramp_end) * 1e6
 let release_us = (vecmax(time * release_bad) - ramp_end) * 1e6
-print gm_us icm_us ocm_us core_us release_us
+print gm_us gmc_us icm_us ocm_us core_us release_us
 
 * A chain that has not settled has no figure, and its operating point is not
 * looked for: from a core that never started, Newton's method fails.

@@ -2,7 +2,7 @@
 * bias.spice   constant-gm reference, settle timer and replica biases
 * ----------------------------------------------------------------
 
-.subckt bias vocm vicm vbn_drv vbn vbp vsink_drv vsink vsink_tia_drv vsink_tia ibp1 ibn1 ibp2 ibn2 sense_p sense_n settle vdd vss
+.subckt bias vocm vicm vbn_drv vbn vbp vfeed_drv vfeed vsink_drv vsink vsink_tia_drv vsink_tia ibp1 ibn1 ibp2 ibn2 sense_p sense_n settle vdd vss
 
 * ================================================================
 * Constant-gm core
@@ -41,7 +41,13 @@ xmibp2   ibp2       core_ng    vss        vss        sg13_lv_nmos  w=2.5u  l=1.2
 * ================================================================
 
 * PMOS gate bias
-xmfeed_p vbp        core_ng    vss        vss        sg13_lv_nmos  w=4.15u l=1.2u  ng=1  $ sets the Gm current, 150 uA per side at typ
+* The constant-gm loop below trims the feed current, and with it every Gm
+* current, from 0.4 to 2.8 times its typical value. The fixed part and the
+* limit keep that loop from running the Gm off while the replica loop is still
+* out of range.
+xmfeed_f vbp        core_ng    vss        vss        sg13_lv_nmos  w=2.5u  l=1.2u  ng=1  $ fixed 10 uA
+xmfeed_p vbp        vfeed      feed_lim   vss        sg13_lv_nmos  w=8u    l=1.2u  ng=1  $ trim, about 13 uA at typ
+xmflim   feed_lim   core_ng    vss        vss        sg13_lv_nmos  w=15u   l=1.2u  ng=1  $ six core units, 58 uA
 xmdio_p  vbp        vbp        vdd        vdd        sg13_lv_pmos  w=12.5u l=1u    ng=1  $ one finger of xmpp
 
 * replica inverter
@@ -59,6 +65,41 @@ xmgla    gm_mir     gm_mir     vss        vss        sg13_lv_nmos  w=2u    l=4u 
 xmglb    vbn_drv    gm_mir     vss        vss        sg13_lv_nmos  w=2u    l=4u    ng=1
 xcvbn    vbn_zero   vss        cap_cmim   w=115u  l=115u                                 $ 20 pF, dominant pole
 xrzvbn   vbn_drv    vbn_zero   vss                   rppd          w=2u    l=4u          $ about 0.6 kohm, zero near 15 MHz in the Gm bias loop
+
+* ================================================================
+* Gm constant-gm loop
+* ================================================================
+
+* A second replica inverter sees both gates raised by dv = I_d R_gm, and
+* I_d from a matched source flows into its output. The loop sets the feed
+* current until that output also rests at vicm, so gm_n + gm_p of one finger
+* is 1 / R_gm, and the gain of the ten-finger inverters, 10 R_f / R_gm, is a
+* ratio of rppd resistors.
+
+* shifted replica
+xmgmr_n  gm_shift   gm_gate_n  vss        vss        sg13_lv_nmos  w=5u    l=1.2u  ng=1  $ one finger of xmnp
+xmgmr_p  gm_shift   gm_gate_p  vdd        vdd        sg13_lv_pmos  w=12.5u l=1u    ng=1  $ one finger of xmpp
+
+* gate shifts and test current
+* The three sources are matched, the two sinks only return the shift currents.
+xmshn_s  gm_gate_n  core_pg    vdd        vdd        sg13_lv_pmos  w=5u    l=2u    ng=1  $ I_d, half the core current
+xrshn    gm_gate_n  vbn        vss                   rppd          w=2u    l=16.4u       $ R_gm, 2.14 kohm
+xmshn_k  vbn        core_ng    vss        vss        sg13_lv_nmos  w=1.25u l=1.2u  ng=1
+xmshp_s  gm_gate_p  core_pg    vdd        vdd        sg13_lv_pmos  w=5u    l=2u    ng=1  $ I_d
+xrshp    gm_gate_p  vbp        vss                   rppd          w=2u    l=16.4u       $ R_gm
+xmshp_k  vbp        core_ng    vss        vss        sg13_lv_nmos  w=1.25u l=1.2u  ng=1
+xmtest   gm_shift   core_pg    vdd        vdd        sg13_lv_pmos  w=5u    l=2u    ng=1  $ I_d into the shifted output
+
+* loop amplifier
+* It compares the two replica outputs rather than the shifted one with vicm,
+* so a replica loop that is still slewing moves both inputs alike.
+* The output vfeed_drv and the feed gate vfeed are joined one level up, where the stability bench probes the loop.
+xmftail  gmc_tail   core_pg    vdd        vdd        sg13_lv_pmos  w=2u    l=2u    ng=1  $ 2 uA
+xmfa     gmc_mir    gm_shift   gmc_tail   gmc_tail   sg13_lv_pmos  w=4u    l=4u    ng=1  $ low gm, keeps the crossover under the replica loop
+xmfb     vfeed_drv  gm_rep     gmc_tail   gmc_tail   sg13_lv_pmos  w=4u    l=4u    ng=1
+xmfla    gmc_mir    gmc_mir    vss        vss        sg13_lv_nmos  w=1u    l=4u    ng=1  $ long L against systematic offset
+xmflb    vfeed_drv  gmc_mir    vss        vss        sg13_lv_nmos  w=1u    l=4u    ng=1
+xcfeed   vfeed_drv  vss        cap_cmim   w=82u   l=82u                                  $ 10 pF, dominant pole
 
 * ================================================================
 * Common-mode references
@@ -196,5 +237,6 @@ cw_vsink vsink      vss        20f                                              
 cw_vtia  vsink_tia  vss        20f                                                       $ wire estimate
 cw_vbn   vbn        vss        20f                                                       $ wire estimate
 cw_vbp   vbp        vss        20f                                                       $ wire estimate
+cw_vfeed vfeed      vss        10f                                                       $ wire estimate
 
 .ends bias

@@ -11,7 +11,7 @@
 .subckt binquad inp inn outp outn wide vdd vss
 
 * reference, common modes and currents
-xbias  vocm vicm vbn vbn vbp vsink vsink vsink_tia vsink_tia ibp1 ibn1 ibp2 ibn2 vgp vgn settle vdd vss  bias
+xbias  vocm vicm vbn vbn vbp vfeed vfeed vsink vsink vsink_tia vsink_tia ibp1 ibn1 ibp2 ibn2 vgp vgn settle vdd vss  bias
 
 * transconductor into the virtual grounds
 xgm  inp inn vgp vgn vbn vbp settle vdd vss  gm_cell

@@ -5,10 +5,10 @@
 .subckt gm_cell inp inn outp outn vbn vbp settle vdd vss
 
 * inverters
-xmnp    outp      gate_np   vss     vss   sg13_lv_nmos  w=40u   l=1.2u  ng=8   $ gm/Id 10, area for flicker at 1 MHz
-xmpp    outp      gate_pp   vdd     vdd   sg13_lv_pmos  w=100u  l=1u    ng=8   $ gm/Id 10, area for flicker at 1 MHz
-xmnn    outn      gate_nn   vss     vss   sg13_lv_nmos  w=40u   l=1.2u  ng=8   $ as xmnp
-xmpn    outn      gate_pn   vdd     vdd   sg13_lv_pmos  w=100u  l=1u    ng=8   $ as xmpp
+xmnp    outp      gate_np   vss     vss   sg13_lv_nmos  w=50u   l=1.2u  ng=10  $ ten replica fingers, 4.6 mS a side with the PMOS for noise
+xmpp    outp      gate_pp   vdd     vdd   sg13_lv_pmos  w=125u  l=1u    ng=10  $ ten replica fingers, area for flicker at 1 MHz
+xmnn    outn      gate_nn   vss     vss   sg13_lv_nmos  w=50u   l=1.2u  ng=10  $ as xmnp
+xmpn    outn      gate_pn   vdd     vdd   sg13_lv_pmos  w=125u  l=1u    ng=10  $ as xmpp
 
 * coupling capacitors
 * Each gate gets 27 pF rather than 10 pF, because the gate area that flicker needs would otherwise cost more than 0.3 dB.

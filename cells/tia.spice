@@ -7,17 +7,17 @@
 * amplifier
 xota  inn inp op on fbp fbn vocm vicm ibp ibn settle vdd vss  ota
 
-* feedback resistors, 3.33 kohm
-xrfp  fbp inp vss  rppd  w=2u  l=25.5u
-xrfn  fbn inn vss  rppd  w=2u  l=25.5u
+* feedback resistors, 2.22 kohm
+xrfp  fbp inp vss  rppd  w=2u  l=17u
+xrfn  fbn inn vss  rppd  w=2u  l=17u
 
-* feedback capacitors, 60 units narrow and 24 wide
-xcfp  fbp inp wide vdd vss  cap_bank  nwide=24  nswitched=36
-xcfn  fbn inn wide vdd vss  cap_bank  nwide=24  nswitched=36
+* feedback capacitors, 90 units narrow and 36 wide
+xcfp  fbp inp wide vdd vss  cap_bank  nwide=36  nswitched=54
+xcfn  fbn inn wide vdd vss  cap_bank  nwide=36  nswitched=54
 
 * sinks of (vocm - vicm) / R_f at the virtual grounds
-xsinkp  inp vsink vss vss  sg13_lv_nmos  w=20u  l=3u  ng=10   $ sink unit, gm/Id 7 for noise
-xsinkn  inn vsink vss vss  sg13_lv_nmos  w=20u  l=3u  ng=10
+xsinkp  inp vsink vss vss  sg13_lv_nmos  w=30u  l=3u  ng=10   $ sink unit, gm/Id 7 for noise
+xsinkn  inn vsink vss vss  sg13_lv_nmos  w=30u  l=3u  ng=10
 
 * wire loads
 cw_inp  inp vss  30f   $ wire estimate, summing node across the stage
