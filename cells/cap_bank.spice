@@ -20,10 +20,14 @@ xswitch    inner  switch_gate  lo      vss   sg13_lv_nmos  w={nswitched*1.65u}  
 
 * wide-mode tie
 xtie       inner  switch_gate  hi      vdd   sg13_lv_pmos  w=0.5u  l=0.13u  ng=1   $ DC path only, the switched part has no AC current in the wide mode
+xtie_n     inner  wide         hi      vss   sg13_lv_nmos  w=0.5u  l=0.13u  ng=1   $ holds the low-swing banks, where the PMOS is off
 
 * Without the tie the inner node floats near 0.2 V and follows hi, so a
 * full-scale swing takes it below ground and the off switch conducts on
 * every negative peak. Tied to hi it stays where the switch cannot open.
+* C1 sits at node X, near vicm, where the PMOS alone is off at ss and -40 C.
+* Its inner node was then held by leakage near 0.1 nS, and Newton's method
+* could not settle it in the wide mode's operating point at 1.32 V.
 
 * gate inverter
 xgate_n    switch_gate  wide  vss  vss   sg13_lv_nmos  w=1u  l=0.13u  ng=1   $ static pin, holds the gate low in the wide mode
