@@ -16,7 +16,9 @@ xmc3     core_pg    core_pg    vdd        vdd        sg13_lv_pmos  w=10u   l=2u 
 xmc4     core_ng    core_pg    vdd        vdd        sg13_lv_pmos  w=10u   l=2u    ng=2
 
 * zero-current state
-* The bleeder and the two capacitors hold the core off through the supply ramp, so only xmstart starts it.
+* At typ and slow_cold the bleeder and the two capacitors hold the core off through the supply ramp, so only xmstart starts it.
+* At fast_hot the core has no zero-current state. Its devices conduct below threshold, where K = 4 gives the loop a gain above one,
+* and it starts without xmstart, at about 0.3 V of a 100 us ramp and about 1.3 us after the end of a 1 us ramp.
 xrbleed  core_ng    vss        vss                   rhigh         w=0.5u  l=1690u       $ 5 Mohm, 1 % of the core current
 xcng     core_ng    vss        cap_cmim   w=36u   l=36u                                  $ 2 pF
 xcpg     vdd        core_pg    cap_cmim   w=36u   l=36u                                  $ 2 pF
