@@ -26,12 +26,16 @@ cadcn outn 0 2p
 
 * saturation probes
 * The drawn OTA's netlist numbers its fingers as extraction finds them, so
-* the margins are read from one finger of the tail and of the pair placed
-* here, with every terminal at its node's voltage in the amplifier. The
-* copies only sense, and load nothing in the chain.
+* the margins are read from one finger of each device placed here, with
+* every terminal at its node's voltage in the amplifier. The copies only
+* sense, and load nothing in the chain.
 .subckt finger_probe drain gate source well w=1u l=1u
 xfinger drain gate source well sg13_lv_pmos w={w} l={l} ng=1
 .ends finger_probe
+
+.subckt nmos_finger_probe drain gate source well w=1u l=1u
+xfinger drain gate source well sg13_lv_nmos w={w} l={l} ng=1
+.ends nmos_finger_probe
 
 btail_tia_s   ptt_s  0  v=v(vdd)
 btail_tia_g   ptt_g  0  v=v(xdut.ibp1)
@@ -53,6 +57,43 @@ bpair_bq_g    pbp_g  0  v=v(xdut.xbiquad.vgn)
 bpair_bq_d    pbp_d  0  v=v(xdut.xbiquad.xota.fold_p)
 xpair_bq      pbp_d  pbp_g  pbp_s  pbp_s  finger_probe  w=12u l=1u
 
+* folding sinks, one finger of xsink_p and xsink_n in each amplifier
+bfold_tia_g   pft_g  0  v=v(xdut.ibn1)
+bfold_tia_p   pft_p  0  v=v(xdut.xtia.xota.fold_p)
+bfold_tia_n   pft_n  0  v=v(xdut.xtia.xota.fold_n)
+xfold_tia_p   pft_p  pft_g  0  0  nmos_finger_probe  w=4u l=1u
+xfold_tia_n   pft_n  pft_g  0  0  nmos_finger_probe  w=4u l=1u
+
+bfold_bq_g    pfb_g  0  v=v(xdut.ibn2)
+bfold_bq_p    pfb_p  0  v=v(xdut.xbiquad.xota.fold_p)
+bfold_bq_n    pfb_n  0  v=v(xdut.xbiquad.xota.fold_n)
+xfold_bq_p    pfb_p  pfb_g  0  0  nmos_finger_probe  w=4u l=1u
+xfold_bq_n    pfb_n  pfb_g  0  0  nmos_finger_probe  w=4u l=1u
+
+* output devices, one finger of xout_np and xout_pp on each side
+bout_s        pout_s    0  v=v(vdd)
+bout_tia_p    pot_p     0  v=v(xdut.tp)
+bout_tia_n    pot_n     0  v=v(xdut.tn)
+bout_tia_qp   pot_qp    0  v=v(xdut.xtia.xota.qfg_p)
+bout_tia_qn   pot_qn    0  v=v(xdut.xtia.xota.qfg_n)
+bout_tia_dp   pot_dp    0  v=v(xdut.xtia.xota.drive_p)
+bout_tia_dn   pot_dn    0  v=v(xdut.xtia.xota.drive_n)
+xout_tia_np   pot_p  pot_qp  0       0       nmos_finger_probe  w=13u l=0.13u
+xout_tia_nn   pot_n  pot_qn  0       0       nmos_finger_probe  w=13u l=0.13u
+xout_tia_pp   pot_p  pot_dp  pout_s  pout_s  finger_probe       w=10u l=0.13u
+xout_tia_pn   pot_n  pot_dn  pout_s  pout_s  finger_probe       w=10u l=0.13u
+
+bout_bq_p     pob_p     0  v=v(outp)
+bout_bq_n     pob_n     0  v=v(outn)
+bout_bq_qp    pob_qp    0  v=v(xdut.xbiquad.xota.qfg_p)
+bout_bq_qn    pob_qn    0  v=v(xdut.xbiquad.xota.qfg_n)
+bout_bq_dp    pob_dp    0  v=v(xdut.xbiquad.xota.drive_p)
+bout_bq_dn    pob_dn    0  v=v(xdut.xbiquad.xota.drive_n)
+xout_bq_np    pob_p  pob_qp  0       0       nmos_finger_probe  w=13u l=0.13u
+xout_bq_nn    pob_n  pob_qn  0       0       nmos_finger_probe  w=13u l=0.13u
+xout_bq_pp    pob_p  pob_dp  pout_s  pout_s  finger_probe       w=10u l=0.13u
+xout_bq_pn    pob_n  pob_dn  pout_s  pout_s  finger_probe       w=10u l=0.13u
+
 .control
 set num_threads=1
 
@@ -67,6 +108,15 @@ save @n.xtail_tia.xfinger.nsg13_lv_pmos[vds] @n.xtail_tia.xfinger.nsg13_lv_pmos[
 save @n.xtail_bq.xfinger.nsg13_lv_pmos[vds] @n.xtail_bq.xfinger.nsg13_lv_pmos[vdss]
 save @n.xpair_tia.xfinger.nsg13_lv_pmos[vds] @n.xpair_tia.xfinger.nsg13_lv_pmos[vdss]
 save @n.xpair_bq.xfinger.nsg13_lv_pmos[vds] @n.xpair_bq.xfinger.nsg13_lv_pmos[vdss]
+foreach probe xfold_tia_p xfold_tia_n xfold_bq_p xfold_bq_n xout_tia_np xout_tia_nn xout_bq_np xout_bq_nn
+  save @n.{$probe}.xfinger.nsg13_lv_nmos[vds] @n.{$probe}.xfinger.nsg13_lv_nmos[vdss]
+end
+foreach probe xout_tia_pp xout_tia_pn xout_bq_pp xout_bq_pn
+  save @n.{$probe}.xfinger.nsg13_lv_pmos[vds] @n.{$probe}.xfinger.nsg13_lv_pmos[vdss]
+end
+foreach sink xtia.xsinkp xtia.xsinkn xbiquad.xsinkp xbiquad.xsinkn
+  save @n.xdut.{$sink}.nsg13_lv_nmos[vds] @n.xdut.{$sink}.nsg13_lv_nmos[vdss]
+end
 save @n.xdut.xgm.xmnp.nsg13_lv_nmos[ids] @n.xdut.xgm.xmpp.nsg13_lv_pmos[ids]
 save @n.xdut.xgm.xmnn.nsg13_lv_nmos[ids] @n.xdut.xgm.xmpn.nsg13_lv_pmos[ids]
 tran 10n 5u
@@ -86,6 +136,45 @@ let pair_bq = @n.xpair_bq.xfinger.nsg13_lv_pmos[vds][last] - @n.xpair_bq.xfinger
 let pair_margin_mv = 1e3 * pair_tia
 if pair_bq < pair_tia
   let pair_margin_mv = 1e3 * pair_bq
+end
+
+* sink margins, worse side of each stage
+let tia_sink_margin_mv = 1e6
+foreach sink xsinkp xsinkn
+  let margin = @n.xdut.xtia.{$sink}.nsg13_lv_nmos[vds][last] - @n.xdut.xtia.{$sink}.nsg13_lv_nmos[vdss][last]
+  if 1e3 * margin < tia_sink_margin_mv
+    let tia_sink_margin_mv = 1e3 * margin
+  end
+end
+let biquad_sink_margin_mv = 1e6
+foreach sink xsinkp xsinkn
+  let margin = @n.xdut.xbiquad.{$sink}.nsg13_lv_nmos[vds][last] - @n.xdut.xbiquad.{$sink}.nsg13_lv_nmos[vdss][last]
+  if 1e3 * margin < biquad_sink_margin_mv
+    let biquad_sink_margin_mv = 1e3 * margin
+  end
+end
+
+* folding sink and output device margins, worst of the amplifiers and sides
+let fold_margin_mv = 1e6
+foreach probe xfold_tia_p xfold_tia_n xfold_bq_p xfold_bq_n
+  let margin = @n.{$probe}.xfinger.nsg13_lv_nmos[vds][last] - @n.{$probe}.xfinger.nsg13_lv_nmos[vdss][last]
+  if 1e3 * margin < fold_margin_mv
+    let fold_margin_mv = 1e3 * margin
+  end
+end
+let out_nmos_margin_mv = 1e6
+foreach probe xout_tia_np xout_tia_nn xout_bq_np xout_bq_nn
+  let margin = @n.{$probe}.xfinger.nsg13_lv_nmos[vds][last] - @n.{$probe}.xfinger.nsg13_lv_nmos[vdss][last]
+  if 1e3 * margin < out_nmos_margin_mv
+    let out_nmos_margin_mv = 1e3 * margin
+  end
+end
+let out_pmos_margin_mv = 1e6
+foreach probe xout_tia_pp xout_tia_pn xout_bq_pp xout_bq_pn
+  let margin = @n.{$probe}.xfinger.nsg13_lv_pmos[vds][last] - @n.{$probe}.xfinger.nsg13_lv_pmos[vdss][last]
+  if 1e3 * margin < out_pmos_margin_mv
+    let out_pmos_margin_mv = 1e3 * margin
+  end
 end
 
 * QFG gates against their bias, worst of four
@@ -121,5 +210,6 @@ if 1e6 * left[last] > gm_leftover_ua
 end
 
 print tail_margin_mv pair_margin_mv qfg_offset_mv vicm_error_mv gm_leftover_ua
+print tia_sink_margin_mv biquad_sink_margin_mv fold_margin_mv out_nmos_margin_mv out_pmos_margin_mv
 .endc
 .end
