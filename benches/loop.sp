@@ -51,6 +51,11 @@ optran 0 0 0 50n 100u 10u
 
 let dm_pm_deg = 1000
 let cm_pm_deg = 1000
+
+* A gain margin of 1000 dB stands for a phase that stays above -180 deg up to
+* 3 GHz. The gain margins are printed for review and no row holds them.
+let dm_gain_margin_db = 1000
+let cm_gain_margin_db = 1000
 let supply = @vdd[dc]
 
 * later analyses start from this operating point
@@ -75,6 +80,8 @@ foreach level 0 1
   if settle_v > 0.1 * supply
     let dm_pm_deg = -1
     let cm_pm_deg = -1
+    let dm_gain_margin_db = -1
+    let cm_gain_margin_db = -1
   end
   foreach polarity -1 1
 
@@ -110,17 +117,35 @@ foreach level 0 1
     let margin = 180 + phase_at
     echo "polarity $polarity mode $level: margin $&margin deg at $&crossing Hz"
 
+    * gain margin where the phase first reaches -180 deg
+    let phase_crossing = -1
+    let gain_margin = 1000
+    meas ac phase_crossing when gain_phase=-180 fall=1
+    if phase_crossing > 0
+      meas ac gain_at find gain_db at=phase_crossing
+      let gain_margin = -gain_at
+      echo "polarity $polarity mode $level: gain margin $&gain_margin dB at $&phase_crossing Hz"
+    else
+      echo "polarity $polarity mode $level: gain margin none, phase above -180 deg up to 3 GHz"
+    end
+
     if $polarity < 0
       if margin < dm_pm_deg
         let dm_pm_deg = margin
+      end
+      if gain_margin < dm_gain_margin_db
+        let dm_gain_margin_db = gain_margin
       end
     else
       if margin < cm_pm_deg
         let cm_pm_deg = margin
       end
+      if gain_margin < cm_gain_margin_db
+        let cm_gain_margin_db = gain_margin
+      end
     end
   end
 end
-print dm_pm_deg cm_pm_deg
+print dm_pm_deg dm_gain_margin_db cm_pm_deg cm_gain_margin_db
 .endc
 .end

@@ -60,6 +60,16 @@ let tia_cm_pm_deg = 1000
 let biquad_dm_pm_deg = 1000
 let biquad_cm_pm_deg = 1000
 
+* A gain margin of 1000 dB stands for a phase that stays above -180 deg up to
+* 3 GHz. The gain margins are printed for review and no row holds them.
+let replica_gain_margin_db = 1000
+let gm_bias_gain_margin_db = 1000
+let icm_gain_margin_db = 1000
+let tia_dm_gain_margin_db = 1000
+let tia_cm_gain_margin_db = 1000
+let biquad_dm_gain_margin_db = 1000
+let biquad_cm_gain_margin_db = 1000
+
 * probes and mode by alter
 
 * ----------------------------------------------------------------
@@ -126,14 +136,29 @@ foreach stage 3 4 5
   meas ac phase_at find gain_phase at=crossing
   let margin = 180 + phase_at
   echo "loop $stage: margin $&margin deg at $&crossing Hz"
+
+  * gain margin where the phase first reaches -180 deg
+  let phase_crossing = -1
+  let gain_margin = 1000
+  meas ac phase_crossing when gain_phase=-180 fall=1
+  if phase_crossing > 0
+    meas ac gain_at find gain_db at=phase_crossing
+    let gain_margin = -gain_at
+    echo "loop $stage: gain margin $&gain_margin dB at $&phase_crossing Hz"
+  else
+    echo "loop $stage: gain margin none, phase above -180 deg up to 3 GHz"
+  end
   if $stage = 3
     let replica_pm_deg = margin
+    let replica_gain_margin_db = gain_margin
   end
   if $stage = 4
     let gm_bias_pm_deg = margin
+    let gm_bias_gain_margin_db = gain_margin
   end
   if $stage = 5
     let icm_pm_deg = margin
+    let icm_gain_margin_db = gain_margin
   end
 end
 
@@ -193,14 +218,32 @@ foreach level 0 1
       let margin = 180 + phase_at
       echo "loop $stage polarity $polarity mode $level: margin $&margin deg at $&crossing Hz"
 
+      * gain margin where the phase first reaches -180 deg
+      let phase_crossing = -1
+      let gain_margin = 1000
+      meas ac phase_crossing when gain_phase=-180 fall=1
+      if phase_crossing > 0
+        meas ac gain_at find gain_db at=phase_crossing
+        let gain_margin = -gain_at
+        echo "loop $stage polarity $polarity mode $level: gain margin $&gain_margin dB at $&phase_crossing Hz"
+      else
+        echo "loop $stage polarity $polarity mode $level: gain margin none, phase above -180 deg up to 3 GHz"
+      end
+
       if $stage = 1
         if $polarity < 0
           if margin < tia_dm_pm_deg
             let tia_dm_pm_deg = margin
           end
+          if gain_margin < tia_dm_gain_margin_db
+            let tia_dm_gain_margin_db = gain_margin
+          end
         else
           if margin < tia_cm_pm_deg
             let tia_cm_pm_deg = margin
+          end
+          if gain_margin < tia_cm_gain_margin_db
+            let tia_cm_gain_margin_db = gain_margin
           end
         end
       else
@@ -208,9 +251,15 @@ foreach level 0 1
           if margin < biquad_dm_pm_deg
             let biquad_dm_pm_deg = margin
           end
+          if gain_margin < biquad_dm_gain_margin_db
+            let biquad_dm_gain_margin_db = gain_margin
+          end
         else
           if margin < biquad_cm_pm_deg
             let biquad_cm_pm_deg = margin
+          end
+          if gain_margin < biquad_cm_gain_margin_db
+            let biquad_cm_gain_margin_db = gain_margin
           end
         end
       end
@@ -225,8 +274,16 @@ if settle_bad
   let tia_cm_pm_deg = -1
   let biquad_dm_pm_deg = -1
   let biquad_cm_pm_deg = -1
+  let replica_gain_margin_db = -1
+  let gm_bias_gain_margin_db = -1
+  let icm_gain_margin_db = -1
+  let tia_dm_gain_margin_db = -1
+  let tia_cm_gain_margin_db = -1
+  let biquad_dm_gain_margin_db = -1
+  let biquad_cm_gain_margin_db = -1
 end
-print replica_pm_deg gm_bias_pm_deg icm_pm_deg
-print tia_dm_pm_deg tia_cm_pm_deg biquad_dm_pm_deg biquad_cm_pm_deg
+print replica_pm_deg replica_gain_margin_db gm_bias_pm_deg gm_bias_gain_margin_db icm_pm_deg icm_gain_margin_db
+print tia_dm_pm_deg tia_dm_gain_margin_db tia_cm_pm_deg tia_cm_gain_margin_db
+print biquad_dm_pm_deg biquad_dm_gain_margin_db biquad_cm_pm_deg biquad_cm_gain_margin_db
 .endc
 .end
