@@ -78,10 +78,10 @@ xreset_p    qfg_p     settle    qfg_bias  vss      sg13_lv_nmos w=0.5u  l=0.5u  
 xreset_n    qfg_n     settle    qfg_bias  vss      sg13_lv_nmos w=0.5u  l=0.5u  ng=1   $ settle reset, L 0.5u for low off leakage
 
 * Miller compensation
-xrz_p       drive_p   miller_p  vss       rppd w=2u l=3u                               $ nulling zero near the output pole, more lowers the gain margin
-xrz_n       drive_n   miller_n  vss       rppd w=2u l=3u                               $ nulling zero near the output pole, more lowers the gain margin
-xcc_p       miller_p  outp      cap_cmim w=26u l=26u                                   $ 1.0 pF, 0.9 pF left 49 deg in the TIA loop at fast_hot
-xcc_n       miller_n  outn      cap_cmim w=26u l=26u                                   $ 1.0 pF, 0.9 pF left 49 deg in the TIA loop at fast_hot
+xrz_p       drive_p   miller_p  vss       rppd w=2u l=2u                               $ nulling zero near the output pole, 3u left 2.2 dB of gain margin in the TIA loop
+xrz_n       drive_n   miller_n  vss       rppd w=2u l=2u                               $ nulling zero near the output pole, 3u left 2.2 dB of gain margin in the TIA loop
+xcc_p       miller_p  outp      cap_cmim w=29.7u l=29.7u                               $ 1.3 pF, 1.0 pF left 52 deg in the TIA loop with its 18.6 pF feedback bank
+xcc_n       miller_n  outn      cap_cmim w=29.7u l=29.7u                               $ 1.3 pF, 1.0 pF left 52 deg in the TIA loop with its 18.6 pF feedback bank
 
 * ----------------------------------------------------------------
 * common mode
