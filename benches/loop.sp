@@ -25,8 +25,15 @@ xbias    vocm vicm vbn vbn vbp vfeed vfeed vsink vsink vsink_tia vsink_tia ibp1 
 xgm      inp inn vgp vgn vbn vbp settle vdd 0  gm_cell
 xtia     vgp vgn top ton tfp tfn vocm vicm vsink_tia ibp1 ibn1 settle wide vdd 0  tia
 xbiquad  tfn tfp outp outn outp outn vocm vicm vsink ibp2 ibn2 settle wide vdd 0  biquad
-cw_tp    tfp 0 40f
-cw_tn    tfn 0 40f
+cw_tp     tfp     0  40f
+cw_tn     tfn     0  40f
+cw_ibp1   ibp1    0  60f
+cw_ibn1   ibn1    0  60f
+cw_ibp2   ibp2    0  90f
+cw_ibn2   ibn2    0  90f
+cw_vocm   vocm    0  90f
+cw_vicm   vicm    0  120f
+cw_settle settle  0  150f
 cadcp    outp 0 2p
 cadcn    outn 0 2p
 

@@ -21,8 +21,15 @@ xbias    vocm vicm ndrv vbn vbp fdrv vfeed sdrv vsink idrv vsink_tia ibp1 ibn1 i
 xgm      inp inn vgp vgn vbn vbp settle vdd 0  gm_cell
 xtia     vgp vgn top ton tfp tfn vocm vicm vsink_tia ibp1 ibn1 settle wide vdd 0  tia
 xbiquad  tfn tfp bop bon outp outn vocm vicm vsink ibp2 ibn2 settle wide vdd 0  biquad
-cw_tp    top  0  40f   $ wire estimate, TIA to biquad
-cw_tn    ton  0  40f   $ wire estimate
+cw_tp     top     0  40f    $ wire estimate, TIA to biquad
+cw_tn     ton     0  40f    $ wire estimate
+cw_ibp1   ibp1    0  60f    $ wire estimate, bias block to the TIA's OTA
+cw_ibn1   ibn1    0  60f    $ wire estimate
+cw_ibp2   ibp2    0  90f    $ wire estimate, bias block to the biquad's OTA
+cw_ibn2   ibn2    0  90f    $ wire estimate
+cw_vocm   vocm    0  90f    $ wire estimate, both OTAs
+cw_vicm   vicm    0  120f   $ wire estimate, both OTAs and the bias loops
+cw_settle settle  0  150f   $ wire estimate, Gm cell and both OTAs
 cadcp    outp 0 2p
 cadcn    outn 0 2p
 
