@@ -63,8 +63,8 @@ xmrep_p  gm_rep     vbp        vdd        vdd        sg13_lv_pmos  w=12.5u l=1u 
 xmgtail  gm_tail    core_pg    vdd        vdd        sg13_lv_pmos  w=12u   l=2u    ng=1  $ 12 uA, slews vbn back after a common-mode alarm
 xmga     gm_mir     gm_rep     gm_tail    gm_tail    sg13_lv_pmos  w=8u    l=2u    ng=1  $ well tied to source for headroom at slow_cold
 xmgb     vbn_drv    vicm       gm_tail    gm_tail    sg13_lv_pmos  w=8u    l=2u    ng=1
-xmgla    gm_mir     gm_mir     vss        vss        sg13_lv_nmos  w=2u    l=4u    ng=1  $ long L against systematic offset
-xmglb    vbn_drv    gm_mir     vss        vss        sg13_lv_nmos  w=2u    l=4u    ng=1
+xmgla    gm_mir     gm_mir     vss        vss        sg13_lv_nmos  w=4u    l=4u    ng=1  $ long L against systematic offset
+xmglb    vbn_drv    gm_mir     vss        vss        sg13_lv_nmos  w=4u    l=4u    ng=1
 xcvbn    vbn_zero   vss        cap_cmim   w=115u  l=115u                                 $ 20 pF, dominant pole
 xrzvbn   vbn_drv    vbn_zero   vss                   rppd          w=2u    l=4u          $ about 0.6 kohm, zero near 15 MHz in the Gm bias loop
 
@@ -83,10 +83,14 @@ xmgmr_n  gm_shift   gm_gate_n  vss        vss        sg13_lv_nmos  w=5u    l=1.2
 xmgmr_p  gm_shift   gm_gate_p  vdd        vdd        sg13_lv_pmos  w=12.5u l=1u    ng=1  $ one finger of xmpp
 
 * gate shifts and test current
-* The three sources are matched, the two sinks only return the shift currents.
+* The three sources are matched. The NMOS shift returns its current through
+* a copy of its own source, because what it leaves on vbn must be taken by
+* the replica amplifier, and 0.3 uA there offset the replica by 4 mV.
 xmshn_s  gm_gate_n  core_pg    vdd        vdd        sg13_lv_pmos  w=5u    l=2u    ng=1  $ I_d, half the core current
 xrshn    gm_gate_n  vbn        vss                   rppd          w=2u    l=16.4u       $ R_gm, 2.14 kohm
-xmshn_k  vbn        core_ng    vss        vss        sg13_lv_nmos  w=1.25u l=1.2u  ng=1
+xmshn_c  shn_diode  core_pg    vdd        vdd        sg13_lv_pmos  w=5u    l=2u    ng=1  $ copy of I_d
+xmshn_d  shn_diode  shn_diode  vss        vss        sg13_lv_nmos  w=2u    l=4u    ng=1  $ long L, drain near vbn
+xmshn_k  vbn        shn_diode  vss        vss        sg13_lv_nmos  w=2u    l=4u    ng=1
 xmshp_s  gm_gate_p  core_pg    vdd        vdd        sg13_lv_pmos  w=5u    l=2u    ng=1  $ I_d
 xrshp    gm_gate_p  vbp        vss                   rppd          w=2u    l=16.4u       $ R_gm
 xmshp_k  vbp        core_ng    vss        vss        sg13_lv_nmos  w=1.25u l=1.2u  ng=1
