@@ -167,6 +167,7 @@ L = {name: ly.layer(num, dt) for name, (num, dt) in {
     "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0),
     "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0),
     "tm1": (126, 0), "m4pin": (50, 2), "m4text": (50, 25), "m5pin": (67, 2), "m5text": (67, 25),
+    "tm1pin": (126, 2), "tm1text": (126, 25),
 }.items()}
 
 VIA = 0.19
@@ -185,7 +186,9 @@ CAP_GAP = 2.0
 GAP = 0.6               # from the rail centre to the first active edge
 RAIL_HALF = 2.0         # Metal4 supply rail, each side of its centre
 NARROW = 1.5
-SPINE = (0.6, 3.0)      # vdd left of the axis, vss right of it
+SPINE = (0.6, 3.6)      # supply strips from the axis out, vdd inside, vss outside
+STRIPS = {"vdd": [(-1.8, -0.6), (0.6, 1.8)], "vss": [(-3.6, -2.4), (2.4, 3.6)]}
+KEEP = 3.0              # riser of a shielded net to its neighbours
 STACK_PITCH = 1.4
 
 
@@ -564,6 +567,13 @@ for (name, net), index in CAP_LANDING.items():
     if net not in zone_nets[index]:
         zone_nets[index].append(net)
 
+# Nets of the bottom band change risers in the sinks row, so that their long
+# risers stand near the axis and not beside the capacitor leads of one half.
+for net in zone_nets[0]:
+    if net not in ("vdd", "vss") and any(net in zone_nets[i] for i in range(2, len(ROWS))):
+        if net not in zone_nets[1]:
+            zone_nets[1].append(net)
+
 # risers between rows for every net in more than one row
 RISER_NETS = {}
 for index, nets in enumerate(zone_nets):
@@ -684,14 +694,27 @@ M5 = Claims(0.65)
 
 # spines and capacitor plates
 CELL_BOTTOM = 0.0
-M5.add(-SPINE[1], CELL_BOTTOM, -SPINE[0], cell_top)
-M5.add(SPINE[0], CELL_BOTTOM, SPINE[1], cell_top)
+M5.add(-SPINE[1], CELL_BOTTOM, SPINE[1], cell_top)
 for name, x0 in list(bottom_caps.items()):
     width, height = cap_size(name)
     M5.add(x0, bottom_band_y, x0 + width, bottom_band_y + height)
 for name, x0 in top_caps.items():
     width, height = cap_size(name)
     M5.add(x0, top_caps_y, x0 + width, top_caps_y + height)
+
+# Rails stay clear of the capacitor leads that cross a row, so that the
+# leads of partner capacitors see the same wiring below them.
+for name, x0 in list(top_caps.items()) + list(bottom_caps.items()):
+    width = DEVICES[name][1]
+    left = x0 + 0.6
+    mirrored = left > 0 and name in [partner(n) for n in TOP_CAPS]
+    downwards = name in top_caps
+    for net, share in zip(DEVICES[name][4].split(), (0.75, 0.25) if mirrored else (0.25, 0.75)):
+        x = grid(left + share * width)
+        landing_row = CAP_LANDING[(name, net)]
+        for index in range(len(ROWS)):
+            if (index > landing_row) if downwards else (0 < index < landing_row):
+                M3[index].add(x - 0.25, rail_y[index] - 20, x + 0.25, rail_y[index] + 40)
 
 # ==================================================================
 # Supply stacks
@@ -779,6 +802,12 @@ for index in range(len(ROWS)):
         if y2 - y1 < 0.6:
             y1, y2 = (y1 + y2) / 2 - 0.3, (y1 + y2) / 2 + 0.3
         mate = keys.get((round(pin["y"], 2), round(-pin["hi"], 2), round(-pin["lo"], 2)))
+        if mate is not None and not mate.get("done") and mate is not pin and pin["lo"] + pin["hi"] > 0:
+            pin, mate = mate, pin
+            yt = track_y(index, pin["net"])
+            y1, y2 = min(pin["y"], yt) - 0.15, max(pin["y"], yt) + 0.15
+            if y2 - y1 < 0.6:
+                y1, y2 = (y1 + y2) / 2 - 0.3, (y1 + y2) / 2 + 0.3
         if mate is pin or (mate is not None and mate.get("done")) or pin["hi"] >= 0:
             mate = None
         if mate is not None and abs(track_y(index, mate["net"]) - yt) > 1e-6:
@@ -801,9 +830,14 @@ for index in range(len(ROWS)):
 VIA4 = []
 
 
-def riser(x, y1, y2, width=RISER):
+RISER_LOG = []
+
+
+def riser(x, y1, y2, net, width=RISER):
+    RISER_LOG.append((net, x, y1, y2))
     box(top, "m5", x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
-    M5.add(x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
+    keep = KEEP if net in SHIELDED else 0.0
+    M5.add(x - width / 2 - keep, min(y1, y2), x + width / 2 + keep, max(y1, y2))
 
 
 def side(net):
@@ -850,7 +884,7 @@ def draw_cap(name, x0, y0, downwards):
     for net, xr, start in ((plus, xt, start_t), (minus, xb, start_b)):
         index = CAP_LANDING[(name, net)]
         yt = track_y(index, net) if net != ROWS[index][1] else track_y(index, net)
-        riser(xr, start, yt + (-0.3 if downwards else 0.3))
+        riser(xr, start, yt + (-0.3 if downwards else 0.3), net)
         VIA4.append((xr, yt))
         reach(index, net, xr)
 
@@ -865,24 +899,46 @@ for net in sorted(RISER_NETS, key=lambda n: (partner(n) == n, n)):
     if net in done:
         continue
     indices = RISER_NETS[net]
-    ys = [track_y(i, net) for i in indices]
+    if partner(net) == net and 0 in indices:
+        upper = [i for i in indices if i > 0]
+        ys = [track_y(i, net) for i in upper] if len(upper) > 1 else []
+    else:
+        upper = indices
+        ys = [track_y(i, net) for i in indices]
     mate = partner(net)
     paired = mate != net and mate in RISER_NETS and RISER_NETS[mate] == indices
     prefer = pin_centres(net)
     if paired and prefer > 0:
         net, mate = mate, net
         prefer = pin_centres(net)
-    if paired:
+    if not ys:
+        pass
+    elif paired:
         prefer = min(prefer, -SPINE[1] - 1.5)
-        x = choose(M5, -200, -SPINE[1] - 0.5, prefer, RISER / 2, min(ys) - 0.3, max(ys) + 0.3, True)
+        half = RISER / 2 + (KEEP if net in SHIELDED else 0.0)
+        x = choose(M5, -200, -SPINE[1] - 0.5, prefer, half, min(ys) - 0.3, max(ys) + 0.3, True)
     else:
-        x = choose(M5, -200, 200, prefer, RISER / 2, min(ys) - 0.3, max(ys) + 0.3)
+        # shared nets rise beside the supply strips on the axis
+        half = RISER / 2 + (KEEP if net in SHIELDED else 0.0)
+        x = choose(M5, -200, 200, 0.0, half, min(ys) - 0.3, max(ys) + 0.3)
     for one, sign in ((net, 1), (mate, -1)) if paired else ((net, 1),):
-        riser(sign * x, min(ys) - 0.3, max(ys) + 0.3)
-        for i in indices:
+        if not ys:
+            break
+        riser(sign * x, min(ys) - 0.3, max(ys) + 0.3, one)
+        for i in upper:
             VIA4.append((sign * x, track_y(i, one)))
             reach(i, one, sign * x)
         done.add(one)
+    if not paired and 0 in indices:
+        # short riser from the bottom band into the sinks row
+        low = [p for p in PINS[0] if p["net"] == net]
+        near = sum((p["lo"] + p["hi"]) / 2 for p in low) / len(low)
+        y0, y1 = track_y(0, net), track_y(1, net)
+        x = choose(M5, -200, 200, near, RISER / 2, y0 - 0.3, y1 + 0.3)
+        riser(x, y0 - 0.3, y1 + 0.3, net)
+        for i in (0, 1):
+            VIA4.append((x, track_y(i, net)))
+            reach(i, net, x)
 
 # ==================================================================
 # Tracks, rails, spines
@@ -893,7 +949,8 @@ EDGE = max(max(abs(b.left + xc) if not m else abs(xc - b.left), abs(b.right + xc
 EDGE = max([EDGE] + [abs(x0) for x0 in top_caps.values()] + [abs(x0) for x0 in bottom_caps.values()]
            + [abs(x0 + cap_size(n)[0]) for n, x0 in list(top_caps.items()) + list(bottom_caps.items())]) + 1.0
 
-SPINE_X = {"vdd": -(SPINE[0] + SPINE[1]) / 2, "vss": (SPINE[0] + SPINE[1]) / 2}
+EDGE = max([EDGE] + [abs(x) + 0.8 for spans in SPANS for xs in spans.values() for x in xs])
+SPINE_X = {net: [(a + b) / 2 for a, b in strips] for net, strips in STRIPS.items()}
 LABELS = []
 
 for index, placed in enumerate(rows):
@@ -903,16 +960,16 @@ for index, placed in enumerate(rows):
     row_lo, row_hi = min(xs + [-SPINE[1]]) , max(xe + [SPINE[1]])
     yr = rail_y[index]
     box(top, "m4", row_lo, yr - RAIL_HALF, row_hi, yr + RAIL_HALF)
-    x1, x2 = sorted(s * SPINE_X[rail] for s in (1, 1))[0] - 0.9, SPINE_X[rail] + 0.9
-    for vx in range(4):
-        for vy in range(6):
-            square(top, "v4", SPINE_X[rail] - 0.75 + vx * 0.5, yr - 1.25 + vy * 0.5, VIA)
+    for xs_ in SPINE_X[rail]:
+        for vx in range(2):
+            for vy in range(6):
+                square(top, "v4", xs_ - 0.25 + vx * 0.5, yr - 1.25 + vy * 0.5, VIA)
     spans = SPANS[index]
 
     def points(net):
         found = list(spans.get(net, []))
         if net in ("vdd", "vss"):
-            found.append(SPINE_X[net])
+            found += SPINE_X[net]
         if PORT_ROW.get(net) == ROW_NAMES[index]:
             mate = partner(net)
             if mate == net:
@@ -925,12 +982,11 @@ for index, placed in enumerate(rows):
         y = yr + ZONE_LOW + level * PITCH
         if nets == [rail]:
             box(top, "m4", row_lo, y - TRACK / 2, row_hi, y + TRACK / 2)
-            VIA4.append((SPINE_X[rail] - 0.4, y))
-            VIA4.append((SPINE_X[rail] + 0.4, y))
+            VIA4.extend((x, y) for x in SPINE_X[rail])
             continue
         for net in nets:
             if net in ("vdd", "vss"):
-                VIA4.append((SPINE_X[net], y))
+                VIA4.extend((x, y) for x in SPINE_X[net])
             own = points(net)
             mate = partner(net)
             if mate != net and any(mate in lv for lv in LEVELS[index]):
@@ -947,9 +1003,17 @@ for index, placed in enumerate(rows):
             box(top, "m4", lo, y - TRACK / 2, hi, y + TRACK / 2)
 
 # spines from the bottom edge to the top edge
-for net, x in SPINE_X.items():
-    box(top, "m5", x - (SPINE[1] - SPINE[0]) / 2, CELL_BOTTOM, x + (SPINE[1] - SPINE[0]) / 2, cell_top)
-    LABELS.append((net, "m5", x, cell_top - 0.3))
+for net, strips in STRIPS.items():
+    for x1, x2 in strips:
+        box(top, "m5", x1, CELL_BOTTOM, x2, cell_top)
+
+# vdd joins on Metal5 and vss on TopMetal1 at the top edge, on the axis
+box(top, "m5", STRIPS["vdd"][0][0], cell_top - 2.0, STRIPS["vdd"][1][1], cell_top)
+box(top, "tm1", STRIPS["vss"][0][0] - 0.05, cell_top - 2.0, STRIPS["vss"][1][1] + 0.05, cell_top)
+for x1, x2 in STRIPS["vss"]:
+    square(top, "tv1", (x1 + x2) / 2, cell_top - 1.0, 0.42)
+LABELS.append(("vdd", "m5", 0.0, cell_top - 1.0))
+LABELS.append(("vss", "tm1", 0.0, cell_top - 1.0))
 
 for x, y in VIA4:
     square(top, "v4", x, y, VIA)
@@ -959,7 +1023,11 @@ for x, y in VIA4:
 # ==================================================================
 
 for net, layer, x, y in LABELS:
-    if layer == "m4":
+    if layer == "tm1":
+        box(top, "tm1pin", x - 0.8, y - 0.8, x + 0.8, y + 0.8)
+        top.shapes(L["tm1text"]).insert(pya.DText(net, pya.DTrans(pya.DVector(x, y))))
+        top.shapes(L["tm1pin"]).insert(pya.DText(net, pya.DTrans(pya.DVector(x, y))))
+    elif layer == "m4":
         box(top, "m4pin", x, y - TRACK / 2, x + 0.3, y + TRACK / 2)
         top.shapes(L["m4text"]).insert(pya.DText(net, pya.DTrans(pya.DVector(x + 0.15, y))))
         top.shapes(L["m4pin"]).insert(pya.DText(net, pya.DTrans(pya.DVector(x + 0.15, y))))
