@@ -9,7 +9,7 @@ JOBS    ?= 6
 BENCHES := ac noise im3 oob function stability startup op cmstep
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup bench test signoff layout layout-png crossings $(addprefix bench-,$(BENCHES))
+.PHONY: setup bench test signoff layout layout-png layout-rc crossings $(addprefix bench-,$(BENCHES))
 
 # python packages that the benches and tests import
 setup:
@@ -28,6 +28,10 @@ layout:
 
 layout-png: layout
 	$(KLAYOUT) -r layout/ota_png.py
+
+# op bench at typ with the OTA's wiring resistance, against capacitance only
+layout-rc: layout
+	$(PYTHON) tools/layout_rc.py
 
 test: setup
 	$(PYTHON) -m pytest -q tests
