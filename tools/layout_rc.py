@@ -63,10 +63,11 @@ def devices(folder):
         words = line.split()
         if len(words) < 6 or not words[0].lower().startswith("x"):
             continue
-        drain, gate = (w.split("__")[0].lower() for w in words[1:3])
+        drain, gate, source = (w.split("__")[0].lower() for w in words[1:4])
         kind = words[5].lower()
         for name, group_kind, group_gate, drains in GROUPS:
-            if kind == group_kind and gate == group_gate and drain in drains:
+            # extraction may name either end of a finger its drain
+            if kind == group_kind and gate == group_gate and (drain in drains or source in drains):
                 found[name].append((words[0].lower(), kind))
     for name, items in found.items():
         if not items:
@@ -75,7 +76,7 @@ def devices(folder):
 
 
 def currents(deck):
-    folder = os.path.dirname(deck)
+    folder = os.path.dirname(os.path.abspath(deck))
     groups = devices(folder)
     text = open(deck).read()
     saves, sums = [], []
@@ -97,11 +98,12 @@ def currents(deck):
     rerun = os.path.join(folder, "currents.sp")
     with open(rerun, "w") as handle:
         handle.write(text)
-    osdi = sorted(glob.glob(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi", "*.osdi")))
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("".join("osdi %s\n" % path for path in osdi))
-    env = dict(os.environ, SPICE_USERINIT_DIR=folder)
-    result = subprocess.run(["ngspice", "-b", rerun], cwd=folder, capture_output=True, text=True, env=env)
+    # signoff's own start-up file holds the models and the transient operating point
+    init = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(folder))), "spice")
+    if not os.path.isfile(os.path.join(init, ".spiceinit")):
+        sys.exit("layout_rc: no start-up file in %s" % init)
+    env = dict(os.environ, SPICE_USERINIT_DIR=init, ROOT=ROOT)
+    result = subprocess.run(["ngspice", "-b", os.path.abspath(rerun)], cwd=folder, capture_output=True, text=True, env=env)
     values = dict(re.findall(r"^(\w+)_end\s*=\s*([-+0-9.eE]+)", result.stdout, re.M))
     if result.returncode != 0 or len(values) != len(names):
         sys.exit("layout_rc: ngspice failed in %s\n%s" % (folder, result.stdout[-2000:] + result.stderr[-2000:]))
