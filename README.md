@@ -78,24 +78,41 @@ supply current at every corner. They are described in section 5.
 | Supply current at every corner (mA) | at most 10 | extracted ota, rest schematic | 5.11 | 3.09 | 8.19 |
 
 The drawn OTA is judged on its own by `signoff/ota.toml`, which runs the
-kit's DRC and LVS on its layout and Tian's probe in the TIA's loops around its
-extracted netlist, with the real bias block, Gm cell and biquad around it.
+kit's DRC and LVS on its layout, Tian's probe in the TIA's loops around its
+extracted netlist, with the real bias block, Gm cell and biquad around it, and
+the coupling balance of its extracted wiring. The figures below are from
+`signoff run signoff/ota.toml` on the redrawn layout, which ended with
+`SIGNOFF PASS`.
 
 | Figure | Limit | Netlist | typ | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| Extracted OTA, TIA differential loop margin (deg) | at least 50 | layout | 64.3 | 69.0 | 56.2 |
-| Extracted OTA, TIA common-mode loop margin (deg) | at least 50 | layout | 69.6 | 71.3 | 66.9 |
+| Extracted OTA, TIA differential loop margin (deg) | at least 50 | layout | 64.4 | 68.9 | 56.5 |
+| Extracted OTA, TIA common-mode loop margin (deg) | at least 50 | layout | 70.7 | 72.3 | 68.1 |
+| Worst partner coupling imbalance (of its allowance) | at most 1 | layout | 0.81 | 0.81 | 0.81 |
 
-In the same run `signoff/ota.toml` found zero DRC errors and an LVS match, an
-area of 75,616 um2 (679.6 by 111.3 um), and the planted layout fault
-`pair_well_on_vdd` caught by LVS. The planted circuit faults
-`cmfb_sign_inverted` and `no_core_startup` were caught by the chain's
-configuration.
+The allowance of a coupling is the larger of 10 % of its value and 0.5 fF.
+Each partner net (drive, fold, QFG gate, Miller node, output, sense input and
+input) is compared with its mirror against every third net, and the worst
+case is qfg_p against qfg_n to vdd (2.47 and 2.07 fF). In the same run
+`signoff/ota.toml` found zero DRC errors and an LVS match, an area of
+23,732 um2 (164.1 by 144.6 um), and the planted layout fault
+`pair_well_on_vdd` caught by LVS. The chain rows above were measured on the
+first layout and have not been rerun in CI on this one. At typ, `signoff sim`
+of the chain's ac and stability benches with the redrawn OTA gives 20.01 dB in
+both modes, 3.831 and 9.621 MHz (ratio 2.511), and margins of 64.4 and 70.7
+deg (TIA) and 64.7 and 64.5 deg (biquad).
 
-The layout is shown in `doc/ota_layout.png` (made by `make layout-png`). The
-input pair is an ABBA common centroid with dummies in its own n-well, tied to
-the tail. The folding sinks, the loads, the output halves, the QFG and Miller
-capacitors and the nulling resistors are mirrored about the amplifier's axis.
+The layout is shown in `doc/ota_layout.png` (made by `make layout-png`). It
+is symmetric about one vertical axis, with three rows of devices between two
+bands of capacitors. The NMOS row holds the folding sinks, their cascodes and
+the output NMOS beside their references inside a double guard ring, the middle
+row holds the input pair and its tail, and the upper row the cascoded loads
+and the output PMOS. The input pair is an ABBA common centroid with the
+dummies against it and the rescue devices outside them, in its own n-well
+tied to the tail. vdd and vss enter at the top edge on the axis and run down
+the axis on Metal5 strips, with a Metal4 rail under each row. The `_p` and
+`_n` wires share a track height and run the same length, and the sensitive
+ones lie between supply shields.
 
 Mismatch is drawn with signoff's fixed seeds at typ, eight samples, in the
 same run. The narrow IM3 of the eight samples lies from -72.1 to -70.0 dBc,
