@@ -102,6 +102,14 @@ of the chain's ac and stability benches with the redrawn OTA gives 20.01 dB in
 both modes, 3.831 and 9.621 MHz (ratio 2.511), and margins of 64.4 and 70.7
 deg (TIA) and 64.7 and 64.5 deg (biquad).
 
+`make layout-rc` runs the op bench at typ twice, with the OTA extracted with
+capacitance only and with wiring resistance as well, and compares the
+currents of its devices. The tail currents moved by -0.5 % and the folding
+sinks by -0.8 to -0.9 %, within the 2 % that the layout must hold, but the
+output devices moved by -4.4 to -5.9 % in both amplifiers (out_nn of the TIA
+from 554.6 to 522.6 uA). That row is not met, and its cause is not yet found.
+Moving the QFG bias source beside the tail's reference left it unchanged.
+
 The layout is shown in `doc/ota_layout.png` (made by `make layout-png`). It
 is symmetric about one vertical axis, with three rows of devices between two
 bands of capacitors. The NMOS row holds the folding sinks, their cascodes and
