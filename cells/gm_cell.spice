@@ -18,21 +18,24 @@ xcnn    inn       gate_nn   cap_cmim  w=134u  l=134u                           $
 xcpn    inn       gate_pn   cap_cmim  w=134u  l=134u                           $ 27 pF
 
 * gate bias resistors
-xrnp    gate_np   vbn       vss           rhigh         w=0.5u  l=1352u          $ 4 Mohm, noise well under 1 nV
-xrpp    gate_pp   vbp       vss           rhigh         w=0.5u  l=1352u          $ 4 Mohm
-xrnn    gate_nn   vbn       vss           rhigh         w=0.5u  l=1352u          $ 4 Mohm
-xrpn    gate_pn   vbp       vss           rhigh         w=0.5u  l=1352u          $ 4 Mohm
+xrnp    gate_np   vbn       vss           rhigh         w=0.5u  l=676u           $ 2 Mohm, noise well under 1 nV
+xrpp    gate_pp   vbp       vss           rhigh         w=0.5u  l=676u           $ 2 Mohm, gate leakage of the inverter drops 0.7 mV at fast_hot
+xrnn    gate_nn   vbn       vss           rhigh         w=0.5u  l=676u           $ 2 Mohm
+xrpn    gate_pn   vbp       vss           rhigh         w=0.5u  l=676u           $ 2 Mohm
 
 * pre-charge switches
 * Transmission gates, because at slow_cold both bias levels sit near mid-rail where a single device barely conducts.
+* Each PMOS half has its own n-well on its bias node. With the wells on VDD,
+* their junction leakage at fast_hot lifted the PMOS gates 3.2 mV through the
+* 4 Mohm resistors, which the replica does not see (8 uA less PMOS current).
 xsnp_n  gate_np   settle    vbn     vss   sg13_lv_nmos  w=2u    l=0.13u ng=1   $ 27 pF in well under 1 us at slow_cold
-xsnp_p  gate_np   settle_b  vbn     vdd   sg13_lv_pmos  w=4u    l=0.13u ng=1
+xsnp_p  gate_np   settle_b  vbn     vbn   sg13_lv_pmos  w=4u    l=0.13u ng=1
 xspp_n  gate_pp   settle    vbp     vss   sg13_lv_nmos  w=2u    l=0.13u ng=1
-xspp_p  gate_pp   settle_b  vbp     vdd   sg13_lv_pmos  w=4u    l=0.13u ng=1
+xspp_p  gate_pp   settle_b  vbp     vbp   sg13_lv_pmos  w=4u    l=0.13u ng=1
 xsnn_n  gate_nn   settle    vbn     vss   sg13_lv_nmos  w=2u    l=0.13u ng=1
-xsnn_p  gate_nn   settle_b  vbn     vdd   sg13_lv_pmos  w=4u    l=0.13u ng=1
+xsnn_p  gate_nn   settle_b  vbn     vbn   sg13_lv_pmos  w=4u    l=0.13u ng=1
 xspn_n  gate_pn   settle    vbp     vss   sg13_lv_nmos  w=2u    l=0.13u ng=1
-xspn_p  gate_pn   settle_b  vbp     vdd   sg13_lv_pmos  w=4u    l=0.13u ng=1
+xspn_p  gate_pn   settle_b  vbp     vbp   sg13_lv_pmos  w=4u    l=0.13u ng=1
 
 * settle inverter
 xminv_n settle_b  settle    vss     vss   sg13_lv_nmos  w=1u    l=0.13u ng=1
