@@ -25,12 +25,12 @@ cadcn outn 0 2p
 .nodeset v(xdut.xbias.timer)=1.0
 
 * As in the startup bench, the step collapsed at a settle edge with a 1 pA
-* current tolerance, and on an earlier circuit with a 100 ns maximum step. On
-* this one, 100 ns and 30 ns steps give the same recovery within 10 ns (step
-* to 0 at ss, bcs, 1.08 V, -40 C). 100 us judge a recovery of up to 20 us and
-* hold it for 80 us more.
+* current tolerance. With the constant-gm Gm bias it also collapsed there at
+* slow_cold in 100 ns steps (the first fall of settle after the step to 0 and
+* to 0.4 VDD), so the steps are held to 50 ns. 100 us judge a recovery of up
+* to 20 us and hold it for 80 us more.
 .options abstol=1e-11
-.tran 20n {tend} 0 100n
+.tran 20n {tend} 0 50n
 
 .control
 set num_threads=1

@@ -32,12 +32,12 @@ cadcn outn 0 2p
 .nodeset v(xdut.xbias.timer)=1.0
 
 * The step collapsed at the settle edge at typ and fast_hot with a 1 pA
-* current tolerance, and at typ with a 50 ns maximum step on an earlier
-* circuit. On this one, 100 ns steps give the 30 ns steps' settling within
-* 10 ns at typ (1 and 100 us ramps). 110 us after the ramp judge a settling of
-* up to 100 us and leave 10 us for the idle current.
+* current tolerance. With the constant-gm Gm bias it collapsed at slow_cold in
+* 100 ns steps, at the fall of settle and in the ramp's common-mode ringing
+* below 0.8 V, so the steps are held to 50 ns. 110 us after the ramp judge a
+* settling of up to 100 us and leave 10 us for the idle current.
 .options abstol=1e-11
-.tran 50n {tend} 0 100n uic
+.tran 50n {tend} 0 50n uic
 
 .control
 set num_threads=1
