@@ -519,7 +519,7 @@ the project, not kept), except where ``signoff sim`` is named.
      - the pseudo-resistors and the 108 us input time constant
      - the polished point is the exact one. The op bench's QFG offset at typ is 0.16 mV there against 1.46 mV before, and its Gm leftover current 1.10 against 0.79 uA; cmstep's recovery after the step to 0 at ss, bcs, 1.08 V, -40 C is 3.84 us against 4.36 us; the startup bench's settling at fast_hot with the 1 us ramp is 10.88 us against 11.50 us (only the QFG group moved). The ac figures at slow_cold and the stability margins at ss, bcs, 1.08 V, -40 C did not move in the fourth digit with the 50 us start-up
    * - Seen, not mended: at fast_hot with the 100 us ramp and the source common mode at VDD, both stages' output common modes oscillate at 3 to 7 MHz with 0.4 to 0.55 V peak to peak from 44.5 to 58 us, while VDD rises from 0.58 to 0.76 V
-     - traced as far as the OTAs' common-mode loops: in both OTAs the CMFB sense node and the load gate (``cm_cap``, ``cmfb_out``) swing 0.25 to 0.36 V and the tail 0.1 to 0.2 V, while vbn, vbp, vocm, the core and the OTA bias current nodes move under 25 mV and vicm and the TIA sink gates up to 36 mV. ``settle`` follows VDD during the ramp, so the QFG gates are tied to their bias and the sense nodes to their return while it runs. Which of the two coupled loops starts it, and why only at 0.58 to 0.76 V, is not traced (the same deck at c31387d run by hand to 10 us after the ramp with these nodes written)
+     - traced as far as the OTAs' common-mode loops: in both OTAs the CMFB sense node and the load gate (``cm_cap``, ``cmfb_out``) swing 0.25 to 0.36 V and the tail 0.1 to 0.2 V, while vbn, vbp, vocm, the core and the OTA bias current nodes move under 25 mV and vicm and the TIA sink gates up to 36 mV. ``settle`` follows VDD during the ramp, so the QFG gates are tied to their bias and the sense nodes to their return while it runs. The cause, the OTA's tail out of saturation below about 0.8 V, is given in section 1.11 (the same deck at c31387d run by hand to 10 us after the ramp with these nodes written)
      - it stops before the supply reaches its range, and the start-up row is met there (6.9 us after the ramp). It takes 6,900 of that run's 8,950 time points
    * - In the CI run on 508e658 the planted fault ``no_core_startup`` was not caught: at typ and slow_cold its startup runs stopped with an ngspice error, which signoff counts as no value rather than a failed row
      - the reference operating point was looked for by Newton's method from the ramp's last point, where the core had never started, and Newton's method failed there
@@ -536,3 +536,47 @@ bench's 6 us record of that run gives 42.2256 dB over 1 us windows from 1 to 2
 us and from 5 to 6 us and over the 4 us window. The bench as it now stands
 gave 42.2277 dB at typ in the CI run on c31387d, and 42.2259 dB with that
 run's deck at reltol 1e-5.
+
+1.11 Constant-gm Gm bias and the hot crossings
+==============================================
+
+These were met while the Gm bias was turned into a constant-gm loop and the
+input noise was brought under 8 nV/rtHz at the hot crossings. Unless a run is
+named, the figures come from ``signoff sim`` of one bench at one corner on the
+working tree, the OTA extracted from the layout of that time. The corners
+named ss_wcs_1v08_105 and the like are the crossings of the same name in
+``crossings/binquad.toml`` (ss, wcs passives, 1.08 V, 105 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - failure
+     - cause
+     - fix
+   * - In the first cut of the constant-gm loop, the start-up transient at typ ended with the feed gate at VDD, vbp at 0.19 V and both replicas pinned, and the ac bench found no operating point
+     - the loop compared the shifted replica with vicm. While the replica loop was still out of range both replica outputs sat at a rail, the loop read that as too little transconductance and raised the feed current without bound
+     - a fixed part of the feed current from the core (xmfeed_f) and a trim part that a series device limits to six core units (xmflim), so the loop can move the Gm current only from 0.4 to 2.8 times its typical value
+   * - With the limit, the two loops then swapped control in a relaxation oscillation of about 40 us period (typ, 80 us of the chain's start-up with the nodes written)
+     - above the replica loop's bandwidth the shifted replica followed every change of the PMOS current tenfold, so the constant-gm loop's gain rose there and its crossover met the replica loop's
+     - the constant-gm amplifier compares the two replica outputs, which move alike while the replica loop slews, with a 2 uA tail, 4 by 4 um inputs and 10 pF: 89.8 deg at 231 kHz at typ. Over the sixteen combinations of the extremes and sf and fs, gm times R_gm of one finger lies from 10.03 to 10.07 (ten fingers), against a spread of 0.6 dB (resistors), 0.9 dB (temperature) and 0.7 dB (supply) before
+   * - Input noise of 8.15 nV/rtHz at ss_wcs_1v08_105 and 8.01 at ss_wcs_1v32_105 with the gain held and gm R_f = 10 at 1.25 times the Gm (R_f 2.67 kohm)
+     - per device, input-referred at ss_wcs_1v08_105: the Gm inverters 4.94, the biquad's OTA 3.83, R2 3.02, the biquad sinks 2.49, the TIA's OTA 2.36 and R1 with R3 1.84. The biquad's 5.8 nV/rtHz does not fall with the Gm, so the front end must
+     - ten inverter fingers (the replica is one) at 4.6 mS a side, R_f 2.22 kohm and C_f 90 units, the TIA sinks 1.5 times wider: 7.78, 7.65 and 7.52 nV/rtHz at ss_wcs_1v08_105, ff_wcs_1v08_105 and ss_wcs_1v32_105, 6.38 at typ
+   * - TIA differential margin of 50.5 deg at ff_bcs_1v32_m40 (52.5 with the OTA schematic) and 52.6 deg at fast_hot, with a gain margin of 2.2 dB
+     - the 18.6 pF feedback bank raised the loop's feedback factor at its crossover near 400 MHz, where the loop gain runs within 3 dB of unity up to 1 GHz (with the old 12.4 pF bank and the new R_f: 54.8 deg; with 1 or 2 pF more at the virtual grounds or switches twice as wide: unchanged)
+     - Miller capacitors of 1.3 pF (29.7 um) and nulling resistors of 2 um: 66.1 deg and 5.5 dB there on the schematic OTA, 67.7 deg worst over the three corners (1.2 pF with 2 um gave 62.0 deg, 1.4 pF with 3 um 74.7 deg but 2.4 dB)
+   * - Gm leftover current of 6.68 uA at fast_hot (own row, at most 4.5)
+     - three parts: 0.3 uA of the NMOS shift current left on the replica amplifier's output (4 mV of replica offset); the amplifier's systematic offset, with its output 84 mV under its mirror's diode; and the PMOS gates 3.2 mV over vbp from junction and gate leakage through 4 Mohm, which the replica does not see (8 uA less PMOS current)
+     - the shift current returns through a copy of its own source, the amplifier's loads are 4 um wide, the PMOS halves of the pre-charge switches sit in wells on their bias node, and the gate resistors are 2 Mohm: 2.68 uA at fast_hot, 1.95 at typ
+   * - The startup bench at slow_cold (both source common modes, 1 and 100 us ramps) and the cmstep bench at slow_cold (steps to 0, 0.4, 0.5 and VDD) stopped with a time step too small, each time at the first fall of settle or in the ramp's common-mode ringing below 0.8 V
+     - Newton's method failed there in 100 ns steps. A voltage tolerance of 0.1 uV moved the failures to other runs, gmin changed nothing, and the weaker settle drivers passed two of three failing decks
+     - 50 ns steps in both benches: the three failing decks pass, and the startup and cmstep rows at typ, slow_cold and fast_hot all give figures (43.2 us and 11.0 us worst)
+   * - At ss, wcs, 1.32 V, -40 C and ss, bcs, 1.32 V, -40 C the ac, im3 and stability benches stopped after the narrow mode
+     - in the wide mode the inner plate of the C1 banks at node X is held only by the PMOS tie, which is off at ss and -40 C, so that node sat on about 0.1 nS of leakage and Newton's method hopped 0.1 to 0.5 mV there without converging, also from the wide mode's own start-up
+     - an NMOS half beside the tie (xtie_n, gate on wide): Newton's method converges from the narrow nodesets in about 3 s, and the three benches run at both crossings
+   * - The planted fault no_core_startup cannot fail the start-up row at fast_hot, while the bias block said that only xmstart starts the core
+     - at fast_hot the core's devices conduct below threshold, where K = 4 gives the loop a gain above one, so the core has no zero-current state there. A stronger bleeder (down to 0.5 Mohm, 8 % of the core current), a diode-connected hold, and holds gated by start_kick either did not hold it at fast_hot or slowed or stopped the normal start at slow_cold
+     - not mended: the comment says that the core starts without xmstart at fast_hot (at about 0.3 V of a 100 us ramp, 1.3 us after a 1 us ramp), and the fault is caught at typ and slow_cold
+   * - At fast_hot, during the 100 us supply ramp with the source common mode at VDD, both OTAs' common modes ring at 7 to 11 MHz (up to 0.6 V peak to peak) while VDD is 0.67 to 0.73 V; typ and slow_cold ring below 0.70 and 0.82 V
+     - below about 0.8 V the OTA tail leaves saturation (at 0.70 V, fast_hot, 98 mV across it against 171 mV of saturation voltage, gds a third of gm), so the input pair follows its input common mode, and the stage's feedback carries the output common mode back to those inputs as a positive path that outweighs the fast CMFB, whose loads are out of saturation too. The TIA's common-mode margin is 51 deg at 0.90 V, 20 deg at 0.80 V and -27 deg at 0.70 V; an ideal tail current at 0.70 V gave 99 deg, the same with the tail's own conductance beside it -5 deg
+     - not mended: it lies below the 1.08 V minimum, nothing latches, and every row is met. A cure needs tail headroom at 0.65 V (a lower vicm, another tail or pair) or a low-supply hold, each of which moves the headroom and noise rows
