@@ -212,3 +212,68 @@ design is ``doc/crossings.rst``. The mended crossings stay in CI through
      - minor
      - a deck keeps its first operating point as nodesets and finds the later ones by Newton's method (29 s for the stability bench at typ)
      - every chain bench in CI
+
+1.6 Review of the second release
+================================
+
+After the second release the circuits, benches and records were reviewed
+again, the drawn OTA with a capacitance and a resistance extraction, and the
+updated plan (the redrawn OTA and the RC calibration) by hand. The table
+keeps findings 16 to 24 of that review. The calibration's findings belong to
+the release that builds it and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 36 28
+
+   * - failing case
+     - severity
+     - fix
+     - covered by
+   * - 16. At ff, wcs, 1.32 V, -40 C the gain is 21.515 dB in both modes against 21.5, because the Gm PMOS was a plain mirror of the core current and gm_n + gm_p did not follow 1 / R_b (0.6 dB with the resistors, 0.9 dB with temperature, 0.7 dB with supply)
+     - serious
+     - a constant-gm loop of its own around a second replica inverter, whose gates are raised by I_d R_gm and into whose output a matched I_d flows, holds gm_n + gm_p of one finger at 1 / R_gm, so the gain is 10 R_f / R_gm (ten fingers). The loop has a Tian probe and a margin row of its own, and the startup bench judges it
+     - ``ac`` at every corner and at the gain crossings in ``signoff/crossed.toml``, ``constant_gm_pm`` and ``startup`` at every corner, ``doc/crossings.rst``
+   * - 17. The noise row at ss, wcs, 1.08 V, 105 C was called out of reach, though 20 % more Gm current had given 7.53 nV/rtHz on the schematic, and the row missed at three more hot crossings (8.11 to 8.58 nV/rtHz)
+     - serious
+     - with the gain held, the Gm runs at 4.6 mS a side in ten fingers, R_f is 2.22 kohm and C_f 90 units, the TIA sinks are 1.5 times wider, and the OTA's Miller capacitors grow to 1.3 pF for the TIA's larger feedback bank
+     - ``noise`` at every corner and at the hot crossings in ``signoff/crossed.toml``, ``doc/crossings.rst``
+   * - 18. The drawn OTA's supplies were fed at one end of 650 um rails through single vias, 7 to 14 mV between matched partners and 12 to 35 mV between mirrors and their references, unseen by the capacitance-only extraction
+     - serious
+     - the OTA is redrawn with vdd and vss entering on its axis, Metal5 spines, a Metal4 rail under each row and via arrays at every source
+     - ``make layout-rc`` (the op bench at typ with the OTA extracted with resistance, currents within 2 % of the capacitance-only run), recorded in the README
+   * - 19. The coupling between the OTA's halves was unbalanced on its high-impedance nodes (drive to bias_nc 11.6 against 1.0 fF, qfg to pseudo_g 14.4 against 5.0 fF)
+     - serious
+     - a mirrored wiring channel, each ``_p`` wire and its ``_n`` partner at one height and length, shared nets near the axis, supply shields beside the sensitive nets
+     - ``coupling_balance`` row of ``signoff/ota.toml`` (worst imbalance over the larger of 10 % and 0.5 fF)
+   * - 20. The OTA took 75,616 um2 in one 680 um row, four times its devices, with partners 166 to 422 um apart and the pair's dummies outside the rescue devices
+     - serious
+     - three mirrored rows between two capacitor bands, the dummies against the ABBA pair and the rescue devices outside them
+     - the area printed by ``signoff/ota.toml`` (at most 25,000 um2), ``doc/ota_layout.png``
+   * - 21. The calibration's ramp node carries about 140 fF of fixed capacitance, so every calibrated corner lands about 5 % high
+     - serious
+     - a half-scale replica with the load designed out of its fixed part, the mirror current steered away during reset
+     - not built yet (the calibration's release)
+   * - 22. The calibration's accuracy budget does not close (3.78 MHz for a three-sigma sample at slow_cold)
+     - serious
+     - the replica scaled for 4.00 MHz with the measured loss, a half-step offset in the SAR, systematic lines added linearly, offsets sized for 3 mV at three sigma
+     - not built yet
+   * - 23. The calibration's controller cannot be reset without its clock, and a code taken on an unsettled bias can leave the corner at 2.50 MHz
+     - serious
+     - cal low resets every flop asynchronously to the default code, and a start waits for ready
+     - not built yet
+   * - 24. Logic in the top cell would take CI to 45 to 60 minutes
+     - serious
+     - the logic runs at transistor level only in the cal and function benches, every other bench holds the default code with tie cells
+     - not built yet
+
+The minor findings of the same review were taken in as follows. Every loop
+of the stability and loop benches prints its gain margin beside its phase
+margin. The op bench prints the headroom of the TIA sinks, the biquad sinks at
+node X, the OTAs' folding sinks and their output devices, each held by a row
+of the project's own. The long bias, common-mode and settle lines of the top
+cell carry wire estimates. The ringing of both stages' common modes during
+the supply ramp at fast_hot was traced to the OTA's tail leaving saturation
+below about 0.8 V and is not mended (Design failures, section 1.11). The
+planted fault no_core_startup stays blind at fast_hot, where the core starts
+from leakage, and the bias block now says so.
