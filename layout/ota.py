@@ -188,8 +188,22 @@ RAIL_HALF = 2.0         # Metal4 supply rail, each side of its centre
 NARROW = 1.5
 SPINE = (0.6, 3.6)      # supply strips from the axis out, vdd inside, vss outside
 STRIPS = {"vdd": [(-1.8, -0.6), (0.6, 1.8)], "vss": [(-3.6, -2.4), (2.4, 3.6)]}
+TOP_STRAP = 3.53        # vss TopMetal1 strap, each side of the axis, 1.66 from the capacitors' TopMetal1
+TOP_VIA = 0.42          # TopVia1, at its minimum space along the vss strips
+TOP_VIA_X = 2.9         # TopVia1 column on each vss strip, moved in for the strap's enclosure
 KEEP = 3.0              # riser of a shielded net to its neighbours
 STACK_PITCH = 1.4
+VIA_PITCH = 0.41        # via arrays at the minimum space of three rows
+
+# The output devices carry 0.55 to 0.72 mA on 10 to 13 um fingers. Their
+# straps cover half the finger and land on the rail through full via arrays,
+# since one strap at the finger's end with three vias left them 2.3 mV above
+# the QFG diode that sets their current.
+HEAVY = {"out_pp", "out_pn", "out_np", "out_nn"}
+
+# A reference whose source strap joins the source straps of the devices it
+# sets, beside it in one line, so that it sits at their rail potential.
+SENSED = {"qfg_diode": ("out_np", "out_nn")}
 
 
 def grid(value):
@@ -266,11 +280,11 @@ for group, rename, _ in drawn_groups():
 UNITS = {}
 
 
-def draw_mos(kind, w, l, ng):
-    key = (kind, w, l, ng)
+def draw_mos(kind, w, l, ng, heavy=False):
+    key = (kind, w, l, ng, heavy)
     if key in UNITS:
         return UNITS[key]
-    cell = ly.create_cell("unit_%s_%s_%s_%d" % (kind, um(w), um(l), ng))
+    cell = ly.create_cell("unit_%s_%s_%s_%d%s" % (kind, um(w), um(l), ng, "_heavy" if heavy else ""))
     pcell = ly.create_cell(kind, "SG13_dev", {"w": um(w), "l": um(l), "ng": ng})
     cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans()))
     height = w / ng
@@ -293,7 +307,7 @@ def draw_mos(kind, w, l, ng):
 
     if height >= NARROW:
         # source strap at the bottom, drain strap at the top
-        strap = min(1.2, (height - 0.5) / 2)
+        strap = (height - 0.5) / 2 if heavy else min(1.2, (height - 0.5) / 2)
         vias = max(1, int((strap - 0.29) / 0.41) + 1)
         for index, xs in enumerate(stripes):
             y0 = 0.1 if index % 2 == 0 else height - 0.1 - strap
@@ -337,7 +351,7 @@ def unit_of(name):
         cell, width, top, pins = draw_rppd(w, l)
         roles = dict(zip("12", nets.split()))
     else:
-        cell, width, top, pins = draw_mos(kind, w / parts, l, ng // parts)
+        cell, width, top, pins = draw_mos(kind, w / parts, l, ng // parts, name in HEAVY)
         roles = dict(zip("dgs", nets.split()))
     return cell, width, top, [(roles[p[0]],) + tuple(p[1:]) for p in pins]
 
@@ -412,6 +426,18 @@ def draw_group(name, names_map=None):
                 bottom = max(bottom, GAP + top)
             else:
                 tops[line] = max(tops.get(line, 0), y_line[line] + top)
+
+        # reference sources on the straps of their devices
+        for reference, devices in SENSED.items():
+            if reference not in names or not all(d in names for d in devices):
+                continue
+            net = DEVICES[reference][4].split()[2]
+            strap = [p for p in pins if p["line"] == line and p["role"] == reference and p["net"] == net][0]
+            ends = [p for p in pins if p["line"] == line and p["role"] in devices and p["net"] == net]
+            inner_left = max(p["hi"] for p in ends if p["hi"] < strap["lo"])
+            inner_right = min(p["lo"] for p in ends if p["lo"] > strap["hi"])
+            box(cell, "m2", inner_left - 0.2, strap["y"] - strap["strap"] / 2,
+                inner_right + 0.2, strap["y"] + strap["strap"] / 2)
 
     widths = []
     for line, text in lines.items():
@@ -529,8 +555,16 @@ PINS = [global_pins(i) for i in range(len(ROWS))]
 
 
 def stackable(pin, rail):
+    if pin["role"] in HEAVY:
+        return pin["net"] == rail and pin["kind"] == "strap" and rail_overlap(pin)[1] - rail_overlap(pin)[0] > 0.6
     return pin["net"] == rail and pin["line"] in ("up", "down") and abs(pin["local"]) < RAIL_HALF \
         and (pin["kind"] == "lead" or pin["kind"] == "strap")
+
+
+def rail_overlap(pin):
+    """Part of a strap over its row's rail, in the rail's own y."""
+    return (max(pin["local"] - pin["strap"] / 2, -RAIL_HALF + 0.25),
+            min(pin["local"] + pin["strap"] / 2, RAIL_HALF - 0.25))
 
 
 # Each net of a row gets a level above the rail; partners share a level when
@@ -743,6 +777,21 @@ for index, placed in enumerate(rows):
             M3[index].add(x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
             continue
         strap = pin["strap"]
+        if pin["role"] in HEAVY:
+            # one Metal3 plate with Via2 and Via3 arrays over the rail
+            low, high = rail_overlap(pin)
+            via_rows = min(3, int((high - low - 0.19) / VIA_PITCH) + 1)
+            via_columns = int((pin["hi"] - pin["lo"] - 0.19) / VIA_PITCH) + 1
+            x0 = (pin["lo"] + pin["hi"]) / 2 - (via_columns - 1) * VIA_PITCH / 2
+            y0 = rail_y[index] + (low + high) / 2 - (via_rows - 1) * VIA_PITCH / 2
+            y1 = y0 + (via_rows - 1) * VIA_PITCH
+            box(top, "m3", pin["lo"] - 0.1, y0 - 0.2, pin["hi"] + 0.1, y1 + 0.2)
+            for i in range(via_columns):
+                for j in range(via_rows):
+                    square(top, "v2", x0 + i * VIA_PITCH, y0 + j * VIA_PITCH, VIA)
+                    square(top, "v3", x0 + i * VIA_PITCH, y0 + j * VIA_PITCH, VIA)
+            M3[index].add(pin["lo"] - 0.1, y0 - 0.2, pin["hi"] + 0.1, y1 + 0.2)
+            continue
         fingers = DEVICES[pin["role"]][3] // PARTS[pin["role"]]
         length = pin["hi"] - pin["lo"] - 0.9
         count = max(1, min(int(length / STACK_PITCH) + 1, (fingers + 2) // 2))
@@ -953,6 +1002,20 @@ EDGE = max([EDGE] + [abs(x) + 0.8 for spans in SPANS for xs in spans.values() fo
 SPINE_X = {net: [(a + b) / 2 for a, b in strips] for net, strips in STRIPS.items()}
 LABELS = []
 
+# The vss strips end above the highest vss rail or track, and vdd takes the
+# whole spine from there to the top edge.
+VSS_TOP = max([rail_y[i] for i in range(len(ROWS)) if ROWS[i][1] == "vss"]
+              + [track_y(i, "vss") for i in range(len(ROWS)) if any("vss" in lv for lv in LEVELS[i])]) + RAIL_HALF
+VDD_BOTTOM = VSS_TOP + 0.6
+
+
+def spine_xs(net, y):
+    """Spine strips that a supply's vias may land on at height y."""
+    if net == "vdd" and y - RAIL_HALF > VDD_BOTTOM:
+        return SPINE_X["vdd"] + SPINE_X["vss"]
+    return SPINE_X[net]
+
+
 for index, placed in enumerate(rows):
     rail = ROWS[index][1]
     xs = [xc + b.left if not m else xc - b.right for _, _, b, _, xc, m in placed]
@@ -960,7 +1023,7 @@ for index, placed in enumerate(rows):
     row_lo, row_hi = min(xs + [-SPINE[1]]) , max(xe + [SPINE[1]])
     yr = rail_y[index]
     box(top, "m4", row_lo, yr - RAIL_HALF, row_hi, yr + RAIL_HALF)
-    for xs_ in SPINE_X[rail]:
+    for xs_ in spine_xs(rail, yr):
         for vx in range(2):
             for vy in range(6):
                 square(top, "v4", xs_ - 0.25 + vx * 0.5, yr - 1.25 + vy * 0.5, VIA)
@@ -982,7 +1045,7 @@ for index, placed in enumerate(rows):
         y = yr + ZONE_LOW + level * PITCH
         if nets == [rail]:
             box(top, "m4", row_lo, y - TRACK / 2, row_hi, y + TRACK / 2)
-            VIA4.extend((x, y) for x in SPINE_X[rail])
+            VIA4.extend((x, y) for x in spine_xs(rail, yr))
             continue
         for net in nets:
             if net in ("vdd", "vss"):
@@ -1002,16 +1065,22 @@ for index, placed in enumerate(rows):
                 LABELS.append((net, "m4", lo if lo <= -EDGE + 1e-6 else hi - 0.3, y))
             box(top, "m4", lo, y - TRACK / 2, hi, y + TRACK / 2)
 
-# spines from the bottom edge to the top edge
-for net, strips in STRIPS.items():
-    for x1, x2 in strips:
-        box(top, "m5", x1, CELL_BOTTOM, x2, cell_top)
+# vdd strips from the bottom edge to the top edge
+for x1, x2 in STRIPS["vdd"]:
+    box(top, "m5", x1, CELL_BOTTOM, x2, cell_top)
+box(top, "m5", -SPINE[1], VDD_BOTTOM, SPINE[1], cell_top)
 
-# vdd joins on Metal5 and vss on TopMetal1 at the top edge, on the axis
-box(top, "m5", STRIPS["vdd"][0][0], cell_top - 2.0, STRIPS["vdd"][1][1], cell_top)
-box(top, "tm1", STRIPS["vss"][0][0] - 0.05, cell_top - 2.0, STRIPS["vss"][1][1] + 0.05, cell_top)
+# The vss strips carried 2.1 mA down 100 um of Metal5, 10 mV before any
+# device. A TopMetal1 strap over the spine feeds them along their length.
 for x1, x2 in STRIPS["vss"]:
-    square(top, "tv1", (x1 + x2) / 2, cell_top - 1.0, 0.42)
+    box(top, "m5", x1, CELL_BOTTOM, x2, VSS_TOP)
+    count = int((VSS_TOP - CELL_BOTTOM - 1.0) / (2 * TOP_VIA)) + 1
+    for k in range(count):
+        xv = TOP_VIA_X if x1 > 0 else -TOP_VIA_X
+        square(top, "tv1", xv, CELL_BOTTOM + 0.5 + TOP_VIA / 2 + k * 2 * TOP_VIA, TOP_VIA)
+box(top, "tm1", -TOP_STRAP, CELL_BOTTOM, TOP_STRAP, cell_top)
+
+# vdd on Metal5 and vss on TopMetal1 at the top edge, on the axis
 LABELS.append(("vdd", "m5", 0.0, cell_top - 1.0))
 LABELS.append(("vss", "tm1", 0.0, cell_top - 1.0))
 
