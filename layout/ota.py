@@ -130,6 +130,18 @@ ROWS = [
 TOP_CAPS = ["cb_p", "cc_p", "cm_cp"]
 BOTTOM_CAPS = {"ibp_hold": "left", "tr_cap": "right"}
 
+# Lead positions across a capacitor's width, top plate first. The ibp lead
+# rose 2.5 um beside the miller_p riser, 0.72 fF that miller_n did not see:
+# it now rises midway between the senp and miller_p risers, and the vdd lead
+# mirrors the trim capacitor's.
+LEADS = {"ibp_hold": (0.20, 0.625)}
+
+
+def lead_shares(name, mirrored):
+    if name in LEADS:
+        return LEADS[name]
+    return (0.75, 0.25) if mirrored else (0.25, 0.75)
+
 # Ports and the row whose track carries each label to the cell's edge
 PORT_ROW = {"inp": "pair", "inn": "pair", "vicm": "pair", "ibp": "pair",
             "outp": "sinks", "outn": "sinks", "ibn": "sinks", "settle": "sinks",
@@ -743,7 +755,7 @@ for name, x0 in list(top_caps.items()) + list(bottom_caps.items()):
     left = x0 + 0.6
     mirrored = left > 0 and name in [partner(n) for n in TOP_CAPS]
     downwards = name in top_caps
-    for net, share in zip(DEVICES[name][4].split(), (0.75, 0.25) if mirrored else (0.25, 0.75)):
+    for net, share in zip(DEVICES[name][4].split(), lead_shares(name, mirrored)):
         x = grid(left + share * width)
         landing_row = CAP_LANDING[(name, net)]
         for index in range(len(ROWS)):
@@ -916,8 +928,9 @@ def draw_cap(name, x0, y0, downwards):
     top.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(pya.DVector(x0 + 0.6, y0 + 0.6))))
     left = x0 + 0.6
     mirrored = left > 0 and name in [partner(n) for n in TOP_CAPS]
-    xt = grid(left + (0.75 if mirrored else 0.25) * width)
-    xb = grid(left + (0.25 if mirrored else 0.75) * width)
+    share_top, share_bottom = lead_shares(name, mirrored)
+    xt = grid(left + share_top * width)
+    xb = grid(left + share_bottom * width)
     if downwards:
         edge = y0 + 0.6
         box(top, "tm1", xt - 1.0, edge + 1.0, xt + 1.0, edge - 3.4)
@@ -1005,7 +1018,8 @@ LABELS = []
 # The vss strips end above the highest vss rail or track, and vdd takes the
 # whole spine from there to the top edge.
 VSS_TOP = max([rail_y[i] for i in range(len(ROWS)) if ROWS[i][1] == "vss"]
-              + [track_y(i, "vss") for i in range(len(ROWS)) if any("vss" in lv for lv in LEVELS[i])]) + RAIL_HALF
+              + [rail_y[i] + ZONE_LOW + level * PITCH for i in range(len(ROWS))
+                 for level, nets in enumerate(LEVELS[i]) if "vss" in nets]) + RAIL_HALF
 VDD_BOTTOM = VSS_TOP + 0.6
 
 
