@@ -213,6 +213,12 @@ VIA_PITCH = 0.41        # via arrays at the minimum space of three rows
 # the QFG diode that sets their current.
 HEAVY = {"out_pp", "out_pn", "out_np", "out_nn"}
 
+# The output nets carry the class-AB current between the rows: a Via2
+# column on several rails from each drain strap, and wide risers with Via4
+# rows, where single vias left 92 ohm between the output PMOS and NMOS.
+HEAVY_RAIL_PITCH = 1.6
+WIDE_RISERS = {"outp": 1.5, "outn": 1.5}
+
 # A reference whose source strap joins the source straps of the devices it
 # sets, beside it in one line, so that it sits at their rail potential.
 SENSED = {"qfg_diode": ("out_np", "out_nn")}
@@ -706,18 +712,20 @@ class Claims:
         self.boxes = []
         self.space = space
 
-    def free(self, x1, y1, x2, y2):
+    def free(self, x1, y1, x2, y2, net=None):
         s = self.space
         for a in self.boxes:
+            if net is not None and a[4] == net:
+                continue
             if x1 < a[2] + s and x2 > a[0] - s and y1 < a[3] + s and y2 > a[1] - s:
                 return False
         return True
 
-    def add(self, x1, y1, x2, y2):
-        self.boxes.append((x1, y1, x2, y2))
+    def add(self, x1, y1, x2, y2, net=None):
+        self.boxes.append((x1, y1, x2, y2, net))
 
 
-def choose(claims, lo, hi, prefer, half, y1, y2, mirror=False):
+def choose(claims, lo, hi, prefer, half, y1, y2, mirror=False, nets=(None, None)):
     """Nearest free x to prefer within lo..hi for a wire of half-width half."""
     steps = int((hi - lo) / 0.05) + 1
     prefer = round(prefer / 0.05) * 0.05
@@ -727,9 +735,9 @@ def choose(claims, lo, hi, prefer, half, y1, y2, mirror=False):
     for x in candidates:
         if x < lo - 1e-6 or x > hi + 1e-6:
             continue
-        if not claims.free(x - half, y1, x + half, y2):
+        if not claims.free(x - half, y1, x + half, y2, nets[0]):
             continue
-        if mirror and not claims.free(-x - half, y1, -x + half, y2):
+        if mirror and not claims.free(-x - half, y1, -x + half, y2, nets[1]):
             continue
         return x
     raise ValueError("no room between %.2f and %.2f at y %.2f" % (lo, hi, y1))
@@ -831,16 +839,23 @@ def reach(index, net, x):
     SPANS[index].setdefault(net, []).append(x)
 
 
+def via_column(pin):
+    """Heights of the Via2 column on a heavy drain strap, or only the pin's."""
+    if pin["role"] not in HEAVY or pin["kind"] != "strap":
+        return [pin["y"]]
+    count = int((pin["strap"] - 0.4 - VIA) / VIA_PITCH) + 1
+    return [pin["y"] + (k - (count - 1) / 2) * VIA_PITCH for k in range(count)]
+
+
 def draw_pin(index, pin, x):
     yt = track_y(index, pin["net"] if pin["net"] != ROWS[index][1] else ROWS[index][1])
     y = pin["y"]
     if pin["kind"] == "gate":
         stack(top, x, y, 1, 3)
-    elif pin["kind"] == "strap":
-        square(top, "v2", x, y, VIA)
     else:
-        square(top, "v2", x, y, VIA)
-    y1, y2 = min(y, yt) - 0.15, max(y, yt) + 0.15
+        for yv in via_column(pin):
+            square(top, "v2", x, yv, VIA)
+    y1, y2 = min(via_column(pin) + [yt]) - 0.15, max(via_column(pin) + [yt]) + 0.15
     if y2 - y1 < 0.6:
         y1, y2 = (y1 + y2) / 2 - 0.3, (y1 + y2) / 2 + 0.3
     box(top, "m3", x - RAIL / 2, y1, x + RAIL / 2, y2)
@@ -873,15 +888,23 @@ for index in range(len(ROWS)):
             mate = None
         if mate is not None and abs(track_y(index, mate["net"]) - yt) > 1e-6:
             mate = None
-        prefer = (pin["lo"] + pin["hi"]) / 2
-        try:
-            x = choose(M3[index], pin["lo"], pin["hi"], prefer, RAIL / 2 + 0.07, y1, y2, mate is not None)
-        except ValueError:
-            raise ValueError("%s %s of %s in row %s" % (pin["net"], pin["kind"], pin["role"], ROW_NAMES[index]))
-        draw_pin(index, pin, x)
+        # several rails on a heavy drain strap, one on any other pin
+        count = 1
+        if len(via_column(pin)) > 1:
+            count = int((pin["hi"] - pin["lo"] - 0.4) / HEAVY_RAIL_PITCH) + 1
+            y1, y2 = min(via_column(pin) + [yt]) - 0.15, max(via_column(pin) + [yt]) + 0.15
+        step = (pin["hi"] - pin["lo"]) / count
+        for k in range(count):
+            prefer = pin["lo"] + step * (k + 0.5)
+            try:
+                x = choose(M3[index], pin["lo"], pin["hi"], prefer, RAIL / 2 + 0.07, y1, y2, mate is not None)
+            except ValueError:
+                raise ValueError("%s %s of %s in row %s" % (pin["net"], pin["kind"], pin["role"], ROW_NAMES[index]))
+            draw_pin(index, pin, x)
+            if mate is not None:
+                draw_pin(index, mate, -x)
         pin["done"] = True
         if mate is not None:
-            draw_pin(index, mate, -x)
             mate["done"] = True
 
 # ==================================================================
@@ -898,7 +921,7 @@ def riser(x, y1, y2, net, width=RISER):
     RISER_LOG.append((net, x, y1, y2))
     box(top, "m5", x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
     keep = KEEP if net in SHIELDED else 0.0
-    M5.add(x - width / 2 - keep, min(y1, y2), x + width / 2 + keep, max(y1, y2))
+    M5.add(x - width / 2 - keep, min(y1, y2), x + width / 2 + keep, max(y1, y2), net)
 
 
 def side(net):
@@ -977,8 +1000,10 @@ for net in sorted(RISER_NETS, key=lambda n: (partner(n) == n, n)):
         pass
     elif paired:
         prefer = min(prefer, -SPINE[1] - 1.5)
-        half = RISER / 2 + (KEEP if net in SHIELDED else 0.0)
-        x = choose(M5, -200, -SPINE[1] - 0.5, prefer, half, min(ys) - 0.3, max(ys) + 0.3, True)
+        # a wide riser may meet its own net's capacitor lead
+        half = WIDE_RISERS.get(net, RISER) / 2 + (KEEP if net in SHIELDED else 0.0)
+        own = (net, mate) if net in WIDE_RISERS else (None, None)
+        x = choose(M5, -200, -SPINE[1] - 0.5, prefer, half, min(ys) - 0.3, max(ys) + 0.3, True, own)
     else:
         # shared nets rise beside the supply strips on the axis
         half = RISER / 2 + (KEEP if net in SHIELDED else 0.0)
@@ -986,10 +1011,14 @@ for net in sorted(RISER_NETS, key=lambda n: (partner(n) == n, n)):
     for one, sign in ((net, 1), (mate, -1)) if paired else ((net, 1),):
         if not ys:
             break
-        riser(sign * x, min(ys) - 0.3, max(ys) + 0.3, one)
+        width = WIDE_RISERS.get(one, RISER)
+        riser(sign * x, min(ys) - 0.3, max(ys) + 0.3, one, width)
+        columns = int((width - 0.2 - VIA) / VIA_PITCH) + 1
         for i in upper:
-            VIA4.append((sign * x, track_y(i, one)))
-            reach(i, one, sign * x)
+            for k in range(columns):
+                xv = sign * x + (k - (columns - 1) / 2) * VIA_PITCH
+                VIA4.append((xv, track_y(i, one)))
+                reach(i, one, xv)
         done.add(one)
     if not paired and 0 in indices:
         # short riser from the bottom band into the sinks row
