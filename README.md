@@ -86,16 +86,16 @@ the coupling balance of its extracted wiring. The figures below are from
 
 | Figure | Limit | Netlist | typ | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| Extracted OTA, TIA differential loop margin (deg) | at least 50 | layout | 64.4 | 68.9 | 56.5 |
-| Extracted OTA, TIA common-mode loop margin (deg) | at least 50 | layout | 70.7 | 72.3 | 68.1 |
-| Worst partner coupling imbalance (of its allowance) | at most 1 | layout | 0.81 | 0.81 | 0.81 |
+| Extracted OTA, TIA differential loop margin (deg) | at least 50 | layout | 70.0 | 72.3 | 65.9 |
+| Extracted OTA, TIA common-mode loop margin (deg) | at least 50 | layout | 70.7 | 71.9 | 67.3 |
+| Worst partner coupling imbalance (of its allowance) | at most 1 | layout | 0.89 | 0.89 | 0.89 |
 
 The allowance of a coupling is the larger of 10 % of its value and 0.5 fF.
 Each partner net (drive, fold, QFG gate, Miller node, output, sense input and
 input) is compared with its mirror against every third net, and the worst
-case is qfg_p against qfg_n to vdd (2.47 and 2.07 fF). In the same run
+case is miller_p against miller_n to vdd (1.82 and 2.27 fF). In the same run
 `signoff/ota.toml` found zero DRC errors and an LVS match, an area of
-23,732 um2 (164.1 by 144.6 um), and the planted layout fault
+23,672 um2 (159.6 by 148.3 um), and the planted layout fault
 `pair_well_on_vdd` caught by LVS. The chain rows above were measured on the
 first layout and have not been rerun in CI on this one. At typ, `signoff sim`
 of the chain's ac and stability benches with the redrawn OTA gives 20.01 dB in
@@ -104,11 +104,17 @@ deg (TIA) and 64.7 and 64.5 deg (biquad).
 
 `make layout-rc` runs the op bench at typ twice, with the OTA extracted with
 capacitance only and with wiring resistance as well, and compares the
-currents of its devices. The tail currents moved by -0.5 % and the folding
-sinks by -0.8 to -0.9 %, within the 2 % that the layout must hold, but the
-output devices moved by -4.4 to -5.9 % in both amplifiers (out_nn of the TIA
-from 554.6 to 522.6 uA). That row is not met, and its cause is not yet found.
-Moving the QFG bias source beside the tail's reference left it unchanged.
+currents of its devices. On the layout of the run above, the tail currents
+moved by -0.3 %, the folding sinks by -0.8 to -0.9 % and the output devices
+by -0.8 to -1.2 % in both amplifiers (out_np of the TIA from 554.6 to
+548.3 uA), within the 2 % that the layout must hold. The output devices had
+moved by -4.4 to -5.9 %: their sources sat 2.3 mV above the QFG diode's,
+behind one strap at the finger's end with three vias, and their drains 62 mV
+below the output PMOS drains, behind single vias and a riser 45 um from them.
+In the resistance extraction the output NMOS sources now sit 0.25 mV above
+the QFG diode's, the sinks 0.18 mV above bias_n's and the tail 0.06 mV below
+bias_p's, and vss and vdd reach the rows 2.6 and 2.1 mV from their pins
+instead of 10.5 and 5.4 mV.
 
 The layout is shown in `doc/ota_layout.png` (made by `make layout-png`). It
 is symmetric about one vertical axis, with three rows of devices between two
@@ -118,7 +124,10 @@ row holds the input pair and its tail, and the upper row the cascoded loads
 and the output PMOS. The input pair is an ABBA common centroid with the
 dummies against it and the rescue devices outside them, in its own n-well
 tied to the tail. vdd and vss enter at the top edge on the axis and run down
-the axis on Metal5 strips, with a Metal4 rail under each row. The `_p` and
+the axis, vdd on Metal5 and vss on a TopMetal1 strap over its Metal5 strips,
+with a Metal4 rail under each row. The output devices have straps over half
+their fingers with via arrays to the rail, and the QFG diode's source strap
+joins theirs. The `_p` and
 `_n` wires share a track height and run the same length, and the sensitive
 ones lie between supply shields.
 
