@@ -130,6 +130,18 @@ ROWS = [
 TOP_CAPS = ["cb_p", "cc_p", "cm_cp"]
 BOTTOM_CAPS = {"ibp_hold": "left", "tr_cap": "right"}
 
+# Lead positions across a capacitor's width, top plate first. The ibp lead
+# rose 2.5 um beside the miller_p riser, 0.72 fF that miller_n did not see:
+# it now rises midway between the senp and miller_p risers, and the vdd lead
+# mirrors the trim capacitor's.
+LEADS = {"ibp_hold": (0.20, 0.625)}
+
+
+def lead_shares(name, mirrored):
+    if name in LEADS:
+        return LEADS[name]
+    return (0.75, 0.25) if mirrored else (0.25, 0.75)
+
 # Ports and the row whose track carries each label to the cell's edge
 PORT_ROW = {"inp": "pair", "inn": "pair", "vicm": "pair", "ibp": "pair",
             "outp": "sinks", "outn": "sinks", "ibn": "sinks", "settle": "sinks",
@@ -188,8 +200,28 @@ RAIL_HALF = 2.0         # Metal4 supply rail, each side of its centre
 NARROW = 1.5
 SPINE = (0.6, 3.6)      # supply strips from the axis out, vdd inside, vss outside
 STRIPS = {"vdd": [(-1.8, -0.6), (0.6, 1.8)], "vss": [(-3.6, -2.4), (2.4, 3.6)]}
+TOP_STRAP = 3.53        # vss TopMetal1 strap, each side of the axis, 1.66 from the capacitors' TopMetal1
+TOP_VIA = 0.42          # TopVia1, at its minimum space along the vss strips
+TOP_VIA_X = 2.9         # TopVia1 column on each vss strip, moved in for the strap's enclosure
 KEEP = 3.0              # riser of a shielded net to its neighbours
 STACK_PITCH = 1.4
+VIA_PITCH = 0.41        # via arrays at the minimum space of three rows
+
+# The output devices carry 0.55 to 0.72 mA on 10 to 13 um fingers. Their
+# straps cover half the finger and land on the rail through full via arrays,
+# since one strap at the finger's end with three vias left them 2.3 mV above
+# the QFG diode that sets their current.
+HEAVY = {"out_pp", "out_pn", "out_np", "out_nn"}
+
+# The output nets carry the class-AB current between the rows: a Via2
+# column on several rails from each drain strap, and wide risers with Via4
+# rows, where single vias left 92 ohm between the output PMOS and NMOS.
+HEAVY_RAIL_PITCH = 1.6
+WIDE_RISERS = {"outp": 1.5, "outn": 1.5}
+
+# A reference whose source strap joins the source straps of the devices it
+# sets, beside it in one line, so that it sits at their rail potential.
+SENSED = {"qfg_diode": ("out_np", "out_nn")}
 
 
 def grid(value):
@@ -266,11 +298,11 @@ for group, rename, _ in drawn_groups():
 UNITS = {}
 
 
-def draw_mos(kind, w, l, ng):
-    key = (kind, w, l, ng)
+def draw_mos(kind, w, l, ng, heavy=False):
+    key = (kind, w, l, ng, heavy)
     if key in UNITS:
         return UNITS[key]
-    cell = ly.create_cell("unit_%s_%s_%s_%d" % (kind, um(w), um(l), ng))
+    cell = ly.create_cell("unit_%s_%s_%s_%d%s" % (kind, um(w), um(l), ng, "_heavy" if heavy else ""))
     pcell = ly.create_cell(kind, "SG13_dev", {"w": um(w), "l": um(l), "ng": ng})
     cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans()))
     height = w / ng
@@ -293,7 +325,7 @@ def draw_mos(kind, w, l, ng):
 
     if height >= NARROW:
         # source strap at the bottom, drain strap at the top
-        strap = min(1.2, (height - 0.5) / 2)
+        strap = (height - 0.5) / 2 if heavy else min(1.2, (height - 0.5) / 2)
         vias = max(1, int((strap - 0.29) / 0.41) + 1)
         for index, xs in enumerate(stripes):
             y0 = 0.1 if index % 2 == 0 else height - 0.1 - strap
@@ -337,7 +369,7 @@ def unit_of(name):
         cell, width, top, pins = draw_rppd(w, l)
         roles = dict(zip("12", nets.split()))
     else:
-        cell, width, top, pins = draw_mos(kind, w / parts, l, ng // parts)
+        cell, width, top, pins = draw_mos(kind, w / parts, l, ng // parts, name in HEAVY)
         roles = dict(zip("dgs", nets.split()))
     return cell, width, top, [(roles[p[0]],) + tuple(p[1:]) for p in pins]
 
@@ -412,6 +444,18 @@ def draw_group(name, names_map=None):
                 bottom = max(bottom, GAP + top)
             else:
                 tops[line] = max(tops.get(line, 0), y_line[line] + top)
+
+        # reference sources on the straps of their devices
+        for reference, devices in SENSED.items():
+            if reference not in names or not all(d in names for d in devices):
+                continue
+            net = DEVICES[reference][4].split()[2]
+            strap = [p for p in pins if p["line"] == line and p["role"] == reference and p["net"] == net][0]
+            ends = [p for p in pins if p["line"] == line and p["role"] in devices and p["net"] == net]
+            inner_left = max(p["hi"] for p in ends if p["hi"] < strap["lo"])
+            inner_right = min(p["lo"] for p in ends if p["lo"] > strap["hi"])
+            box(cell, "m2", inner_left - 0.2, strap["y"] - strap["strap"] / 2,
+                inner_right + 0.2, strap["y"] + strap["strap"] / 2)
 
     widths = []
     for line, text in lines.items():
@@ -529,8 +573,16 @@ PINS = [global_pins(i) for i in range(len(ROWS))]
 
 
 def stackable(pin, rail):
+    if pin["role"] in HEAVY:
+        return pin["net"] == rail and pin["kind"] == "strap" and rail_overlap(pin)[1] - rail_overlap(pin)[0] > 0.6
     return pin["net"] == rail and pin["line"] in ("up", "down") and abs(pin["local"]) < RAIL_HALF \
         and (pin["kind"] == "lead" or pin["kind"] == "strap")
+
+
+def rail_overlap(pin):
+    """Part of a strap over its row's rail, in the rail's own y."""
+    return (max(pin["local"] - pin["strap"] / 2, -RAIL_HALF + 0.25),
+            min(pin["local"] + pin["strap"] / 2, RAIL_HALF - 0.25))
 
 
 # Each net of a row gets a level above the rail; partners share a level when
@@ -660,18 +712,20 @@ class Claims:
         self.boxes = []
         self.space = space
 
-    def free(self, x1, y1, x2, y2):
+    def free(self, x1, y1, x2, y2, net=None):
         s = self.space
         for a in self.boxes:
+            if net is not None and a[4] == net:
+                continue
             if x1 < a[2] + s and x2 > a[0] - s and y1 < a[3] + s and y2 > a[1] - s:
                 return False
         return True
 
-    def add(self, x1, y1, x2, y2):
-        self.boxes.append((x1, y1, x2, y2))
+    def add(self, x1, y1, x2, y2, net=None):
+        self.boxes.append((x1, y1, x2, y2, net))
 
 
-def choose(claims, lo, hi, prefer, half, y1, y2, mirror=False):
+def choose(claims, lo, hi, prefer, half, y1, y2, mirror=False, nets=(None, None)):
     """Nearest free x to prefer within lo..hi for a wire of half-width half."""
     steps = int((hi - lo) / 0.05) + 1
     prefer = round(prefer / 0.05) * 0.05
@@ -681,9 +735,9 @@ def choose(claims, lo, hi, prefer, half, y1, y2, mirror=False):
     for x in candidates:
         if x < lo - 1e-6 or x > hi + 1e-6:
             continue
-        if not claims.free(x - half, y1, x + half, y2):
+        if not claims.free(x - half, y1, x + half, y2, nets[0]):
             continue
-        if mirror and not claims.free(-x - half, y1, -x + half, y2):
+        if mirror and not claims.free(-x - half, y1, -x + half, y2, nets[1]):
             continue
         return x
     raise ValueError("no room between %.2f and %.2f at y %.2f" % (lo, hi, y1))
@@ -709,7 +763,7 @@ for name, x0 in list(top_caps.items()) + list(bottom_caps.items()):
     left = x0 + 0.6
     mirrored = left > 0 and name in [partner(n) for n in TOP_CAPS]
     downwards = name in top_caps
-    for net, share in zip(DEVICES[name][4].split(), (0.75, 0.25) if mirrored else (0.25, 0.75)):
+    for net, share in zip(DEVICES[name][4].split(), lead_shares(name, mirrored)):
         x = grid(left + share * width)
         landing_row = CAP_LANDING[(name, net)]
         for index in range(len(ROWS)):
@@ -743,6 +797,21 @@ for index, placed in enumerate(rows):
             M3[index].add(x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
             continue
         strap = pin["strap"]
+        if pin["role"] in HEAVY:
+            # one Metal3 plate with Via2 and Via3 arrays over the rail
+            low, high = rail_overlap(pin)
+            via_rows = min(3, int((high - low - 0.19) / VIA_PITCH) + 1)
+            via_columns = int((pin["hi"] - pin["lo"] - 0.19) / VIA_PITCH) + 1
+            x0 = (pin["lo"] + pin["hi"]) / 2 - (via_columns - 1) * VIA_PITCH / 2
+            y0 = rail_y[index] + (low + high) / 2 - (via_rows - 1) * VIA_PITCH / 2
+            y1 = y0 + (via_rows - 1) * VIA_PITCH
+            box(top, "m3", pin["lo"] - 0.1, y0 - 0.2, pin["hi"] + 0.1, y1 + 0.2)
+            for i in range(via_columns):
+                for j in range(via_rows):
+                    square(top, "v2", x0 + i * VIA_PITCH, y0 + j * VIA_PITCH, VIA)
+                    square(top, "v3", x0 + i * VIA_PITCH, y0 + j * VIA_PITCH, VIA)
+            M3[index].add(pin["lo"] - 0.1, y0 - 0.2, pin["hi"] + 0.1, y1 + 0.2)
+            continue
         fingers = DEVICES[pin["role"]][3] // PARTS[pin["role"]]
         length = pin["hi"] - pin["lo"] - 0.9
         count = max(1, min(int(length / STACK_PITCH) + 1, (fingers + 2) // 2))
@@ -770,16 +839,23 @@ def reach(index, net, x):
     SPANS[index].setdefault(net, []).append(x)
 
 
+def via_column(pin):
+    """Heights of the Via2 column on a heavy drain strap, or only the pin's."""
+    if pin["role"] not in HEAVY or pin["kind"] != "strap":
+        return [pin["y"]]
+    count = int((pin["strap"] - 0.4 - VIA) / VIA_PITCH) + 1
+    return [pin["y"] + (k - (count - 1) / 2) * VIA_PITCH for k in range(count)]
+
+
 def draw_pin(index, pin, x):
     yt = track_y(index, pin["net"] if pin["net"] != ROWS[index][1] else ROWS[index][1])
     y = pin["y"]
     if pin["kind"] == "gate":
         stack(top, x, y, 1, 3)
-    elif pin["kind"] == "strap":
-        square(top, "v2", x, y, VIA)
     else:
-        square(top, "v2", x, y, VIA)
-    y1, y2 = min(y, yt) - 0.15, max(y, yt) + 0.15
+        for yv in via_column(pin):
+            square(top, "v2", x, yv, VIA)
+    y1, y2 = min(via_column(pin) + [yt]) - 0.15, max(via_column(pin) + [yt]) + 0.15
     if y2 - y1 < 0.6:
         y1, y2 = (y1 + y2) / 2 - 0.3, (y1 + y2) / 2 + 0.3
     box(top, "m3", x - RAIL / 2, y1, x + RAIL / 2, y2)
@@ -812,15 +888,23 @@ for index in range(len(ROWS)):
             mate = None
         if mate is not None and abs(track_y(index, mate["net"]) - yt) > 1e-6:
             mate = None
-        prefer = (pin["lo"] + pin["hi"]) / 2
-        try:
-            x = choose(M3[index], pin["lo"], pin["hi"], prefer, RAIL / 2 + 0.07, y1, y2, mate is not None)
-        except ValueError:
-            raise ValueError("%s %s of %s in row %s" % (pin["net"], pin["kind"], pin["role"], ROW_NAMES[index]))
-        draw_pin(index, pin, x)
+        # several rails on a heavy drain strap, one on any other pin
+        count = 1
+        if len(via_column(pin)) > 1:
+            count = int((pin["hi"] - pin["lo"] - 0.4) / HEAVY_RAIL_PITCH) + 1
+            y1, y2 = min(via_column(pin) + [yt]) - 0.15, max(via_column(pin) + [yt]) + 0.15
+        step = (pin["hi"] - pin["lo"]) / count
+        for k in range(count):
+            prefer = pin["lo"] + step * (k + 0.5)
+            try:
+                x = choose(M3[index], pin["lo"], pin["hi"], prefer, RAIL / 2 + 0.07, y1, y2, mate is not None)
+            except ValueError:
+                raise ValueError("%s %s of %s in row %s" % (pin["net"], pin["kind"], pin["role"], ROW_NAMES[index]))
+            draw_pin(index, pin, x)
+            if mate is not None:
+                draw_pin(index, mate, -x)
         pin["done"] = True
         if mate is not None:
-            draw_pin(index, mate, -x)
             mate["done"] = True
 
 # ==================================================================
@@ -837,7 +921,7 @@ def riser(x, y1, y2, net, width=RISER):
     RISER_LOG.append((net, x, y1, y2))
     box(top, "m5", x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
     keep = KEEP if net in SHIELDED else 0.0
-    M5.add(x - width / 2 - keep, min(y1, y2), x + width / 2 + keep, max(y1, y2))
+    M5.add(x - width / 2 - keep, min(y1, y2), x + width / 2 + keep, max(y1, y2), net)
 
 
 def side(net):
@@ -867,8 +951,9 @@ def draw_cap(name, x0, y0, downwards):
     top.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(pya.DVector(x0 + 0.6, y0 + 0.6))))
     left = x0 + 0.6
     mirrored = left > 0 and name in [partner(n) for n in TOP_CAPS]
-    xt = grid(left + (0.75 if mirrored else 0.25) * width)
-    xb = grid(left + (0.25 if mirrored else 0.75) * width)
+    share_top, share_bottom = lead_shares(name, mirrored)
+    xt = grid(left + share_top * width)
+    xb = grid(left + share_bottom * width)
     if downwards:
         edge = y0 + 0.6
         box(top, "tm1", xt - 1.0, edge + 1.0, xt + 1.0, edge - 3.4)
@@ -915,8 +1000,10 @@ for net in sorted(RISER_NETS, key=lambda n: (partner(n) == n, n)):
         pass
     elif paired:
         prefer = min(prefer, -SPINE[1] - 1.5)
-        half = RISER / 2 + (KEEP if net in SHIELDED else 0.0)
-        x = choose(M5, -200, -SPINE[1] - 0.5, prefer, half, min(ys) - 0.3, max(ys) + 0.3, True)
+        # a wide riser may meet its own net's capacitor lead
+        half = WIDE_RISERS.get(net, RISER) / 2 + (KEEP if net in SHIELDED else 0.0)
+        own = (net, mate) if net in WIDE_RISERS else (None, None)
+        x = choose(M5, -200, -SPINE[1] - 0.5, prefer, half, min(ys) - 0.3, max(ys) + 0.3, True, own)
     else:
         # shared nets rise beside the supply strips on the axis
         half = RISER / 2 + (KEEP if net in SHIELDED else 0.0)
@@ -924,10 +1011,14 @@ for net in sorted(RISER_NETS, key=lambda n: (partner(n) == n, n)):
     for one, sign in ((net, 1), (mate, -1)) if paired else ((net, 1),):
         if not ys:
             break
-        riser(sign * x, min(ys) - 0.3, max(ys) + 0.3, one)
+        width = WIDE_RISERS.get(one, RISER)
+        riser(sign * x, min(ys) - 0.3, max(ys) + 0.3, one, width)
+        columns = int((width - 0.2 - VIA) / VIA_PITCH) + 1
         for i in upper:
-            VIA4.append((sign * x, track_y(i, one)))
-            reach(i, one, sign * x)
+            for k in range(columns):
+                xv = sign * x + (k - (columns - 1) / 2) * VIA_PITCH
+                VIA4.append((xv, track_y(i, one)))
+                reach(i, one, xv)
         done.add(one)
     if not paired and 0 in indices:
         # short riser from the bottom band into the sinks row
@@ -953,6 +1044,21 @@ EDGE = max([EDGE] + [abs(x) + 0.8 for spans in SPANS for xs in spans.values() fo
 SPINE_X = {net: [(a + b) / 2 for a, b in strips] for net, strips in STRIPS.items()}
 LABELS = []
 
+# The vss strips end above the highest vss rail or track, and vdd takes the
+# whole spine from there to the top edge.
+VSS_TOP = max([rail_y[i] for i in range(len(ROWS)) if ROWS[i][1] == "vss"]
+              + [rail_y[i] + ZONE_LOW + level * PITCH for i in range(len(ROWS))
+                 for level, nets in enumerate(LEVELS[i]) if "vss" in nets]) + RAIL_HALF
+VDD_BOTTOM = VSS_TOP + 0.6
+
+
+def spine_xs(net, y):
+    """Spine strips that a supply's vias may land on at height y."""
+    if net == "vdd" and y - RAIL_HALF > VDD_BOTTOM:
+        return SPINE_X["vdd"] + SPINE_X["vss"]
+    return SPINE_X[net]
+
+
 for index, placed in enumerate(rows):
     rail = ROWS[index][1]
     xs = [xc + b.left if not m else xc - b.right for _, _, b, _, xc, m in placed]
@@ -960,7 +1066,7 @@ for index, placed in enumerate(rows):
     row_lo, row_hi = min(xs + [-SPINE[1]]) , max(xe + [SPINE[1]])
     yr = rail_y[index]
     box(top, "m4", row_lo, yr - RAIL_HALF, row_hi, yr + RAIL_HALF)
-    for xs_ in SPINE_X[rail]:
+    for xs_ in spine_xs(rail, yr):
         for vx in range(2):
             for vy in range(6):
                 square(top, "v4", xs_ - 0.25 + vx * 0.5, yr - 1.25 + vy * 0.5, VIA)
@@ -982,7 +1088,7 @@ for index, placed in enumerate(rows):
         y = yr + ZONE_LOW + level * PITCH
         if nets == [rail]:
             box(top, "m4", row_lo, y - TRACK / 2, row_hi, y + TRACK / 2)
-            VIA4.extend((x, y) for x in SPINE_X[rail])
+            VIA4.extend((x, y) for x in spine_xs(rail, yr))
             continue
         for net in nets:
             if net in ("vdd", "vss"):
@@ -1002,16 +1108,22 @@ for index, placed in enumerate(rows):
                 LABELS.append((net, "m4", lo if lo <= -EDGE + 1e-6 else hi - 0.3, y))
             box(top, "m4", lo, y - TRACK / 2, hi, y + TRACK / 2)
 
-# spines from the bottom edge to the top edge
-for net, strips in STRIPS.items():
-    for x1, x2 in strips:
-        box(top, "m5", x1, CELL_BOTTOM, x2, cell_top)
+# vdd strips from the bottom edge to the top edge
+for x1, x2 in STRIPS["vdd"]:
+    box(top, "m5", x1, CELL_BOTTOM, x2, cell_top)
+box(top, "m5", -SPINE[1], VDD_BOTTOM, SPINE[1], cell_top)
 
-# vdd joins on Metal5 and vss on TopMetal1 at the top edge, on the axis
-box(top, "m5", STRIPS["vdd"][0][0], cell_top - 2.0, STRIPS["vdd"][1][1], cell_top)
-box(top, "tm1", STRIPS["vss"][0][0] - 0.05, cell_top - 2.0, STRIPS["vss"][1][1] + 0.05, cell_top)
+# The vss strips carried 2.1 mA down 100 um of Metal5, 10 mV before any
+# device. A TopMetal1 strap over the spine feeds them along their length.
 for x1, x2 in STRIPS["vss"]:
-    square(top, "tv1", (x1 + x2) / 2, cell_top - 1.0, 0.42)
+    box(top, "m5", x1, CELL_BOTTOM, x2, VSS_TOP)
+    count = int((VSS_TOP - CELL_BOTTOM - 1.0) / (2 * TOP_VIA)) + 1
+    for k in range(count):
+        xv = TOP_VIA_X if x1 > 0 else -TOP_VIA_X
+        square(top, "tv1", xv, CELL_BOTTOM + 0.5 + TOP_VIA / 2 + k * 2 * TOP_VIA, TOP_VIA)
+box(top, "tm1", -TOP_STRAP, CELL_BOTTOM, TOP_STRAP, cell_top)
+
+# vdd on Metal5 and vss on TopMetal1 at the top edge, on the axis
 LABELS.append(("vdd", "m5", 0.0, cell_top - 1.0))
 LABELS.append(("vss", "tm1", 0.0, cell_top - 1.0))
 
