@@ -16,8 +16,8 @@ xcfp  fbp inp wide vdd vss  cap_bank  nwide=36  nswitched=54
 xcfn  fbn inn wide vdd vss  cap_bank  nwide=36  nswitched=54
 
 * sinks of (vocm - vicm) / R_f at the virtual grounds
-xsinkp  inp vsink vss vss  sg13_lv_nmos  w=30u  l=3u  ng=10   $ sink unit, gm/Id 7 for noise
-xsinkn  inn vsink vss vss  sg13_lv_nmos  w=30u  l=3u  ng=10
+xsinkp  inp vsink vss vss  sg13_lv_nmos  w=60u  l=3u  ng=10   $ sink unit, W/L 20 for headroom at 1.08 V and 105 C
+xsinkn  inn vsink vss vss  sg13_lv_nmos  w=60u  l=3u  ng=10
 
 * wire loads
 cw_inp  inp vss  30f   $ wire estimate, summing node across the stage
