@@ -27,9 +27,10 @@ cadcn outn 0 2p
 * As in the startup bench, the step collapsed at a settle edge with a 1 pA
 * current tolerance. With the constant-gm Gm bias it also collapsed there at
 * slow_cold in 100 ns steps (the first fall of settle after the step to 0 and
-* to 0.4 VDD), so the steps are held to 50 ns. 100 us judge a recovery of up
-* to 20 us and hold it for 80 us more.
-.options abstol=1e-11
+* to 0.4 VDD), so the steps are held to 50 ns with a truncation tolerance of
+* 1, as in the startup bench. 100 us judge a recovery of up to 20 us and hold
+* it for 80 us more.
+.options abstol=1e-11 trtol=1
 .tran 20n {tend} 0 50n
 
 .control

@@ -34,9 +34,11 @@ cadcn outn 0 2p
 * The step collapsed at the settle edge at typ and fast_hot with a 1 pA
 * current tolerance. With the constant-gm Gm bias it collapsed at slow_cold in
 * 100 ns steps, at the fall of settle and in the ramp's common-mode ringing
-* below 0.8 V, so the steps are held to 50 ns. 110 us after the ramp judge a
+* below 0.8 V, and at ss, bcs, 1.08 V, -40 C in 50 ns steps in that ringing.
+* The steps are held to 50 ns, and a truncation tolerance of 1 in place of 7
+* shortens them where the ringing needs it. 110 us after the ramp judge a
 * settling of up to 100 us and leave 10 us for the idle current.
-.options abstol=1e-11
+.options abstol=1e-11 trtol=1
 .tran 50n {tend} 0 50n uic
 
 .control
