@@ -156,7 +156,7 @@ xcsink   vsink_drv  vss        cap_cmim   w=45u   l=45u                         
 
 * The TIA's sinks take their gate from this amplifier, which holds the sensed
 * virtual-ground common mode at vicm. A small source common-mode step moves the
-* Gm's common-mode current for a whole 108 us input time constant, and the
+* Gm's common-mode current for a whole 54 us input time constant, and the
 * sinks absorb it instead of the feedback resistors.
 * The output vsink_tia_drv and the TIA sink gates vsink_tia are joined one level up, where the stability bench probes the loop.
 xmitail  icm_tail   core_pg    vdd        vdd        sg13_lv_pmos  w=2u    l=2u    ng=1  $ 2 uA
@@ -193,7 +193,7 @@ xmi3p    settle     settle_b   vdd        vdd        sg13_lv_pmos  w=2u    l=0.1
 * ================================================================
 
 * A source common-mode step kicks every Gm gate through its coupling
-* capacitor, and the gates would take several 108 us time constants to relax.
+* capacitor, and the gates would take several 54 us time constants to relax.
 * When the TIA's input common mode moves more than 0.07 VDD from vicm, the
 * alarm restarts the timer, so settle is high for a whole timer period and the
 * pre-charge switches restore the gates. The input common-mode loop holds the

@@ -26,8 +26,8 @@ xrpn    gate_pn   vbp       vss           rhigh         w=0.5u  l=676u          
 * pre-charge switches
 * Transmission gates, because at slow_cold both bias levels sit near mid-rail where a single device barely conducts.
 * Each PMOS half has its own n-well on its bias node. With the wells on VDD,
-* their junction leakage at fast_hot lifted the PMOS gates 3.2 mV through the
-* 4 Mohm resistors, which the replica does not see (8 uA less PMOS current).
+* their junction leakage at fast_hot lifted the inverter gates through the
+* bias resistors, an offset that the replica does not see.
 xsnp_n  gate_np   settle    vbn     vss   sg13_lv_nmos  w=2u    l=0.13u ng=1   $ 27 pF in well under 1 us at slow_cold
 xsnp_p  gate_np   settle_b  vbn     vbn   sg13_lv_pmos  w=4u    l=0.13u ng=1
 xspp_n  gate_pp   settle    vbp     vss   sg13_lv_nmos  w=2u    l=0.13u ng=1
