@@ -574,6 +574,9 @@ named ss_wcs_1v08_105 and the like are the crossings of the same name in
    * - At ss, wcs, 1.32 V, -40 C and ss, bcs, 1.32 V, -40 C the ac, im3 and stability benches stopped after the narrow mode
      - in the wide mode the inner plate of the C1 banks at node X is held only by the PMOS tie, which is off at ss and -40 C, so that node sat on about 0.1 nS of leakage and Newton's method hopped 0.1 to 0.5 mV there without converging, also from the wide mode's own start-up
      - an NMOS half beside the tie (xtie_n, gate on wide): Newton's method converges from the narrow nodesets in about 3 s, and the three benches run at both crossings
+   * - At ss and ff, wcs, 1.32 V, -40 C every bench stopped in its operating point (make crossings on 6c7de02), and with a 10 us supply ramp and the source common mode at VDD the startup bench found the output common mode unsettled 110 us after the ramp
+     - after a 10 us ramp the biquad OTA's CMFB trim integrator sits at VDD when settle falls (41 us after the ramp there), and with its 0.25 uA tails it takes about 60 us more to bring the output common mode back (0.582 V against 0.660 V at the end of the configuration's 50 us start-up). Newton's method diverges from that point, also after a 70 us start-up, with a 1 us ramp in the start-up, with gmin or source stepping, 1 Tohm shunts lowered tenfold or tighter pivoting. Ramps of 1 and 100 us settle in 41 to 44 us there
+     - the start-up, not mended: it stands on the pending list with a row of its own in ``signoff/crossed_cold.toml``. A settle-gated hold of the trim node or more current in the trim integrator would change the OTA and its layout. The operating point: from a 150 us start-up Newton's method converges there (ac 20.11 dB at ss and 20.10 dB at ff, wcs, 1.32 V, -40 C), and ``signoff/crossed_cold.toml`` runs those two crossings from it. The same mechanism stops every bench at ff, wcs, 1.32 V, -40 C
    * - The planted fault no_core_startup cannot fail the start-up row at fast_hot, while the bias block said that only xmstart starts the core
      - at fast_hot the core's devices conduct below threshold, where K = 4 gives the loop a gain above one, so the core has no zero-current state there. A stronger bleeder (down to 0.5 Mohm, 8 % of the core current), a diode-connected hold, and holds gated by start_kick either did not hold it at fast_hot or slowed or stopped the normal start at slow_cold
      - not mended: the comment says that the core starts without xmstart at fast_hot (at about 0.3 V of a 100 us ramp, 1.3 us after a 1 us ramp), and the fault is caught at typ and slow_cold
