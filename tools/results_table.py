@@ -47,8 +47,14 @@ OWN_ROWS = [
     ("op_qfg_offset", "QFG gate offset from its bias (mV)", ".2f"),
     ("op_vicm_error", "Stage input common mode error (mV)", ".1f"),
     ("op_gm_leftover", "Gm leftover current (uA)", ".2f"),
+    ("op_tia_sink_margin", "TIA sink margin over saturation (mV)", ".0f"),
+    ("op_biquad_sink_margin", "Biquad sink margin over saturation (mV)", ".0f"),
+    ("op_fold_margin", "OTA folding sink margin over saturation (mV)", ".0f"),
+    ("op_out_nmos_margin", "OTA output NMOS margin over saturation (mV)", ".0f"),
+    ("op_out_pmos_margin", "OTA output PMOS margin over saturation (mV)", ".0f"),
     ("replica_pm", "Sink replica loop phase margin (deg)", ".1f"),
     ("gm_bias_pm", "Gm bias loop phase margin (deg)", ".1f"),
+    ("constant_gm_pm", "Constant-gm loop phase margin (deg)", ".1f"),
     ("icm_pm", "Input common-mode loop phase margin (deg)", ".1f"),
     ("cm_recovery", "Recovery after a common-mode step (us)", ".1f"),
     ("idd_corners", "Supply current at every corner (mA)", ".2f"),
@@ -58,6 +64,7 @@ OWN_ROWS = [
 OTA_ROWS = [
     ("ota_pm_dm", "Extracted OTA, TIA differential loop margin (deg)", ".1f"),
     ("ota_pm_cm", "Extracted OTA, TIA common-mode loop margin (deg)", ".1f"),
+    ("coupling_balance", "Worst partner coupling imbalance (of its allowance)", ".2f"),
 ]
 
 
