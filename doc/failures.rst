@@ -583,3 +583,36 @@ named ss_wcs_1v08_105 and the like are the crossings of the same name in
    * - At fast_hot, during the 100 us supply ramp with the source common mode at VDD, both OTAs' common modes ring at 7 to 11 MHz (up to 0.6 V peak to peak) while VDD is 0.67 to 0.73 V; typ and slow_cold ring below 0.70 and 0.82 V
      - below about 0.8 V the OTA tail leaves saturation (at 0.70 V, fast_hot, 98 mV across it against 171 mV of saturation voltage, gds a third of gm), so the input pair follows its input common mode, and the stage's feedback carries the output common mode back to those inputs as a positive path that outweighs the fast CMFB, whose loads are out of saturation too. The TIA's common-mode margin is 51 deg at 0.90 V, 20 deg at 0.80 V and -27 deg at 0.70 V; an ideal tail current at 0.70 V gave 99 deg, the same with the tail's own conductance beside it -5 deg
      - not mended: it lies below the 1.08 V minimum, nothing latches, and every row is met. A cure needs tail headroom at 0.65 V (a lower vicm, another tail or pair) or a low-supply hold, each of which moves the headroom and noise rows
+
+1.12 OTA redraw
+===============
+
+These were met while the OTA was redrawn in three mirrored rows. The last
+row is the resistance run that ``make layout-rc`` makes: the op bench at typ
+with the OTA extracted with wiring resistance as well as capacitance, against
+the capacitance-only run. Its final figures come from that target on commit
+dec0828 (the layout of the CI run on 144c532): tail -0.34 and -0.35 %,
+folding sinks -0.79 to -0.86 %, output devices -0.82 to -1.19 % (TIA and
+biquad), every current within the 2 % that the layout must hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - failure
+     - cause
+     - fix
+   * - Lead pins of narrow devices had a Via2 with no Metal2 under it
+     - the via stack drew no pad for one level
+     - an explicit Metal2 pad
+   * - Minimum Metal3 area, Via4 spacing, TopMetal1 spacing and off-grid boxes in DRC
+     - very short rails, Via4 arrays at 0.4 um pitch, a TopMetal1 strap 1.54 um from the capacitor plates, coordinates off the 5 nm grid
+     - rails at least 0.6 um long, 0.5 um Via4 pitch, a narrower strap, every box snapped to the grid
+   * - outp with outn and senp with senn shorted, cm_cap shorted to vdd (LVS)
+     - partner port tracks on one level got full-width spans, and a capacitor riser landed on the hold capacitor's plate
+     - spans mirrored from the left net only, top-band capacitors no longer land in the bottom band, capacitors claimed before their risers
+   * - Coupling imbalance of up to 1.8 times its allowance (miller_n to cm_pg and qfg_bias), and 1.44 after the larger Miller capacitors (ibp's lead 2.5 um beside the miller_p riser)
+     - bottom-band risers beside the n-side capacitor leads, supply strips off the axis, the hold capacitor's lead beside one Miller riser
+     - nets change risers in the sinks row, shared risers and both supply strips mirrored about the axis, the ibp lead midway between the senp and miller_p risers: 0.89 of the allowance
+   * - Output device currents -4.4 to -5.9 % with wiring resistance, against 2 %
+     - the output NMOS sources sat 2.3 mV above the QFG diode's, behind one strap at the end of a 13 um finger with three vias per level, vss reached the rows 10.5 mV under its pin through 100 um of 1.2 um Metal5, and the output NMOS drains sat 62 mV under the PMOS drains behind single vias and a 45 um riser
+     - straps over half the fingers with via arrays, the QFG diode's source on the output source straps, a TopMetal1 vss strap over the spine, several drain rails with Via2 columns and 1.5 um output risers: 0.25 mV between the output NMOS and their reference, -1.19 % at worst
