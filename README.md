@@ -214,7 +214,8 @@ has ended. CI_TIME
 of `crossings/binquad.toml`, the combinations of process, passives, supply and
 temperature that the specification allows and the sign-off corners do not
 reach. It makes six runs at a time (`JOBS=N` changes that) and writes
-`doc/crossings.rst`; with eight runs at a time it took about 110 minutes.
+`doc/crossings.rst`. With eight runs at a time and other runs sharing the
+machine it took 110 minutes on commit 6c7de02.
 `make layout-rc` runs the op bench at typ with the OTA extracted with wiring
 resistance and compares its currents with the capacitance-only run. CI does not run it. `python3 tools/crossings.py --logs`
 writes the record again from the logs that a run left in `build/crossings`.
@@ -325,6 +326,16 @@ loop's gain margin beside its phase margin, and no row holds it.
 chain model with its agreement row, its benches and its planted fault belong
 to the next release, and the RC time-constant calibration with its cell,
 logic, logic bench, reset test, flow and logic fault to the one after.
+
+At ss and ff with wcs passives, 1.32 V and -40 C the biquad OTA's CMFB trim
+integrator sits at VDD when `settle` falls after a 10 us supply ramp, and the
+output common mode needs about 60 us more. Ramps of 1 and 100 us settle in 41
+to 44 us there, but a 10 us ramp with the source common mode at VDD leaves
+the output common mode unsettled 110 us after the ramp, so that row stands on
+the pending list, and the benches of those two crossings run from a 150 us
+start-up in `signoff/crossed_cold.toml`. A settle-gated hold of the trim node
+or more current in the trim integrator is the likely mend, and both change
+the OTA and its layout.
 
 These were seen and are not held by any row.
 
