@@ -208,7 +208,12 @@ off four configurations: `signoff/binquad.toml` for the chain,
 in CI and `signoff/ota.toml` for the drawn OTA. The chain's configuration may
 use every core, and the other three run beside it, one after the other, three
 runs at a time (`signoff run -j 3`); each log is printed whole when its run
-has ended. CI_TIME
+has ended. The run of `.ci/run` on a clean clone of commit 144c532
+took 52 minutes (3,136 s, 2026-12-20) on 8 cores, while `make crossings` and
+other bench runs shared the machine for its first 35 minutes: the chain's
+configuration took 2,625 s for its rows and 466 s for its planted faults.
+Whether CI keeps to its 30-minute aim on an unshared machine was not measured
+in that run.
 
 `make crossings` runs the chain's shorter benches once at each crossing corner
 of `crossings/binquad.toml`, the combinations of process, passives, supply and
