@@ -220,10 +220,12 @@ of `crossings/binquad.toml`, the combinations of process, passives, supply and
 temperature that the specification allows and the sign-off corners do not
 reach. It makes six runs at a time (`JOBS=N` changes that) and writes
 `doc/crossings.rst`. With eight runs at a time and other runs sharing the
-machine it took 110 minutes on commit 6c7de02.
-`make layout-rc` runs the op bench at typ with the OTA extracted with wiring
-resistance and compares its currents with the capacitance-only run. CI does not run it. `python3 tools/crossings.py --logs`
+machine it took 110 minutes on commit 6c7de02. CI does not run it. `python3 tools/crossings.py --logs`
 writes the record again from the logs that a run left in `build/crossings`.
+
+`make layout-rc` runs the op bench at typ with the OTA extracted with wiring
+resistance and compares its currents with the capacitance-only run. CI does
+not run it either.
 
 ## 3. Blocks
 
