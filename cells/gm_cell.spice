@@ -19,7 +19,7 @@ xcpn    inn       gate_pn   cap_cmim  w=134u  l=134u                           $
 
 * gate bias resistors
 xrnp    gate_np   vbn       vss           rhigh         w=0.5u  l=676u           $ 2 Mohm, noise well under 1 nV
-xrpp    gate_pp   vbp       vss           rhigh         w=0.5u  l=676u           $ 2 Mohm, gate leakage of the inverter drops 0.7 mV at fast_hot
+xrpp    gate_pp   vbp       vss           rhigh         w=0.5u  l=676u           $ 2 Mohm, half the gate-leakage offset of 4 Mohm
 xrnn    gate_nn   vbn       vss           rhigh         w=0.5u  l=676u           $ 2 Mohm
 xrpn    gate_pn   vbp       vss           rhigh         w=0.5u  l=676u           $ 2 Mohm
 
