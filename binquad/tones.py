@@ -66,6 +66,15 @@ def tone_amplitudes(time, signal, frequencies, window, coherent_with=()):
     The window must be a whole number of periods of every frequency given,
     and of every one in coherent_with (products that are not measured).
     """
+    return np.abs(tone_phasors(time, signal, frequencies, window, coherent_with))
+
+
+def tone_phasors(time, signal, frequencies, window, coherent_with=()):
+    """Complex peak amplitude of each frequency, phase taken at the window's start.
+
+    Phasors of several signals of one record share that start, so their
+    ratios hold the phases between them.
+    """
     frequencies = [float(f) for f in frequencies]
     check_coherent(frequencies + [float(f) for f in coherent_with], window)
     start, time, signal = last_window(time, signal, window)
@@ -76,4 +85,4 @@ def tone_amplitudes(time, signal, frequencies, window, coherent_with=()):
     count = int(max(4096, SAMPLES_PER_PERIOD * highest * window, 2 * inside))
     grid, uniform = resample(time, signal, start, window, count)
     phase = np.exp(-2j * np.pi * np.outer(frequencies, grid - start))
-    return np.abs(phase @ uniform) * 2.0 / count
+    return (phase @ uniform) * 2.0 / count
