@@ -26,16 +26,22 @@ GROUPS = [
 STAGES = ["xdut.xtia.xota", "xdut.xbiquad.xota"]
 
 
-def rc_config():
-    """A copy of the chain's configuration with the OTA extracted with resistance."""
+def variant(name, parasitics):
+    """A copy of the chain's configuration with Magic's own extraction of the OTA.
+
+    The chain's configuration simulates the extraction with its parallel
+    fingers merged, whose devices these groups cannot sum finger by finger.
+    """
     text = open(os.path.join(ROOT, CONFIG)).read()
-    marker = 'layout = "build/gds/ota.gds"'
-    if marker not in text:
-        sys.exit("layout_rc: no OTA layout key in %s" % CONFIG)
+    merged = re.search(r'^extracted += "build/extracted/ota_fingers.spice"\n', text, re.M)
+    if not merged:
+        sys.exit("layout_rc: no merged OTA extraction in %s" % CONFIG)
+    own = 'parasitics = "%s"\n' % parasitics if parasitics else ""
+    text = text[:merged.start()] + own + text[merged.end():]
     os.makedirs(WORK, exist_ok=True)
-    path = os.path.join("build", "layout_rc", "binquad_rc.toml")
+    path = os.path.join("build", "layout_rc", name + ".toml")
     with open(os.path.join(ROOT, path), "w") as handle:
-        handle.write(text.replace(marker, marker + '\nparasitics = "rc"', 1))
+        handle.write(text)
     return path
 
 
@@ -111,8 +117,8 @@ def currents(deck):
 
 
 def main():
-    plain = currents(run_op(CONFIG))
-    resistive = currents(run_op(rc_config()))
+    plain = currents(run_op(variant("binquad_c", "")))
+    resistive = currents(run_op(variant("binquad_rc", "rc")))
     worst = 0.0
     print("%-20s %10s %10s %8s" % ("current (uA)", "C only", "RC", "change"))
     for name in plain:
