@@ -91,6 +91,18 @@ extracted netlist, with the real bias block, Gm cell and biquad around it, and
 the coupling balance of its extracted wiring. In the same CI run it ended
 with `SIGNOFF PASS`.
 
+Magic writes each of the OTA's 297 MOS fingers as its own device.
+`make extracted` merges the parallel fingers of that extraction into 57
+devices, each with its finger count as m and the mean of its fingers'
+junction areas and perimeters (`binquad/fingers.py`), and every configuration
+simulates the merged netlist. The pex check of `signoff/ota.toml` holds it to
+the schematic and to Magic's capacitance. The op bench at typ took 19 s
+through `signoff sim` on commit cb3be3d, against 42.6 s for the same deck with
+Magic's netlist, with its figures within 0.03 mV, and the im3 bench at typ
+gave -73.632 and -72.330 dBc against -73.630 and -72.328 dBc in the CI run on
+144c532. Mismatch draws one sample for each merged device, with the kit's
+sigma divided by the square root of m, in place of one for each finger.
+
 | Figure | Limit | Netlist | typ | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | Extracted OTA, TIA differential loop margin (deg) | at least 50 | layout | 69.9 | 72.2 | 65.9 |
