@@ -1,0 +1,494 @@
+# ------------------------------------------------------------------
+# blocks.py   block benches of the chain and their fitted figures
+# ------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+from .measure import split_pair
+from .model import (F1, F2, TONE_PEAK, WINDOW, Admittance, Amplifier, Blocks, Capacitor, Cubic,
+                    Elements, GmCell, Stage, biquad_admittances, biquad_error_gain,
+                    feedback_admittance, products, tia_error_gain)
+from .spice import (CELLS, KEEP_OP, BenchError, deck_text, instances, place, run_deck,
+                    top_instance, wire_loads)
+from .tones import MeasureError, tone_phasors
+
+TRAN = "tran 4n 10u 0 4n"
+
+MODES = ("narrow", "wide")
+AC_SWEEP = "ac dec 20 10k 100meg"
+
+# frequency bands of the amplifier fits
+FIT_LOW = (100e3, 1e6)
+FIT_HIGH = (0.5e6, 5e6)
+
+TIMER_HINT = ".nodeset v(xbias.timer)=1.0"
+
+# output range: a 1 MHz tone whose envelope rises linearly to CLIP_TOP
+# (differential peak, were the stage linear) over CLIP_RISE
+CLIP_TOP = 3.0
+CLIP_RISE = 20e-6
+CLIP_TRAN = "tran 4n 21u 0 4n"
+CLIP_COMPRESSION_DB = 1.0
+CLIP_SOURCE = ["venvelope envelope 0 dc 0 pwl(0 0 1 0)"]
+
+
+# ==================================================================
+# Raw file helpers
+# ==================================================================
+
+def plot_of(raws, name, kind="ac"):
+    if kind == "noise":
+        plots = [plot for plot in raws[name] if plot.plotname.startswith("Noise Spectral Density")]
+    else:
+        plots = [plot for plot in raws[name] if plot.complex == (kind == "ac")]
+    if not plots:
+        raise BenchError(f"{name}: no {kind} plot")
+    return plots[0]
+
+
+def vector(plot, text):
+    """A differential pair 'v(a),v(b)' or one vector, as a numpy array."""
+    names = split_pair(text)
+    try:
+        values = [np.asarray(plot.vector(name)) for name in names]
+    except KeyError as error:
+        raise BenchError(error.args[0]) from None
+    return values[0] - values[1] if len(values) == 2 else values[0]
+
+
+def at(plot, text, frequency):
+    """A vector of an ac plot at a frequency of its sweep."""
+    scale = np.asarray(plot.scale)
+    index = int(np.argmin(np.abs(scale - frequency)))
+    if abs(scale[index] - frequency) > 1e-6 * frequency:
+        raise BenchError(f"{frequency:g} Hz is not a point of the ac sweep")
+    return complex(vector(plot, text)[index])
+
+
+def phasors(plot, text, frequencies):
+    try:
+        return tone_phasors(plot.scale, vector(plot, text), frequencies, WINDOW,
+                            coherent_with=[F1, F2])
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+
+
+def fit_amplifier(frequency, gain):
+    """a0 from the low band, gain-bandwidth from the slope of 1 / A in the high band."""
+    frequency, inverse = np.asarray(frequency), 1 / np.asarray(gain)
+    low = (frequency >= FIT_LOW[0]) & (frequency <= FIT_LOW[1])
+    high = (frequency >= FIT_HIGH[0]) & (frequency <= FIT_HIGH[1])
+    if np.count_nonzero(low) < 3 or np.count_nonzero(high) < 3:
+        raise BenchError("too few ac points for the amplifier fit")
+    a0 = 1 / np.mean(inverse[low].real)
+    gbw = np.sum(frequency[high] ** 2) / np.sum(frequency[high] * inverse[high].imag)
+    if not (a0 > 0 and gbw > 0 and math.isfinite(a0) and math.isfinite(gbw)):
+        raise BenchError(f"amplifier fit gives a0 = {a0:g} and gain-bandwidth = {gbw:g} Hz")
+    return Amplifier(a0=float(a0), gbw=float(gbw))
+
+
+def fit_admittance(frequency, admittance, at_frequency=1e6):
+    index = int(np.argmin(np.abs(np.asarray(frequency) - at_frequency)))
+    value = complex(admittance[index])
+    return Admittance(g=value.real, c=value.imag / (2 * math.pi * frequency[index]))
+
+
+def clip_lines(response, top, saved):
+    """Control lines of the output-range run; top is an expression in h."""
+    return ["ac lin 3 1.0meg 1.2meg", f"let h = mag({response})", f"let top = {top}",
+            f"alter @venvelope[pwl] = [ 0 0 {CLIP_RISE:g} $&top ]",
+            CLIP_TRAN, f"write {saved}",
+            "alter @venvelope[pwl] = [ 0 0 1 0 ]"]
+
+
+def output_range(plot, pair):
+    """Differential peak output at which the 1 MHz gain has fallen by CLIP_COMPRESSION_DB.
+
+    Each whole period of the ramp gives one gain, output over envelope, and
+    the first period's gain is the linear reference.
+    """
+    time = np.asarray(plot.scale)
+    out = vector(plot, pair)
+    envelope = vector(plot, "v(envelope)")
+    period = 1 / F1
+    found = []
+    for start in np.arange(period, CLIP_RISE + 1e-12, period):
+        keep = (time >= start - 0.1 * period) & (time <= start + period + 1e-12)
+        middle = np.interp(start + period / 2, time, envelope)
+        if np.count_nonzero(keep) < 16 or middle <= 0:
+            continue
+        try:
+            (amplitude,) = np.abs(tone_phasors(time[keep], out[keep], [F1], period))
+        except MeasureError as error:
+            raise BenchError(str(error)) from None
+        found.append((amplitude, amplitude / middle))
+    if len(found) < 4:
+        raise BenchError("too few periods in the output-range run")
+    reference = found[0][1]
+    for (before, gain_before), (after, gain_after) in zip(found, found[1:]):
+        drop_before = 20 * math.log10(gain_before / reference)
+        drop_after = 20 * math.log10(gain_after / reference)
+        if drop_after <= -CLIP_COMPRESSION_DB:
+            fraction = (-CLIP_COMPRESSION_DB - drop_before) / (drop_after - drop_before)
+            return float(before + fraction * (after - before))
+    raise BenchError(f"the gain fell by less than {CLIP_COMPRESSION_DB:g} dB over the ramp")
+
+
+def cubic_from(product_low, product_high, tone1, tone2, level=1.0):
+    """Coefficient k of k x^3 from the products of x = Re(tone1, tone2 phasors)."""
+    return Cubic(low=complex(product_low / (0.75 * tone1 ** 2 * np.conj(tone2))),
+                 high=complex(product_high / (0.75 * tone2 ** 2 * np.conj(tone1))),
+                 level=level)
+
+
+def noise_groups(plot, groups):
+    """Differential output density of each group of devices, from .noise summaries.
+
+    groups maps a name to instance path prefixes. A device matched by none
+    lands in 'other', and the sum must give back the total.
+    """
+    names = set(plot.names)
+
+    def is_device(name):
+        dot = name.rfind(".")
+        return not any(char == "_" and index > dot and name[:index] in names
+                       for index, char in enumerate(name))
+
+    power = {group: 0.0 for group in groups}
+    power["other"] = 0.0
+    total = 0.0
+    for name in plot.names:
+        if not name.startswith("onoise_") or name == "onoise_spectrum" or not is_device(name):
+            continue
+        value = abs(float(plot.vectors[name][0].real)) ** 2
+        total += value
+        path = name[len("onoise_"):]
+        path = path.split(".", 1)[1] if "." in path else path
+        owner = next((group for group, prefixes in groups.items()
+                      if any(path.startswith(prefix) for prefix in prefixes)), "other")
+        power[owner] += value
+    spectrum = abs(float(np.asarray(plot.vector("onoise_spectrum"))[0].real)) ** 2
+    if spectrum <= 0 or abs(total - spectrum) > 1e-3 * spectrum:
+        raise BenchError(f"noise summaries add to {math.sqrt(total):.4g} V/rtHz"
+                         f" against a total of {math.sqrt(spectrum):.4g}")
+    return {group: math.sqrt(value) for group, value in power.items()}
+
+
+# ==================================================================
+# Common bench parts
+# ==================================================================
+
+def supplies():
+    return ["vdd   vdd  0  {vdd}", "vwide wide 0  0"]
+
+
+def tone_sizing(response, scale):
+    """Control lines that set amplitude1 and amplitude2 for TONE_PEAK at each tone, times scale.
+
+    response is the output over the drive in the plot of 'ac lin 3 F1 F2'.
+    """
+    return ["ac lin 3 1.0meg 1.2meg", f"let h = mag({response})",
+            f"let amplitude1 = {scale} * {TONE_PEAK / 2} / h[0]",
+            f"let amplitude2 = {scale} * {TONE_PEAK / 2} / h[2]"]
+
+
+def mode_lines(mode):
+    value = "0" if mode == "narrow" else "$&supply"
+    return ["let supply = @vdd[dc]", f"alter vwide dc = {value}"]
+
+
+# ==================================================================
+# Passive elements
+# ==================================================================
+
+# element, its cell, and the common-mode level of each terminal in the chain
+ELEMENTS = [("r_f", "tia", "xrfp", "vocm", "vicm"),
+            ("c_f", "tia", "xcfp", "vocm", "vicm"),
+            ("r_1", "biquad", "xr1p", "vocm", "vicm"),
+            ("r_2", "biquad", "xr2p", "vicm", "vicm"),
+            ("r_3", "biquad", "xr3p", "vocm", "vicm"),
+            ("c_1", "biquad", "xc1p", "vicm", "ground"),
+            ("c_2", "biquad", "xc2p", "vocm", "vicm")]
+
+
+def elements_bench(corner):
+    body = supplies() + [
+        top_instance("xbias", {"vgp": "vicm", "vgn": "vicm"}),
+        "elevel_vocm level_vocm 0 vocm 0 1",
+        "elevel_vicm level_vicm 0 vicm 0 1"]
+    for name, cell, instance, high, low in ELEMENTS:
+        words = instances(CELLS / f"{cell}.spice", cell)[instance]
+        first, second = words[1], words[2]
+        body += [f"vhigh_{name} high_{name} {'0' if high == 'ground' else 'level_' + high} dc 0 ac 1",
+                 f"vlow_{name} low_{name} {'0' if low == 'ground' else 'level_' + low} dc 0",
+                 place(words, {first: f"high_{name}", second: f"low_{name}"})]
+    saved = " ".join(f"i(vlow_{name})" for name, *_ in ELEMENTS)
+    control = ["op"]
+    for mode in MODES:
+        control += mode_lines(mode) + ["ac lin 1 1meg 1meg", f"write elements_{mode}.raw {saved}"]
+    outputs = [f"elements_{mode}.raw" for mode in MODES]
+    raws = run_deck(corner.folder / "elements",
+                    deck_text("passive elements bench", corner, body, control, [TIMER_HINT]),
+                    outputs)
+    values = {}
+    for mode in MODES:
+        plot = plot_of(raws, f"elements_{mode}.raw")
+        omega = 2 * math.pi * plot.scale[0]
+        for name, *_ in ELEMENTS:
+            impedance = 1 / complex(vector(plot, f"i(vlow_{name})")[0])
+            if name.startswith("r_"):
+                values.setdefault(name, impedance.real)
+            else:
+                values.setdefault(name, {})[mode] = Capacitor(c=-1 / (omega * impedance.imag),
+                                                             r=impedance.real)
+    for name, value in values.items():
+        checked = value.values() if isinstance(value, dict) else [value]
+        for each in checked:
+            number = each.c if isinstance(each, Capacitor) else each
+            if not (number > 0 and math.isfinite(number)):
+                raise BenchError(f"element {name} measures {number:g}")
+    return Elements(**values)
+
+
+# ==================================================================
+# Gm cell into the TIA's virtual grounds
+# ==================================================================
+
+GM_LEVELS = (1.0, 0.5)
+
+GM_NOISE = {"gm_inverters": ["xgm.xm"], "gm_bias_resistors": ["xgm.xr"], "gm_other": ["xgm."],
+            "tia_rf": ["xtia.xrf"], "tia_sinks": ["xtia.xsink"], "tia_banks": ["xtia.xcf"],
+            "tia_ota": ["xtia.xota."], "bias": ["xbias."], "source": ["rsp", "rsn"]}
+
+GM_SAVED = ("v(inp) v(inn) v(vgp) v(vgn) v(tp) v(tn) i(vprobe_p) i(vprobe_n)")
+
+
+def gm_bench(corner, elements):
+    body = supplies() + [
+        "vcm   cm   0  {0.5*vdd}",
+        "vp1   sp   mp dc 0 ac 0.5     sin(0 0 1.0meg)",
+        "vp2   mp   cm dc 0            sin(0 0 1.2meg)",
+        "vn1   sn   mn dc 0 ac 0.5 180 sin(0 0 1.0meg)",
+        "vn2   mn   cm dc 0            sin(0 0 1.2meg)",
+        "rsp   sp   inp 50",
+        "rsn   sn   inn 50",
+        top_instance("xbias"),
+        top_instance("xgm", {"vgp": "gop", "vgn": "gon"}),
+        "vprobe_p gop vgp 0",
+        "vprobe_n gon vgn 0",
+        "iinj  vgn  vgp dc 0 ac 0",
+        top_instance("xtia"),
+        *wire_loads({"tp", "tn", "ibp1", "ibn1", "ibp2", "ibn2", "vocm", "vicm", "settle"})]
+
+    control = KEEP_OP + [
+        AC_SWEEP, f"write gm_drive.raw {GM_SAVED}",
+        "alter @vp1[acmag] = 0", "alter @vn1[acmag] = 0", "alter @iinj[acmag] = 0.5",
+        AC_SWEEP, f"write gm_inject.raw {GM_SAVED}",
+        "alter @iinj[acmag] = 0", "alter @vp1[acmag] = 0.5", "alter @vn1[acmag] = 0.5",
+        "noise v(tp,tn) vp1 lin 1 1meg 1meg 1", "write gm_noise.raw all"]
+    for number, level in enumerate(GM_LEVELS):
+        control += tone_sizing("(v(tp) - v(tn)) / (v(sp) - v(sn))", level)
+        control += ["let half1 = amplitude1", "let half2 = amplitude2",
+                    "let minus1 = -half1", "let minus2 = -half2",
+                    "alter @vp1[sin] = [ 0 $&half1 1.0meg ]",
+                    "alter @vp2[sin] = [ 0 $&half2 1.2meg ]",
+                    "alter @vn1[sin] = [ 0 $&minus1 1.0meg ]",
+                    "alter @vn2[sin] = [ 0 $&minus2 1.2meg ]",
+                    TRAN, f"write gm_tones_{number}.raw {GM_SAVED}"]
+    outputs = ["gm_drive.raw", "gm_inject.raw", "gm_noise.raw"] + [
+        f"gm_tones_{number}.raw" for number in range(len(GM_LEVELS))]
+    raws = run_deck(corner.folder / "gm", deck_text("Gm cell bench", corner, body, control,
+                                                    [TIMER_HINT]), outputs)
+
+    # small signal: Gm output admittance from the injected run, then Gm
+    inject = plot_of(raws, "gm_inject.raw")
+    drive = plot_of(raws, "gm_drive.raw")
+    frequency = np.asarray(inject.scale)
+    gm_current = vector(inject, "i(vprobe_p),i(vprobe_n)")
+    ground = vector(inject, "v(vgp),v(vgn)")
+    output = fit_admittance(frequency, -gm_current / ground)
+    index = int(np.argmin(np.abs(frequency - 1e6)))
+    current = vector(drive, "i(vprobe_p),i(vprobe_n)") + output.at(frequency) * vector(drive, "v(vgp),v(vgn)")
+    gm = complex((current / vector(drive, "v(inp),v(inn)"))[index])
+
+    cubic = [gm_cubic(plot_of(raws, f"gm_tones_{number}.raw", "tran"), gm, output, level)
+             for number, level in enumerate(GM_LEVELS)]
+
+    # noise: currents at the virtual grounds through the injected transfer,
+    # the TIA amplifier as its own input density
+    densities = noise_groups(plot_of(raws, "gm_noise.raw", "noise"), GM_NOISE)
+    transimpedance = abs(at(inject, "v(tp),v(tn)", 1e6))
+    noise = {group: value / transimpedance for group, value in densities.items()
+             if group not in ("tia_ota", "source")}
+    amplifier = fit_amplifier(frequency, -vector(inject, "v(tp),v(tn)") / ground)
+    loaded = tia_from_inject(inject, elements, "narrow", 1.0)
+    error_gain = tia_error_gain(elements, "narrow", amplifier, loaded, np.array([1e6]))[0]
+    ota_noise = densities["tia_ota"] / abs(error_gain)
+    return GmCell(gm=gm, output=output, cubic=cubic, noise=noise, ota_noise=ota_noise)
+
+
+def gm_cubic(plot, gm, output, level=1.0):
+    """Cubic of the Gm cell from a two-tone record of its pins and output current.
+
+    The current that the linear Gm and the virtual grounds' own swing
+    explain is taken off at each product, and the rest is the cubic's.
+    """
+    low, high = products()
+    frequencies = [F1, F2, low, high]
+    source = phasors(plot, "v(inp),v(inn)", frequencies)
+    virtual = phasors(plot, "v(vgp),v(vgn)", frequencies)
+    current = phasors(plot, "i(vprobe_p),i(vprobe_n)", frequencies)
+    excess = current - (gm * source - output.at(np.array(frequencies)) * virtual)
+    return cubic_from(excess[2], excess[3], source[0], source[1], level)
+
+
+def tia_from_inject(plot, elements, mode, injected):
+    """Admittance of the virtual grounds, from KCL with the injected current."""
+    frequency = np.asarray(plot.scale)
+    ground = vector(plot, "v(vgp),v(vgn)")
+    out = vector(plot, "v(tp),v(tn)")
+    feedback = feedback_admittance(elements, mode, frequency)
+    admittance = (injected + (out - ground) * feedback) / ground
+    return fit_admittance(frequency, admittance)
+
+
+# ==================================================================
+# TIA in its loading, driven by current
+# ==================================================================
+
+TIA_SAVED = "v(vgp) v(vgn) v(tp) v(tn) v(outp) v(outn)"
+
+
+def tia_bench(corner, elements):
+    body = supplies() + [
+        top_instance("xbias"),
+        "iinj   vgn  vgp dc 0 ac 0.5",
+        "itone1 vgn  vgp dc 0 sin(0 0 1.0meg)",
+        "itone2 vgn  vgp dc 0 sin(0 0 1.2meg)",
+        *CLIP_SOURCE,
+        "bclip  vgn  vgp i = v(envelope) * sin(2 * pi * 1e6 * time)",
+        top_instance("xtia"),
+        top_instance("xbiquad"),
+        *wire_loads({"tp", "tn", "ibp1", "ibn1", "ibp2", "ibn2", "vocm", "vicm", "settle"}),
+        "cadcp outp 0 2p",
+        "cadcn outn 0 2p"]
+    control = KEEP_OP[:]
+    for mode in MODES:
+        control += mode_lines(mode) + [
+            "alter @iinj[acmag] = 0.5",
+            AC_SWEEP, f"write tia_{mode}_ac.raw {TIA_SAVED}",
+            *tone_sizing("v(tp) - v(tn)", 1),
+            "alter @iinj[acmag] = 0",
+            "alter @itone1[sin] = [ 0 $&amplitude1 1.0meg ]",
+            "alter @itone2[sin] = [ 0 $&amplitude2 1.2meg ]",
+            TRAN, f"write tia_{mode}_tones.raw {TIA_SAVED}",
+            "alter @itone1[sin] = [ 0 0 1.0meg ]",
+            "alter @itone2[sin] = [ 0 0 1.2meg ]"]
+        if mode == "narrow":
+            control += ["alter @iinj[acmag] = 0.5",
+                        *clip_lines("v(tp) - v(tn)", f"{CLIP_TOP / 2} / h[0]",
+                                    f"tia_clip.raw {TIA_SAVED} v(envelope)"),
+                        "alter @iinj[acmag] = 0"]
+    outputs = [f"tia_{mode}_{kind}.raw" for mode in MODES for kind in ("ac", "tones")]
+    outputs.append("tia_clip.raw")
+    raws = run_deck(corner.folder / "tia", deck_text("TIA bench", corner, body, control,
+                                                     [TIMER_HINT]), outputs)
+    amplifier, nodes, cubic = {}, {}, {}
+    low, high = products()
+    for mode in MODES:
+        plot = plot_of(raws, f"tia_{mode}_ac.raw")
+        frequency = np.asarray(plot.scale)
+        gain = -vector(plot, "v(tp),v(tn)") / vector(plot, "v(vgp),v(vgn)")
+        amplifier[mode] = fit_amplifier(frequency, gain)
+        nodes[mode] = tia_from_inject(plot, elements, mode, 1.0)
+        tones = plot_of(raws, f"tia_{mode}_tones.raw", "tran")
+        out = phasors(tones, "v(tp),v(tn)", [F1, F2, low, high])
+        error_gain = tia_error_gain(elements, mode, amplifier[mode], nodes[mode], np.array([low, high]))
+        cubic[mode] = cubic_from(out[2] / error_gain[0], out[3] / error_gain[1], out[0], out[1])
+    limit = output_range(plot_of(raws, "tia_clip.raw", "tran"), "v(tp),v(tn)")
+    return Stage(amplifier=amplifier, nodes=nodes, cubic=cubic, output_range=limit)
+
+
+# ==================================================================
+# Biquad driven by voltage
+# ==================================================================
+
+BIQUAD_SAVED = ("v(tp) v(tn) v(xbiquad.xp) v(xbiquad.xn) v(xbiquad.vgp) v(xbiquad.vgn)"
+                " v(outp) v(outn)")
+
+BIQUAD_NOISE = {"biquad_resistors": ["xbiquad.xr"], "biquad_sinks": ["xbiquad.xsink"],
+                "biquad_ota": ["xbiquad.xota."], "biquad_banks": ["xbiquad.xc"],
+                "bias": ["xbias."]}
+
+
+def biquad_bench(corner, elements):
+    body = supplies() + [
+        top_instance("xbias", {"vgp": "vicm", "vgn": "vicm"}),
+        "emid   mid    0   vocm 0 1",
+        "vtone1 drive  d1  dc 0 ac 1 sin(0 0 1.0meg)",
+        "vtone2 d1     d2  dc 0 sin(0 0 1.2meg)",
+        *CLIP_SOURCE,
+        "bclip  d2     0   v = v(envelope) * sin(2 * pi * 1e6 * time)",
+        "edp    tp     mid drive 0  0.5",
+        "edn    tn     mid drive 0 -0.5",
+        top_instance("xbiquad"),
+        *wire_loads({"tp", "tn", "ibp2", "ibn2", "vocm", "vicm", "settle"}),
+        "cadcp outp 0 2p",
+        "cadcn outn 0 2p"]
+    control = KEEP_OP[:]
+    for mode in MODES:
+        control += mode_lines(mode) + [
+            AC_SWEEP, f"write biquad_{mode}_ac.raw {BIQUAD_SAVED}"]
+        if mode == "narrow":
+            control += ["noise v(outp,outn) vtone1 lin 1 1meg 1meg 1",
+                        "write biquad_noise.raw all"]
+        control += [
+            *tone_sizing("(v(outp) - v(outn)) / (v(tp) - v(tn))", 1),
+            "let peak1 = 2 * amplitude1", "let peak2 = 2 * amplitude2",
+            "alter @vtone1[sin] = [ 0 $&peak1 1.0meg ]",
+            "alter @vtone2[sin] = [ 0 $&peak2 1.2meg ]",
+            TRAN, f"write biquad_{mode}_tones.raw {BIQUAD_SAVED}",
+            "alter @vtone1[sin] = [ 0 0 1.0meg ]",
+            "alter @vtone2[sin] = [ 0 0 1.2meg ]"]
+        if mode == "narrow":
+            control += clip_lines("(v(outp) - v(outn)) / (v(tp) - v(tn))", f"{CLIP_TOP} / h[0]",
+                                  f"biquad_clip.raw {BIQUAD_SAVED} v(envelope)")
+    outputs = [f"biquad_{mode}_{kind}.raw" for mode in MODES for kind in ("ac", "tones")]
+    outputs += ["biquad_noise.raw", "biquad_clip.raw"]
+    raws = run_deck(corner.folder / "biquad", deck_text("biquad bench", corner, body, control,
+                                                        [TIMER_HINT]), outputs)
+    amplifier, nodes, cubic = {}, {}, {}
+    low, high = products()
+    for mode in MODES:
+        plot = plot_of(raws, f"biquad_{mode}_ac.raw")
+        frequency = np.asarray(plot.scale)
+        ground = vector(plot, "v(xbiquad.vgp),v(xbiquad.vgn)")
+        out = vector(plot, "v(outp),v(outn)")
+        amplifier[mode] = fit_amplifier(frequency, -out / ground)
+        node_x, node_g = biquad_admittances(
+            elements, mode, frequency,
+            source=-vector(plot, "v(tp),v(tn)"), x=vector(plot, "v(xbiquad.xp),v(xbiquad.xn)"),
+            ground=ground, out=out)
+        nodes[mode] = {"x": fit_admittance(frequency, node_x), "g": fit_admittance(frequency, node_g)}
+        tones = plot_of(raws, f"biquad_{mode}_tones.raw", "tran")
+        out = phasors(tones, "v(outp),v(outn)", [F1, F2, low, high])
+        error_gain = biquad_error_gain(elements, mode, amplifier[mode], nodes[mode],
+                                       np.array([low, high]))
+        cubic[mode] = cubic_from(out[2] / error_gain[0], out[3] / error_gain[1], out[0], out[1])
+    noise = noise_groups(plot_of(raws, "biquad_noise.raw", "noise"), BIQUAD_NOISE)
+    limit = output_range(plot_of(raws, "biquad_clip.raw", "tran"), "v(outp),v(outn)")
+    return Stage(amplifier=amplifier, nodes=nodes, cubic=cubic, noise=noise, output_range=limit)
+
+
+# ==================================================================
+# Every block at one corner
+# ==================================================================
+
+def measure(corner):
+    elements = elements_bench(corner)
+    gm = gm_bench(corner, elements)
+    tia = tia_bench(corner, elements)
+    biquad = biquad_bench(corner, elements)
+    return Blocks(corner=corner.name, elements=elements, gm=gm, tia=tia, biquad=biquad)

@@ -1,0 +1,178 @@
+# ------------------------------------------------------------------
+# figures.py   model and agreement command benches
+# ------------------------------------------------------------------
+
+import argparse
+import math
+import re
+import sys
+
+import numpy as np
+
+from . import blocks
+from .measure import im3
+from .model import F1, F2, TONE_PEAK, WINDOW, Chain, db
+from .rawfile import RawFileError
+from .spice import CELLS, ROOT, BenchError, Corner, run_deck, subckt_text
+from .tones import MeasureError
+
+# RC products at the extremes of the passives, against their typical value
+RC_SLOW, RC_FAST = 1.226, 0.801
+
+# out-of-band tones and their level
+OOB_F1, OOB_F2, OOB_LEVEL_DBVP = 20e6, 38e6, -30.0
+
+# SFDR bandwidth
+SFDR_BANDWIDTH = 100e3
+
+
+# ==================================================================
+# Model figures
+# ==================================================================
+
+def model_figures(found):
+    """Every printed figure of the model at one corner, in print order."""
+    narrow, wide = Chain(found, "narrow"), Chain(found, "wide")
+    figures = {}
+
+    # passband and corners
+    for name, chain in (("narrow", narrow), ("wide", wide)):
+        figures[f"gain_{name}_db"] = db(abs(chain.transfer(np.array([100e3]))[0]))
+    figures["f3db_narrow_mhz"] = narrow.corner() / 1e6
+    figures["f3db_wide_mhz"] = wide.corner() / 1e6
+    figures["ratio"] = figures["f3db_wide_mhz"] / figures["f3db_narrow_mhz"]
+    figures["f3db_narrow_slow_rc_mhz"] = Chain(found, "narrow", RC_SLOW).corner() / 1e6
+    figures["f3db_narrow_fast_rc_mhz"] = Chain(found, "narrow", RC_FAST).corner() / 1e6
+
+    # in-band IM3 and the share of each stage
+    for name, chain in (("narrow", narrow), ("wide", wide)):
+        figure, detail = chain.im3()
+        if detail["clipped"]:
+            raise BenchError(f"{name}: {', '.join(detail['clipped'])} clips at full scale")
+        figures[f"im3_{name}_dbc"] = figure
+        for stage in ("gm", "tia", "biquad"):
+            figures[f"im3_{name}_{stage}_dbc"] = detail[stage]
+        figures[f"im3_{name}_at_tia_dbc"] = detail["at_tia"]
+
+    # noise
+    density, parts = narrow.input_noise(1e6)
+    figures["vn_1mhz_nv"] = density * 1e9
+    for group, value in parts.items():
+        figures[f"vn_{group}_nv"] = value * 1e9
+
+    # out-of-band intercept and SFDR
+    figures["oob_iip3_dbvp"] = narrow.intercept(OOB_F1, OOB_F2, OOB_LEVEL_DBVP)
+    gain = np.abs(narrow.transfer(np.array([F1, F2])))
+    tone_dbvp = db(float(np.mean(TONE_PEAK / gain)))
+    iip3 = tone_dbvp - figures["im3_narrow_dbc"] / 2
+    noise_dbvp = db(density * math.sqrt(SFDR_BANDWIDTH) * math.sqrt(2))
+    figures["iip3_inband_dbvp"] = iip3
+    figures["noise_100khz_dbvp"] = noise_dbvp
+    figures["sfdr_db"] = 2 / 3 * (iip3 - noise_dbvp)
+
+    # output ranges and the levels where a stage clips, narrow
+    figures["tia_range_vpk"] = found.tia.output_range
+    figures["biquad_range_vpk"] = found.biquad.output_range
+    figures["clip_inband_dbvp"] = narrow.clip_level([F1, F2])
+    figures["clip_blocker_20mhz_dbvp"] = narrow.clip_level([OOB_F1])
+    full_scale = TONE_PEAK / gain
+    taken = {stage: float(np.sum(np.abs(value[:2] * full_scale)))
+             for stage, value in narrow.stage_gains(np.array([F1, F2])).items()}
+    figures["clip_blocker_20mhz_with_tones_dbvp"] = narrow.clip_level([OOB_F1], taken)
+    return figures
+
+
+def block_figures(found):
+    """The fitted block figures that the model is built from."""
+    figures = {"gm_ms": abs(found.gm.gm) * 1e3,
+               "gm_cubic_ma_per_v3": abs(found.gm.cubic[0].mean) * 1e3,
+               "gm_cubic_half_level_ma_per_v3": abs(found.gm.cubic[-1].mean) * 1e3,
+               "r_f_ohm": found.elements.r_f, "r_biquad_ohm": found.elements.r_1}
+    for mode in blocks.MODES:
+        figures[f"c_f_{mode}_pf"] = found.elements.c_f[mode].c * 1e12
+        figures[f"c_1_{mode}_pf"] = found.elements.c_1[mode].c * 1e12
+        figures[f"c_2_{mode}_pf"] = found.elements.c_2[mode].c * 1e12
+        for stage in ("tia", "biquad"):
+            amplifier = getattr(found, stage).amplifier[mode]
+            figures[f"{stage}_{mode}_a0_db"] = db(amplifier.a0)
+            figures[f"{stage}_{mode}_gbw_mhz"] = amplifier.gbw / 1e6
+            figures[f"{stage}_{mode}_cubic_per_v2"] = abs(getattr(found, stage).cubic[mode].mean)
+    return figures
+
+
+def show(figures, stream=sys.stdout):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"figure {name} is not finite")
+        print(f"{name} = {value:.4f}", file=stream)
+
+
+# ==================================================================
+# Chain two-tone
+# ==================================================================
+
+def chain_im3(corner):
+    """The im3 bench's own deck on the corner's cells, with the TIA outputs kept."""
+    text = (ROOT / "benches" / "im3.sp").read_text()
+    include = re.compile(r"^\.include\s+\.\./cells/binquad\.spice\s*$", re.MULTILINE)
+    if not include.search(text):
+        raise BenchError("benches/im3.sp: no '.include ../cells/binquad.spice' line to replace")
+    cells = "\n".join([f".include {corner.header}", f".include {corner.netlist}",
+                       f".include {CELLS / 'tia.spice'}", f".include {CELLS / 'biquad.spice'}",
+                       subckt_text(CELLS / "binquad.spice", "binquad")])
+    text = include.sub(lambda _: cells, text)
+    for mode in blocks.MODES:
+        line = f"write im3_{mode}.raw v(outp) v(outn)"
+        if line not in text:
+            raise BenchError(f"benches/im3.sp: no '{line}' line")
+        text = text.replace(line, line + " v(xdut.tp) v(xdut.tn)")
+    raws = run_deck(corner.folder / "chain", text, [f"im3_{mode}.raw" for mode in blocks.MODES])
+    figures = {}
+    for mode in blocks.MODES:
+        plot = blocks.plot_of(raws, f"im3_{mode}.raw", "tran")
+        for node, pair in (("out", "v(outp),v(outn)"), ("tia", "v(xdut.tp),v(xdut.tn)")):
+            try:
+                figure, _ = im3(plot.scale, blocks.vector(plot, pair), F1, F2,
+                                WINDOW)
+            except MeasureError as error:
+                raise BenchError(f"im3_{mode}.raw: {error}") from None
+            figures[f"chain_{node}_{mode}_dbc"] = figure
+    return figures
+
+
+# ==================================================================
+# Command line
+# ==================================================================
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m binquad.figures",
+                                     description="Block benches, chain model and its agreement.")
+    parser.add_argument("bench", choices=["model", "agreement"])
+    args = parser.parse_args(argv)
+    try:
+        corner = Corner.from_environment()
+        found = blocks.measure(corner)
+        figures = model_figures(found)
+        if args.bench == "model":
+            show(block_figures(found))
+            show(figures)
+            return 0
+        chain = chain_im3(corner)
+        errors = {}
+        for mode in blocks.MODES:
+            errors[f"im3_{mode}_model_dbc"] = figures[f"im3_{mode}_dbc"]
+            errors[f"im3_{mode}_chain_dbc"] = chain[f"chain_out_{mode}_dbc"]
+            errors[f"im3_{mode}_error_db"] = abs(figures[f"im3_{mode}_dbc"]
+                                                 - chain[f"chain_out_{mode}_dbc"])
+            errors[f"im3_{mode}_at_tia_model_dbc"] = figures[f"im3_{mode}_at_tia_dbc"]
+            errors[f"im3_{mode}_at_tia_chain_dbc"] = chain[f"chain_tia_{mode}_dbc"]
+        errors["im3_error_db"] = max(errors[f"im3_{mode}_error_db"] for mode in blocks.MODES)
+        show(errors)
+        return 0
+    except (BenchError, RawFileError, MeasureError, ValueError, np.linalg.LinAlgError) as error:
+        print(f"binquad.figures {args.bench}: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
