@@ -67,10 +67,10 @@ def at(plot, text, frequency):
     return complex(vector(plot, text)[index])
 
 
-def phasors(plot, text, frequencies):
+def phasors(plot, text, frequencies, window=WINDOW, tones=(F1, F2)):
     try:
-        return tone_phasors(plot.scale, vector(plot, text), frequencies, WINDOW,
-                            coherent_with=[F1, F2])
+        return tone_phasors(plot.scale, vector(plot, text), frequencies, window,
+                            coherent_with=list(tones))
     except MeasureError as error:
         raise BenchError(str(error)) from None
 
@@ -256,7 +256,10 @@ def elements_bench(corner):
 # Gm cell into the TIA's virtual grounds
 # ==================================================================
 
-GM_LEVELS = (1.0, 0.5)
+# in-band levels against full scale, and the out-of-band tones of the oob bench
+GM_LEVELS = {"inband": 1.0, "inband_half": 0.5}
+OOB_F1, OOB_F2, OOB_TONE = 20e6, 38e6, 0.0316
+OOB_WINDOW = 1e-6
 
 GM_NOISE = {"gm_inverters": ["xgm.xm"], "gm_bias_resistors": ["xgm.xr"], "gm_other": ["xgm."],
             "tia_rf": ["xtia.xrf"], "tia_sinks": ["xtia.xsink"], "tia_banks": ["xtia.xcf"],
@@ -288,7 +291,7 @@ def gm_bench(corner, elements):
         AC_SWEEP, f"write gm_inject.raw {GM_SAVED}",
         "alter @iinj[acmag] = 0", "alter @vp1[acmag] = 0.5", "alter @vn1[acmag] = 0.5",
         "noise v(tp,tn) vp1 lin 1 1meg 1meg 1", "write gm_noise.raw all"]
-    for number, level in enumerate(GM_LEVELS):
+    for name, level in GM_LEVELS.items():
         control += tone_sizing("(v(tp) - v(tn)) / (v(sp) - v(sn))", level)
         control += ["let half1 = amplitude1", "let half2 = amplitude2",
                     "let minus1 = -half1", "let minus2 = -half2",
@@ -296,9 +299,18 @@ def gm_bench(corner, elements):
                     "alter @vp2[sin] = [ 0 $&half2 1.2meg ]",
                     "alter @vn1[sin] = [ 0 $&minus1 1.0meg ]",
                     "alter @vn2[sin] = [ 0 $&minus2 1.2meg ]",
-                    TRAN, f"write gm_tones_{number}.raw {GM_SAVED}"]
-    outputs = ["gm_drive.raw", "gm_inject.raw", "gm_noise.raw"] + [
-        f"gm_tones_{number}.raw" for number in range(len(GM_LEVELS))]
+                    TRAN, f"write gm_{name}.raw {GM_SAVED}"]
+
+    # The step is held at 0.25 ns, as in the oob bench, so that a varying
+    # step leaves no numerical product beside the real one.
+    control += [f"let half = {OOB_TONE / 2}", "let minus = -half",
+                f"alter @vp1[sin] = [ 0 $&half {OOB_F1:g} ]",
+                f"alter @vp2[sin] = [ 0 $&half {OOB_F2:g} ]",
+                f"alter @vn1[sin] = [ 0 $&minus {OOB_F1:g} ]",
+                f"alter @vn2[sin] = [ 0 $&minus {OOB_F2:g} ]",
+                "tran 0.25n 2u 0 0.25n", f"write gm_oob.raw {GM_SAVED}"]
+    outputs = ["gm_drive.raw", "gm_inject.raw", "gm_noise.raw", "gm_oob.raw"] + [
+        f"gm_{name}.raw" for name in GM_LEVELS]
     raws = run_deck(corner.folder / "gm", deck_text("Gm cell bench", corner, body, control,
                                                     [TIMER_HINT]), outputs)
 
@@ -313,8 +325,10 @@ def gm_bench(corner, elements):
     current = vector(drive, "i(vprobe_p),i(vprobe_n)") + output.at(frequency) * vector(drive, "v(vgp),v(vgn)")
     gm = complex((current / vector(drive, "v(inp),v(inn)"))[index])
 
-    cubic = [gm_cubic(plot_of(raws, f"gm_tones_{number}.raw", "tran"), gm, output, level)
-             for number, level in enumerate(GM_LEVELS)]
+    cubic = {name: gm_cubic(plot_of(raws, f"gm_{name}.raw", "tran"), gm, output, level)
+             for name, level in GM_LEVELS.items()}
+    cubic["oob"] = gm_cubic(plot_of(raws, "gm_oob.raw", "tran"), gm, output, 1.0,
+                            OOB_F1, OOB_F2, OOB_WINDOW)
 
     # noise: currents at the virtual grounds through the injected transfer,
     # the TIA amplifier as its own input density
@@ -329,17 +343,17 @@ def gm_bench(corner, elements):
     return GmCell(gm=gm, output=output, cubic=cubic, noise=noise, ota_noise=ota_noise)
 
 
-def gm_cubic(plot, gm, output, level=1.0):
+def gm_cubic(plot, gm, output, level=1.0, f1=F1, f2=F2, window=WINDOW):
     """Cubic of the Gm cell from a two-tone record of its pins and output current.
 
     The current that the linear Gm and the virtual grounds' own swing
     explain is taken off at each product, and the rest is the cubic's.
     """
-    low, high = products()
-    frequencies = [F1, F2, low, high]
-    source = phasors(plot, "v(inp),v(inn)", frequencies)
-    virtual = phasors(plot, "v(vgp),v(vgn)", frequencies)
-    current = phasors(plot, "i(vprobe_p),i(vprobe_n)", frequencies)
+    low, high = products(f1, f2)
+    frequencies = [f1, f2, low, high]
+    source = phasors(plot, "v(inp),v(inn)", frequencies, window, [f1, f2])
+    virtual = phasors(plot, "v(vgp),v(vgn)", frequencies, window, [f1, f2])
+    current = phasors(plot, "i(vprobe_p),i(vprobe_n)", frequencies, window, [f1, f2])
     excess = current - (gm * source - output.at(np.array(frequencies)) * virtual)
     return cubic_from(excess[2], excess[3], source[0], source[1], level)
 

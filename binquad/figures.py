@@ -10,6 +10,7 @@ import sys
 import numpy as np
 
 from . import blocks
+from .blocks import OOB_F1, OOB_F2, OOB_TONE
 from .measure import im3
 from .model import F1, F2, TONE_PEAK, WINDOW, Chain, db
 from .rawfile import RawFileError
@@ -18,9 +19,6 @@ from .tones import MeasureError
 
 # RC products at the extremes of the passives, against their typical value
 RC_SLOW, RC_FAST = 1.226, 0.801
-
-# out-of-band tones and their level
-OOB_F1, OOB_F2, OOB_LEVEL_DBVP = 20e6, 38e6, -30.0
 
 # SFDR bandwidth
 SFDR_BANDWIDTH = 100e3
@@ -61,7 +59,7 @@ def model_figures(found):
         figures[f"vn_{group}_nv"] = value * 1e9
 
     # out-of-band intercept and SFDR
-    figures["oob_iip3_dbvp"] = narrow.intercept(OOB_F1, OOB_F2, OOB_LEVEL_DBVP)
+    figures["oob_iip3_dbvp"] = narrow.intercept(OOB_F1, OOB_F2, db(OOB_TONE))
     gain = np.abs(narrow.transfer(np.array([F1, F2])))
     tone_dbvp = db(float(np.mean(TONE_PEAK / gain)))
     iip3 = tone_dbvp - figures["im3_narrow_dbc"] / 2
@@ -85,8 +83,8 @@ def model_figures(found):
 def block_figures(found):
     """The fitted block figures that the model is built from."""
     figures = {"gm_ms": abs(found.gm.gm) * 1e3,
-               "gm_cubic_ma_per_v3": abs(found.gm.cubic[0].mean) * 1e3,
-               "gm_cubic_half_level_ma_per_v3": abs(found.gm.cubic[-1].mean) * 1e3,
+               **{f"gm_cubic_{name}_ma_per_v3": abs(cubic.mean) * 1e3
+                  for name, cubic in found.gm.cubic.items()},
                "r_f_ohm": found.elements.r_f, "r_biquad_ohm": found.elements.r_1}
     for mode in blocks.MODES:
         figures[f"c_f_{mode}_pf"] = found.elements.c_f[mode].c * 1e12
@@ -96,7 +94,7 @@ def block_figures(found):
             amplifier = getattr(found, stage).amplifier[mode]
             figures[f"{stage}_{mode}_a0_db"] = db(amplifier.a0)
             figures[f"{stage}_{mode}_gbw_mhz"] = amplifier.gbw / 1e6
-            figures[f"{stage}_{mode}_cubic_per_v2"] = abs(getattr(found, stage).cubic[mode].mean)
+            figures[f"{stage}_{mode}_cubic_mv_per_v3"] = abs(getattr(found, stage).cubic[mode].mean) * 1e3
     return figures
 
 

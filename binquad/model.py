@@ -80,11 +80,12 @@ class Elements:
 
 @dataclass
 class GmCell:
-    """Gm and its output admittance, cubics by level, noise currents at the
-    virtual grounds (A/rtHz) and the TIA amplifier's input noise (V/rtHz)."""
+    """Gm and its output admittance, cubics in band by level and out of band,
+    noise currents at the virtual grounds (A/rtHz) and the TIA amplifier's
+    input noise (V/rtHz)."""
     gm: complex
     output: Admittance
-    cubic: list
+    cubic: dict
     noise: dict
     ota_noise: float
 
@@ -256,7 +257,7 @@ class Chain:
     # two tones
     # ---------------------------------------------------------------
 
-    def two_tone(self, f1, f2, v1, v2):
+    def two_tone(self, f1, f2, v1, v2, gm_cubic="inband"):
         """Output tones and third-order products of input phasors v1 at f1, v2 at f2.
 
         Each cubic k x^3 puts (3/4) k x1^2 conj(x2) at 2 f1 - f2 and
@@ -264,7 +265,7 @@ class Chain:
         at the place of that cubic. Each product reaches the output through
         the chain from where it arises, and the products add as phasors.
         """
-        cubic_gm = self.blocks.gm.cubic[0]
+        cubic_gm = self.blocks.gm.cubic[gm_cubic]
         cubic_tia = self.blocks.tia.cubic[self.mode]
         cubic_biquad = self.blocks.biquad.cubic[self.mode]
         frequency = np.array([f1, f2, *products(f1, f2)])
@@ -305,9 +306,12 @@ class Chain:
         return db(np.max(np.abs(total)) / reference), detail
 
     def intercept(self, f1, f2, level_dbvp):
-        """Input intercept of the product at 2 f1 - f2, in dBVp, equal input tones."""
+        """Input intercept of the product at 2 f1 - f2, in dBVp, equal input tones.
+
+        The Gm cell's cubic is the one measured with the oob bench's tones.
+        """
         amplitude = 10 ** (level_dbvp / 20)
-        out, terms, stages = self.two_tone(f1, f2, amplitude, amplitude)
+        out, terms, stages = self.two_tone(f1, f2, amplitude, amplitude, gm_cubic="oob")
         if self.clipped(stages):
             raise ValueError(f"{', '.join(self.clipped(stages))} clips at {level_dbvp:g} dBVp,"
                              " so a cubic intercept does not hold there")

@@ -30,7 +30,9 @@ def ideal_blocks(a0=1e12, gbw=1e18):
                         c_f={mode: Capacitor(c=C_F, r=0.0) for mode in blocks.MODES},
                         c_1={mode: Capacitor(c=C_1, r=0.0) for mode in blocks.MODES},
                         c_2={mode: Capacitor(c=C_2, r=0.0) for mode in blocks.MODES})
-    gm = GmCell(gm=GM, output=nothing, cubic=[Cubic(low=0j, high=0j)], noise={}, ota_noise=0.0)
+    gm = GmCell(gm=GM, output=nothing, cubic={"inband": Cubic(low=0j, high=0j),
+                                              "oob": Cubic(low=0j, high=0j)},
+                noise={}, ota_noise=0.0)
     tia = Stage(amplifier=amplifier, nodes={mode: nothing for mode in blocks.MODES}, cubic=zero)
     biquad = Stage(amplifier=dict(amplifier),
                    nodes={mode: {"x": nothing, "g": nothing} for mode in blocks.MODES},
@@ -82,11 +84,11 @@ def test_rc_factor_moves_the_corner_inversely():
 # Third order
 # ==================================================================
 
-def synthetic_gm_record(path, g3, gm=GM, amplitude=0.015):
+def synthetic_gm_record(path, g3, gm=GM, amplitude=0.015, f1=F1, f2=F2, stop=10e-6, step=1e-9):
     """Pins and output current of a cubic Gm cell, as the Gm bench writes them."""
-    time = uneven_time(10e-6, 1e-9, 3e-9)
-    pins = (amplitude * np.cos(2 * math.pi * F1 * time)
-            + amplitude * np.cos(2 * math.pi * F2 * time + 0.4))
+    time = uneven_time(stop, step, 3 * step)
+    pins = (amplitude * np.cos(2 * math.pi * f1 * time)
+            + amplitude * np.cos(2 * math.pi * f2 * time + 0.4))
     current = gm * pins + g3 * pins * pins * pins
     half = current / 2
     write_raw(path, ["time", "v(inp)", "v(inn)", "v(vgp)", "v(vgn)", "i(vprobe_p)", "i(vprobe_n)"],
@@ -105,10 +107,18 @@ def test_cubic_recovered_from_a_synthetic_sweep(tmp_path, g3):
     assert abs(cubic.low.imag) < 0.01 * abs(g3)
 
 
+def test_cubic_recovered_out_of_band(tmp_path):
+    path = tmp_path / "gm_oob.raw"
+    synthetic_gm_record(path, -0.05, f1=blocks.OOB_F1, f2=blocks.OOB_F2, stop=2e-6, step=0.1e-9)
+    cubic = blocks.gm_cubic(read_raw(path)[0], GM, Admittance(g=0.0, c=0.0), 1.0,
+                            blocks.OOB_F1, blocks.OOB_F2, blocks.OOB_WINDOW)
+    assert cubic.low.real == pytest.approx(-0.05, rel=0.01)
+
+
 def test_model_im3_of_a_cubic_gm_alone():
     found = ideal_blocks()
     g3 = -0.05
-    found.gm.cubic = [Cubic(low=g3 + 0j, high=g3 + 0j)]
+    found.gm.cubic["inband"] = Cubic(low=g3 + 0j, high=g3 + 0j)
     figure, _ = Chain(found, "narrow").im3()
     tones = np.abs(closed_form(np.array([F1, F2])))
     v1, v2 = 0.3 / tones
@@ -123,7 +133,7 @@ def test_model_im3_of_a_cubic_gm_alone():
 
 def test_missing_block_output_fails(tmp_path):
     with pytest.raises(RawFileError):
-        blocks.gm_cubic(read_raw(tmp_path / "gm_tones_0.raw")[0], GM, Admittance(g=0.0, c=0.0))
+        blocks.gm_cubic(read_raw(tmp_path / "gm_inband.raw")[0], GM, Admittance(g=0.0, c=0.0))
 
 
 def test_garbled_block_output_fails():
