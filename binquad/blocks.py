@@ -227,7 +227,7 @@ def elements_bench(corner):
     saved = " ".join(f"i(vlow_{name})" for name, *_ in ELEMENTS)
     control = ["op"]
     for mode in MODES:
-        control += mode_lines(mode) + ["ac lin 1 1meg 1meg", f"write elements_{mode}.raw {saved}"]
+        control += mode_lines(mode) + [AC_SWEEP, f"write elements_{mode}.raw {saved}"]
     outputs = [f"elements_{mode}.raw" for mode in MODES]
     raws = run_deck(corner.folder / "elements",
                     deck_text("passive elements bench", corner, body, control, [TIMER_HINT]),
@@ -235,17 +235,18 @@ def elements_bench(corner):
     values = {}
     for mode in MODES:
         plot = plot_of(raws, f"elements_{mode}.raw")
-        omega = 2 * math.pi * plot.scale[0]
+        frequency = np.asarray(plot.scale)
+        index = int(np.argmin(np.abs(frequency - 1e6)))
         for name, *_ in ELEMENTS:
-            impedance = 1 / complex(vector(plot, f"i(vlow_{name})")[0])
+            admittance = vector(plot, f"i(vlow_{name})")
             if name.startswith("r_"):
-                values.setdefault(name, impedance.real)
+                values.setdefault(name, float((1 / admittance[index]).real))
             else:
-                values.setdefault(name, {})[mode] = Capacitor(c=-1 / (omega * impedance.imag),
-                                                             r=impedance.real)
+                capacitance = admittance / (2j * math.pi * frequency)
+                values.setdefault(name, {})[mode] = Capacitor(frequency=frequency,
+                                                             capacitance=capacitance)
     for name, value in values.items():
-        checked = value.values() if isinstance(value, dict) else [value]
-        for each in checked:
+        for each in value.values() if isinstance(value, dict) else [value]:
             number = each.c if isinstance(each, Capacitor) else each
             if not (number > 0 and math.isfinite(number)):
                 raise BenchError(f"element {name} measures {number:g}")

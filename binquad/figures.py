@@ -86,6 +86,10 @@ def block_figures(found):
                **{f"gm_cubic_{name}_ma_per_v3": abs(cubic.mean) * 1e3
                   for name, cubic in found.gm.cubic.items()},
                "r_f_ohm": found.elements.r_f, "r_biquad_ohm": found.elements.r_1}
+    narrow = Chain(found, "narrow")
+    _, biquad_error = narrow.biquad(np.array([1e6]))
+    figures["tia_ota_input_nv"] = found.gm.ota_noise * 1e9
+    figures["biquad_ota_input_nv"] = found.biquad.noise["biquad_ota"] / abs(biquad_error[0]) * 1e9
     for mode in blocks.MODES:
         figures[f"c_f_{mode}_pf"] = found.elements.c_f[mode].c * 1e12
         figures[f"c_1_{mode}_pf"] = found.elements.c_1[mode].c * 1e12

@@ -46,13 +46,35 @@ class Admittance:
 
 @dataclass
 class Capacitor:
-    """Bank capacitance with the series resistance of its switch."""
-    c: float
-    r: float
+    """A bank as its complex capacitance Y / (j omega) over frequency.
+
+    A bank is kept as measured rather than as C with a series resistance,
+    because in the wide mode at fast_hot the off switch and the tie leave
+    the switched part of C1 lossy (123 ohm in series at 1 MHz), which no
+    single RC extends to 10 MHz.
+    """
+    frequency: np.ndarray
+    capacitance: np.ndarray
+
+    @classmethod
+    def ideal(cls, value):
+        return cls(frequency=np.array([1.0, 1e12]), capacitance=np.array([value, value], complex))
+
+    @property
+    def c(self):
+        return float(self.at(1e6).real)
+
+    def at(self, frequency):
+        position = np.log(np.asarray(frequency, dtype=float))
+        scale = np.log(self.frequency)
+        return (np.interp(position, scale, self.capacitance.real)
+                + 1j * np.interp(position, scale, self.capacitance.imag))
 
     def admittance(self, frequency):
-        omega = 2 * math.pi * np.asarray(frequency)
-        return 1 / (self.r + 1 / (1j * omega * self.c))
+        return 2j * math.pi * np.asarray(frequency) * self.at(frequency)
+
+    def scaled(self, factor):
+        return Capacitor(frequency=self.frequency, capacitance=self.capacitance * factor)
 
 
 @dataclass
@@ -365,5 +387,5 @@ def scaled(elements, factor):
         return elements
 
     def bank(values):
-        return {mode: Capacitor(c=value.c * factor, r=value.r) for mode, value in values.items()}
+        return {mode: value.scaled(factor) for mode, value in values.items()}
     return replace(elements, c_f=bank(elements.c_f), c_1=bank(elements.c_1), c_2=bank(elements.c_2))

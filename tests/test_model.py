@@ -27,9 +27,9 @@ def ideal_blocks(a0=1e12, gbw=1e18):
     amplifier = {mode: Amplifier(a0=a0, gbw=gbw) for mode in blocks.MODES}
     zero = {mode: Cubic(low=0j, high=0j) for mode in blocks.MODES}
     elements = Elements(r_f=R_F, r_1=R_Q, r_2=R_Q, r_3=R_Q,
-                        c_f={mode: Capacitor(c=C_F, r=0.0) for mode in blocks.MODES},
-                        c_1={mode: Capacitor(c=C_1, r=0.0) for mode in blocks.MODES},
-                        c_2={mode: Capacitor(c=C_2, r=0.0) for mode in blocks.MODES})
+                        c_f={mode: Capacitor.ideal(C_F) for mode in blocks.MODES},
+                        c_1={mode: Capacitor.ideal(C_1) for mode in blocks.MODES},
+                        c_2={mode: Capacitor.ideal(C_2) for mode in blocks.MODES})
     gm = GmCell(gm=GM, output=nothing, cubic={"inband": Cubic(low=0j, high=0j),
                                               "oob": Cubic(low=0j, high=0j)},
                 noise={}, ota_noise=0.0)
