@@ -269,7 +269,7 @@ GM_NOISE = {"gm_inverters": ["xgm.xm"], "gm_bias_resistors": ["xgm.xr"], "gm_oth
 GM_SAVED = ("v(inp) v(inn) v(vgp) v(vgn) v(tp) v(tn) i(vprobe_p) i(vprobe_n)")
 
 
-def gm_bench(corner, elements):
+def gm_bench(corner, elements, full=True):
     body = supplies() + [
         "vcm   cm   0  {0.5*vdd}",
         "vp1   sp   mp dc 0 ac 0.5     sin(0 0 1.0meg)",
@@ -290,9 +290,11 @@ def gm_bench(corner, elements):
         AC_SWEEP, f"write gm_drive.raw {GM_SAVED}",
         "alter @vp1[acmag] = 0", "alter @vn1[acmag] = 0", "alter @iinj[acmag] = 0.5",
         AC_SWEEP, f"write gm_inject.raw {GM_SAVED}",
-        "alter @iinj[acmag] = 0", "alter @vp1[acmag] = 0.5", "alter @vn1[acmag] = 0.5",
-        "noise v(tp,tn) vp1 lin 1 1meg 1meg 1", "write gm_noise.raw all"]
-    for name, level in GM_LEVELS.items():
+        "alter @iinj[acmag] = 0", "alter @vp1[acmag] = 0.5", "alter @vn1[acmag] = 0.5"]
+    if full:
+        control += ["noise v(tp,tn) vp1 lin 1 1meg 1meg 1", "write gm_noise.raw all"]
+    levels = GM_LEVELS if full else {"inband": GM_LEVELS["inband"]}
+    for name, level in levels.items():
         control += tone_sizing("(v(tp) - v(tn)) / (v(sp) - v(sn))", level)
         control += ["let half1 = amplitude1", "let half2 = amplitude2",
                     "let minus1 = -half1", "let minus2 = -half2",
@@ -304,14 +306,16 @@ def gm_bench(corner, elements):
 
     # The step is held at 0.25 ns, as in the oob bench, so that a varying
     # step leaves no numerical product beside the real one.
-    control += [f"let half = {OOB_TONE / 2}", "let minus = -half",
+    oob = [f"let half = {OOB_TONE / 2}", "let minus = -half",
                 f"alter @vp1[sin] = [ 0 $&half {OOB_F1:g} ]",
                 f"alter @vp2[sin] = [ 0 $&half {OOB_F2:g} ]",
                 f"alter @vn1[sin] = [ 0 $&minus {OOB_F1:g} ]",
                 f"alter @vn2[sin] = [ 0 $&minus {OOB_F2:g} ]",
                 "tran 0.25n 2u 0 0.25n", f"write gm_oob.raw {GM_SAVED}"]
-    outputs = ["gm_drive.raw", "gm_inject.raw", "gm_noise.raw", "gm_oob.raw"] + [
-        f"gm_{name}.raw" for name in GM_LEVELS]
+    outputs = ["gm_drive.raw", "gm_inject.raw"] + [f"gm_{name}.raw" for name in levels]
+    if full:
+        control += oob
+        outputs += ["gm_noise.raw", "gm_oob.raw"]
     raws = run_deck(corner.folder / "gm", deck_text("Gm cell bench", corner, body, control,
                                                     [TIMER_HINT]), outputs)
 
@@ -327,7 +331,9 @@ def gm_bench(corner, elements):
     gm = complex((current / vector(drive, "v(inp),v(inn)"))[index])
 
     cubic = {name: gm_cubic(plot_of(raws, f"gm_{name}.raw", "tran"), gm, output, level)
-             for name, level in GM_LEVELS.items()}
+             for name, level in levels.items()}
+    if not full:
+        return GmCell(gm=gm, output=output, cubic=cubic, noise={}, ota_noise=math.nan)
     cubic["oob"] = gm_cubic(plot_of(raws, "gm_oob.raw", "tran"), gm, output, 1.0,
                             OOB_F1, OOB_F2, OOB_WINDOW)
 
@@ -376,7 +382,7 @@ def tia_from_inject(plot, elements, mode, injected):
 TIA_SAVED = "v(vgp) v(vgn) v(tp) v(tn) v(outp) v(outn)"
 
 
-def tia_bench(corner, elements):
+def tia_bench(corner, elements, full=True):
     body = supplies() + [
         top_instance("xbias"),
         "iinj   vgn  vgp dc 0 ac 0.5",
@@ -401,13 +407,14 @@ def tia_bench(corner, elements):
             TRAN, f"write tia_{mode}_tones.raw {TIA_SAVED}",
             "alter @itone1[sin] = [ 0 0 1.0meg ]",
             "alter @itone2[sin] = [ 0 0 1.2meg ]"]
-        if mode == "narrow":
+        if mode == "narrow" and full:
             control += ["alter @iinj[acmag] = 0.5",
                         *clip_lines("v(tp) - v(tn)", f"{CLIP_TOP / 2} / h[0]",
                                     f"tia_clip.raw {TIA_SAVED} v(envelope)"),
                         "alter @iinj[acmag] = 0"]
     outputs = [f"tia_{mode}_{kind}.raw" for mode in MODES for kind in ("ac", "tones")]
-    outputs.append("tia_clip.raw")
+    if full:
+        outputs.append("tia_clip.raw")
     raws = run_deck(corner.folder / "tia", deck_text("TIA bench", corner, body, control,
                                                      [TIMER_HINT]), outputs)
     amplifier, nodes, cubic = {}, {}, {}
@@ -422,6 +429,8 @@ def tia_bench(corner, elements):
         out = phasors(tones, "v(tp),v(tn)", [F1, F2, low, high])
         error_gain = tia_error_gain(elements, mode, amplifier[mode], nodes[mode], np.array([low, high]))
         cubic[mode] = cubic_from(out[2] / error_gain[0], out[3] / error_gain[1], out[0], out[1])
+    if not full:
+        return Stage(amplifier=amplifier, nodes=nodes, cubic=cubic)
     limit = output_range(plot_of(raws, "tia_clip.raw", "tran"), "v(tp),v(tn)")
     return Stage(amplifier=amplifier, nodes=nodes, cubic=cubic, output_range=limit)
 
@@ -438,7 +447,7 @@ BIQUAD_NOISE = {"biquad_resistors": ["xbiquad.xr"], "biquad_sinks": ["xbiquad.xs
                 "bias": ["xbias."]}
 
 
-def biquad_bench(corner, elements):
+def biquad_bench(corner, elements, full=True):
     body = supplies() + [
         top_instance("xbias", {"vgp": "vicm", "vgn": "vicm"}),
         "emid   mid    0   vocm 0 1",
@@ -456,7 +465,7 @@ def biquad_bench(corner, elements):
     for mode in MODES:
         control += mode_lines(mode) + [
             AC_SWEEP, f"write biquad_{mode}_ac.raw {BIQUAD_SAVED}"]
-        if mode == "narrow":
+        if mode == "narrow" and full:
             control += ["noise v(outp,outn) vtone1 lin 1 1meg 1meg 1",
                         "write biquad_noise.raw all"]
         control += [
@@ -467,11 +476,12 @@ def biquad_bench(corner, elements):
             TRAN, f"write biquad_{mode}_tones.raw {BIQUAD_SAVED}",
             "alter @vtone1[sin] = [ 0 0 1.0meg ]",
             "alter @vtone2[sin] = [ 0 0 1.2meg ]"]
-        if mode == "narrow":
+        if mode == "narrow" and full:
             control += clip_lines("(v(outp) - v(outn)) / (v(tp) - v(tn))", f"{CLIP_TOP} / h[0]",
                                   f"biquad_clip.raw {BIQUAD_SAVED} v(envelope)")
     outputs = [f"biquad_{mode}_{kind}.raw" for mode in MODES for kind in ("ac", "tones")]
-    outputs += ["biquad_noise.raw", "biquad_clip.raw"]
+    if full:
+        outputs += ["biquad_noise.raw", "biquad_clip.raw"]
     raws = run_deck(corner.folder / "biquad", deck_text("biquad bench", corner, body, control,
                                                         [TIMER_HINT]), outputs)
     amplifier, nodes, cubic = {}, {}, {}
@@ -492,6 +502,8 @@ def biquad_bench(corner, elements):
         error_gain = biquad_error_gain(elements, mode, amplifier[mode], nodes[mode],
                                        np.array([low, high]))
         cubic[mode] = cubic_from(out[2] / error_gain[0], out[3] / error_gain[1], out[0], out[1])
+    if not full:
+        return Stage(amplifier=amplifier, nodes=nodes, cubic=cubic)
     noise = noise_groups(plot_of(raws, "biquad_noise.raw", "noise"), BIQUAD_NOISE)
     limit = output_range(plot_of(raws, "biquad_clip.raw", "tran"), "v(outp),v(outn)")
     return Stage(amplifier=amplifier, nodes=nodes, cubic=cubic, noise=noise, output_range=limit)
@@ -501,9 +513,10 @@ def biquad_bench(corner, elements):
 # Every block at one corner
 # ==================================================================
 
-def measure(corner):
+def measure(corner, full=True):
+    """Every block bench at the corner; full=False keeps only what the in-band IM3 needs."""
     elements = elements_bench(corner)
-    gm = gm_bench(corner, elements)
-    tia = tia_bench(corner, elements)
-    biquad = biquad_bench(corner, elements)
+    gm = gm_bench(corner, elements, full)
+    tia = tia_bench(corner, elements, full)
+    biquad = biquad_bench(corner, elements, full)
     return Blocks(corner=corner.name, elements=elements, gm=gm, tia=tia, biquad=biquad)

@@ -153,20 +153,24 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         corner = Corner.from_environment()
-        found = blocks.measure(corner)
-        figures = model_figures(found)
         if args.bench == "model":
+            found = blocks.measure(corner)
             show(block_figures(found))
-            show(figures)
+            show(model_figures(found))
             return 0
+
+        # The agreement needs the in-band IM3 alone, so the block benches
+        # leave out their noise, output-range and out-of-band runs.
+        found = blocks.measure(corner, full=False)
+        model = {mode: Chain(found, mode).im3() for mode in blocks.MODES}
         chain = chain_im3(corner)
         errors = {}
         for mode in blocks.MODES:
-            errors[f"im3_{mode}_model_dbc"] = figures[f"im3_{mode}_dbc"]
+            figure, detail = model[mode]
+            errors[f"im3_{mode}_model_dbc"] = figure
             errors[f"im3_{mode}_chain_dbc"] = chain[f"chain_out_{mode}_dbc"]
-            errors[f"im3_{mode}_error_db"] = abs(figures[f"im3_{mode}_dbc"]
-                                                 - chain[f"chain_out_{mode}_dbc"])
-            errors[f"im3_{mode}_at_tia_model_dbc"] = figures[f"im3_{mode}_at_tia_dbc"]
+            errors[f"im3_{mode}_error_db"] = abs(figure - chain[f"chain_out_{mode}_dbc"])
+            errors[f"im3_{mode}_at_tia_model_dbc"] = detail["at_tia"]
             errors[f"im3_{mode}_at_tia_chain_dbc"] = chain[f"chain_tia_{mode}_dbc"]
         errors["im3_error_db"] = max(errors[f"im3_{mode}_error_db"] for mode in blocks.MODES)
         show(errors)

@@ -178,10 +178,11 @@ def biquad_matrix(elements, mode, amplifier, nodes, frequency):
     y2 = elements.c_2[mode].admittance(frequency)
     yx, yg = nodes["x"].at(frequency), nodes["g"].at(frequency)
     gain = amplifier.gain(frequency)
-    matrix = np.zeros(np.shape(frequency) + (3, 3), dtype=complex)
-    matrix[..., 0, :] = np.stack([-(g1 + g2 + g3 + y1 + yx), g2 * np.ones_like(y1), g3 * np.ones_like(y1)], -1)
-    matrix[..., 1, :] = np.stack([g2 * np.ones_like(y1), -(g2 + y2 + yg), y2], -1)
-    matrix[..., 2, :] = np.stack([np.zeros_like(y1), gain, np.ones_like(y1)], -1)
+    one = np.ones_like(y1)
+    matrix = np.stack([
+        np.stack([-(g1 + g2 + g3 + y1 + yx), g2 * one, g3 * one], -1),
+        np.stack([g2 * one, -(g2 + y2 + yg), y2], -1),
+        np.stack([0 * one, gain * one, one], -1)], -2)
     return matrix, g1, gain
 
 
@@ -307,10 +308,9 @@ class Chain:
             "tia": product(cubic_tia, *tia_out) * tia_error[2:] * -biquad[2:],
             "biquad": product(cubic_biquad, *out) * biquad_error[2:],
         }
-        stages = {"tia": tia_out, "out": out}
-        at_tia = (product(cubic_gm, v1, v2) * transimpedance[2:]
-                  + product(cubic_tia, *tia_out) * tia_error[2:])
-        stages["tia_products"] = at_tia
+        stages = {"tia": tia_out, "out": out,
+                  "tia_products": (product(cubic_gm, v1, v2) * transimpedance[2:]
+                                   + product(cubic_tia, *tia_out) * tia_error[2:])}
         return out, terms, stages
 
     def im3(self, f1=F1, f2=F2, peak=TONE_PEAK):
@@ -319,7 +319,8 @@ class Chain:
         out, terms, stages = self.two_tone(f1, f2, peak / gain[0], peak / gain[1])
         total = sum(terms.values())
         reference = min(abs(out[0]), abs(out[1]))
-        detail = {name: db(max(np.max(np.abs(value)) / reference, 1e-15)) for name, value in terms.items()}
+        detail = {name: db(max(np.max(np.abs(value)) / reference, 1e-15))
+                  for name, value in terms.items()}
         detail["tia_peak"] = float(np.sum(np.abs(stages["tia"])))
         detail["out_peak"] = float(np.sum(np.abs(stages["out"])))
         detail["clipped"] = self.clipped(stages)
