@@ -49,9 +49,9 @@ class Capacitor:
     """A bank as its complex capacitance Y / (j omega) over frequency.
 
     A bank is kept as measured rather than as C with a series resistance,
-    because in the wide mode at fast_hot the off switch and the tie leave
-    the switched part of C1 lossy (123 ohm in series at 1 MHz), which no
-    single RC extends to 10 MHz.
+    because C1 in the wide mode at fast_hot looks like 124 ohm in series at
+    1 MHz (about 1 ohm at typ), and that RC put the model's wide corner 7 %
+    low at 10 MHz.
     """
     frequency: np.ndarray
     capacitance: np.ndarray

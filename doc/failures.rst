@@ -616,3 +616,31 @@ biquad), every current within the 2 % that the layout must hold.
    * - Output device currents -4.4 to -5.9 % with wiring resistance, against 2 %
      - the output NMOS sources sat 2.3 mV above the QFG diode's, behind one strap at the end of a 13 um finger with three vias per level, vss reached the rows 10.5 mV under its pin through 100 um of 1.2 um Metal5, and the output NMOS drains sat 62 mV under the PMOS drains behind single vias and a 45 um riser
      - straps over half the fingers with via arrays, the QFG diode's source on the output source straps, a TopMetal1 vss strap over the spine, several drain rails with Via2 columns and 1.5 um output risers: 0.25 mV between the output NMOS and their reference, -1.19 % at worst
+
+1.13 Block benches and the chain model
+======================================
+
+These were met while the block benches and the chain model were built and
+run at typ through ``signoff sim``, and in hand runs of the same decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - failure
+     - cause
+     - fix
+   * - The Gm bench's second in-band level ran at the first level's amplitudes, and the run stopped on the log's errors
+     - ngspice keeps a ``let`` vector in the plot that was current when it was made, so the tone sizes of the first ac were gone once a transient had run, and each ``alter`` of the next level failed
+     - every level sizes its tones from its own three-point ac just before its ``alter`` lines
+   * - ``setplot noise1`` failed after the bench's earlier ac runs
+     - ngspice had no plot of that name after the bench's earlier analyses
+     - the spectrum plot is current after ``noise`` and is written at once, and the reader checks its plot name
+   * - The output-range run failed with a record 4 ns shorter than its window
+     - a one-period slice of the ramp ended on the last time point before the period's end
+     - each slice starts a tenth of a period early, and the extractor takes its last whole period
+   * - The model's out-of-band intercept was 6.1 dBVp at typ against 15.3 dBVp from the oob bench in the CI run on 144c532
+     - the Gm cell's in-band cubic was carried to 20 and 38 MHz, but its lower product at 0.8 MHz is three times its upper one at 1.4 MHz, so the in-band coefficient holds a part that depends on the tones' spacing
+     - the Gm bench measures the cubic with the oob bench's tones as well (20 and 38 MHz, -30 dBVp, 0.25 ns steps), and the intercept uses it: 14.9 dBVp at typ and 6.2 dBVp at slow_cold (model bench on 8a29c75)
+   * - The model's wide corner at fast_hot was 10.89 MHz, a ratio of 2.338 against the ac bench's 2.510
+     - each bank was fitted as C with a series resistance at 1 MHz, and C1 in the wide mode at fast_hot looks like 124 ohm in series there (about 1 ohm at typ), which the fit carried to 10 MHz
+     - the elements bench sweeps 10 kHz to 100 MHz and the model keeps each bank's admittance as measured: 11.65 MHz and 2.501 (model bench on 7339c5b)

@@ -53,14 +53,60 @@ column says so for each row.
 | Biquad common-mode phase margin (deg) | at least 50 | extracted ota, rest schematic | 65.4 | 66.3 | 63.2 |
 | Start-up settling, worst case (us) | at most 100 | extracted ota, rest schematic | 18.7 | 43.2 | 10.6 |
 
-Every row of the specification is met at every corner except the model's
-agreement row, whose bench is not built yet. The stretch rows for in-band
-IM3 at typ (-62 dBc) are met, at -73.6 dBc narrow and -72.3 dBc wide. The
-SFDR stretch row needs the model and is not measured. The gain lies within
+Every row of the specification is met at every corner in that run except
+the model's agreement row, whose bench was not built yet. The model and
+agreement benches were run since, and their figures follow in the next
+table. The stretch rows for in-band IM3 at typ (-62 dBc) are met, at -73.6
+dBc narrow and -72.3 dBc wide. The gain lies within
 0.1 dB of 20 dB at the three corners, because the Gm's transconductance
 follows 1 / R_gm (section 3). The supply current is held at typ by the
 specification and runs from 3.43 mA (slow_cold) to 8.76 mA (fast_hot), as the
 own row below shows.
+
+The chain model gives the figures below, each from its block benches at the
+corner, beside the transistors' own two-tone where the agreement bench runs
+it. They were printed by `signoff sim signoff/binquad.toml model --corner C
+--samples 0 -j 2` and the same command for `agreement`, on commit 04bdddd,
+with the extracted OTA and the rest schematic. The SFDR is two thirds of the
+narrow in-band IIP3 less the input noise in 100 kHz, both in dBVp, with the
+noise taken at its density at 1 MHz.
+
+| Figure | Limit | typ | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Model IM3 against the transistors, worse mode (dB) | at most 3 | 0.82 | 0.49 | 0.36 |
+| In-band IM3, narrow, model and transistors (dBc) |  | -73.7 and -73.6 | -72.4 and -72.2 | -67.4 and -67.6 |
+| In-band IM3, wide, model and transistors (dBc) |  | -73.1 and -72.3 | -71.7 and -71.2 | -67.2 and -66.8 |
+| In-band IM3 at the TIA outputs, narrow, model and transistors (dBc) |  | -72.9 and -72.3 | -71.4 and -70.9 | -67.3 and -67.0 |
+| SFDR in 100 kHz, narrow (dB) | at least 74, stretch | 78.1 | 78.1 | 75.6 |
+| In-band IIP3, narrow (dBVp) |  | 6.3 | 5.7 | 3.2 |
+| Input noise in 100 kHz at 1 MHz (dBVp) |  | -110.8 | -111.4 | -110.2 |
+| Passband gain at 100 kHz, narrow and wide (dB) |  | 20.06 and 20.06 | 20.09 and 20.09 | 20.03 and 20.03 |
+| -3 dB corner, narrow and wide (MHz) |  | 3.81 and 9.51 | 3.16 and 7.86 | 4.66 and 11.65 |
+| Wide over narrow corner |  | 2.494 | 2.486 | 2.501 |
+| Narrow corner with the RC product x1.226 and x0.801 (MHz) |  | 3.12 and 4.75 | 2.58 and 3.93 | 3.80 and 5.81 |
+| Input noise at 1 MHz (nV/rtHz) |  | 6.41 | 6.00 | 6.95 |
+| Out-of-band IIP3 (dBVp) |  | 14.9 | 6.2 | 8.8 |
+| TIA and biquad output range (V differential peak) |  | 1.31 and 1.37 | 1.18 and 1.23 | 1.44 and 1.50 |
+| Equal in-band tones where the TIA clips (dBVp) |  | -23.4 | -24.3 | -22.6 |
+| 20 MHz blocker where a stage clips, alone and beside full-scale tones (dBVp) |  | -3.5 and -8.5 | -2.9 and -8.7 | -4.2 and -8.7 |
+
+The model's gain, corners and noise lie within 0.02 dB, 0.01 MHz and
+0.01 nV/rtHz of the ac and noise benches in the CI run above, except the wide
+corner, 0.4 to 0.6 % under the ac bench's. Its out-of-band intercept lies
+within 0.4 dB of the oob bench's at typ and slow_cold, where the oob bench
+gave 15.3 and 6.2 dBVp, and 0.1 dB over it at fast_hot. The block figures
+that the model is built from are below.
+
+| Block figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| Gm (mS) | 4.525 | 4.169 | 4.935 |
+| Gm cubic, full scale, 6 dB under and out of band (mA/V^3) | 0.72, 1.42, 0.16 | 0.51, 0.99, 1.34 | 2.15, 3.54, 0.84 |
+| R_f and biquad R (ohm) | 2232 and 3330 | 2431 and 3627 | 2041 and 3045 |
+| C_f, C1, C2, narrow (pF) | 17.86, 35.73, 3.970 | 19.63, 39.26, 4.362 | 16.10, 32.20, 3.578 |
+| TIA amplifier DC gain (dB) and gain-bandwidth (MHz), narrow | 60.6 and 214 | 61.6 and 161 | 58.0 and 279 |
+| Biquad amplifier DC gain (dB) and gain-bandwidth (MHz), narrow | 63.1 and 221 | 64.5 and 167 | 59.6 and 287 |
+| Stage cubic, TIA and biquad, narrow (mV/V^3 at the amplifier input) | 0.100 and 0.164 | 0.079 and 0.148 | 0.216 and 0.239 |
+| Amplifier input noise at 1 MHz, TIA and biquad (nV/rtHz) | 12.0 and 12.0 | 10.9 and 10.9 | 13.4 and 13.3 |
 
 The rows of the project's own configuration hold the headroom, the bias
 errors, the bias loops, the recovery from source common-mode steps and the
@@ -239,6 +285,18 @@ writes the record again from the logs that a run left in `build/crossings`.
 resistance and compares its currents with the capacitance-only run. CI does
 not run it either.
 
+The chain model runs as two command benches of the chain's configuration,
+for example at typ:
+
+```
+signoff sim signoff/binquad.toml model --corner typ --samples 0
+signoff sim signoff/binquad.toml agreement --corner typ --samples 0
+```
+
+Each writes its block benches' decks, logs and raw files under its run
+folder, in `elements`, `gm`, `tia` and `biquad`, and the agreement bench its
+chain two-tone in `chain`.
+
 ## 3. Blocks
 
 Each block is one hand-written SPICE subcircuit in `cells/`. The OTA is also
@@ -297,6 +355,38 @@ coupling balance from its extracted netlist (`python3 -m binquad.coupling`).
 | cmstep | binquad | source common-mode steps from 0.45 VDD by +-1, +-2 and +-5 % of VDD and to 0 and VDD after settle, 100 us in steps of at most 50 ns (eight runs) |
 | loop | ota | Tian's probe in the TIA's differential and common-mode loops around the extracted OTA, both modes |
 | coupling | ota | worst coupling imbalance between the OTA's partner nets in its extracted netlist |
+| model | binquad | command: the block benches below at the corner, then the chain model's figures |
+| agreement | binquad | command: the same block benches and model, then the im3 bench's own deck at the corner, and the model's IM3 error in the worse mode |
+
+The chain model (`binquad/model.py`) is fitted at each corner from block
+benches that `binquad/blocks.py` writes and runs in the command bench's own
+folder. Each includes the corner's header and netlist from signoff, so the
+extracted OTA is simulated, and the model and agreement benches each run all
+of them, so no bench reads another's results. The Gm bench's current probes,
+the TIA bench's current sources and the biquad bench's voltage drive are
+bench fixtures only, and the agreement bench's chain is the im3 bench's deck
+with the top cell unchanged.
+
+| block bench | circuit | stimulus | figures |
+|---|---|---|---|
+| elements | bias block, one of each rppd and cap_bank instance of the TIA and the biquad, each terminal at its common mode in the chain | .ac from 10 kHz to 100 MHz, both modes | R_f, R1 to R3, and each bank's admittance |
+| gm | bias block, Gm cell through 0 V probes into the TIA, 100 ohm source | .ac from the pins and into the virtual grounds, .noise at 1 MHz, two tones at 1.0 and 1.2 MHz at full scale and 6 dB under, tones of the oob bench | Gm and its output admittance, its cubic at each level and out of band, noise currents at the virtual grounds, TIA amplifier input noise |
+| tia | bias block, TIA, biquad, 2 pF loads, current into the virtual grounds | .ac, two tones sized for 0.3 V each at the TIA outputs, both modes, and a 1 MHz tone whose envelope rises to 3 V in 20 us | amplifier DC gain and gain-bandwidth, virtual-ground admittance, cubic, output range |
+| biquad | bias block, biquad, 2 pF loads, voltage at the TIA outputs' nets | .ac, .noise at 1 MHz, two tones sized for 0.3 V each at the output, both modes, and the same ramp | amplifier DC gain and gain-bandwidth, admittances at node X and the virtual ground, cubic, output noise of each device group, output range |
+
+Each amplifier is a single pole, DC gain a0 and gain-bandwidth fitted over
+0.1 to 5 MHz to its own output over its own input in the stage, and each node
+admittance a conductance and capacitance at 1 MHz from the stage's nodal
+equations. Each stage's nonlinearity is one cubic at the place where it
+arises: the Gm cell's output current as a cubic of the pin voltage, and each
+stage's error at its amplifier's input as a cubic of the stage's output
+voltage, both complex and measured at the products of the im3 bench's tones.
+The model carries each tone to each cubic and each product to the output
+through the chain's transfer, and adds the products as phasors. Noise is
+summed at the input from the Gm bench's device groups, taken as currents at
+the virtual grounds, and from the biquad bench's groups at the output. A
+stage clips once the peaks of its tones add up to its output range, the
+differential output at which its 1 MHz gain has fallen by 1 dB.
 
 `signoff/crossed.toml` runs the ac, im3, noise, stability, op and cmstep
 benches at the crossings named in section 1.
@@ -342,9 +432,12 @@ loop's gain margin beside its phase margin, and no row holds it.
 ## 6. Open items
 
 `signoff/pending` lists every row not met and every part not built yet. The
-chain model with its agreement row, its benches and its planted fault belong
-to the next release, and the RC time-constant calibration with its cell,
-logic, logic bench, reset test, flow and logic fault to the one after.
+chain model, its block benches and its agreement row are built (section 4).
+Its blocker sweeps and dynamic range with their plots and make target, the
+agreement bench's transistor point with a blocker near the TIA's clip level,
+the Gm cell's noise against input level and the planted R_b fault are not.
+The RC time-constant calibration with its cell, logic, logic bench, reset
+test, flow and logic fault belongs to the next release.
 
 At ss and ff with wcs passives, 1.32 V and -40 C the biquad OTA's CMFB trim
 integrator sits at VDD when `settle` falls after a 10 us supply ramp, and the
@@ -357,6 +450,24 @@ or more current in the trim integrator is the likely mend, and both change
 the OTA and its layout.
 
 These were seen and are not held by any row.
+
+- The Gm cell's third-order products 6 dB under full scale lie about 6 dB
+  above those of a cubic (coefficient 1.42 against 0.72 mA/V^3 at typ, Gm
+  bench), so the model's in-band IM3 is known to hold at full scale, where
+  it is fitted, and reads low for weaker tones.
+- The model and agreement benches take about 4.5 and 2.8 minutes of
+  single-thread ngspice at each corner, on top of the chain's own benches,
+  against the 12 minutes that the plan allows for a whole corner.
+- The narrow corner at the RC extremes scales every filter capacitor of the
+  bench's corner and keeps the amplifiers as measured there, so only the typ
+  figures stand for the extremes of the plan.
+- A stage's output range is where its 1 MHz gain has fallen by 1 dB (1.18 V
+  differential peak for the TIA at slow_cold), wider than the 0.2 V to
+  VDD - 0.2 V per side that the plan gives for -60 dBc in the loop. The clip
+  levels that the model prints are therefore those of hard clipping: a
+  20 MHz blocker beside full-scale tones clips the TIA at -8.7 dBVp at
+  slow_cold, where design review finding 14 reads -23 dBVp for the linear
+  range.
 
 - During a supply ramp both stages' output common modes ring at several MHz
   while VDD passes through about 0.65 to 0.8 V (up to 0.6 V peak to peak at
