@@ -86,15 +86,19 @@ xmgmr_p  gm_shift   gm_gate_p  vdd        vdd        sg13_lv_pmos  w=12.5u l=1u 
 * The three sources are matched. The NMOS shift returns its current through
 * a copy of its own source, because what it leaves on vbn must be taken by
 * the replica amplifier, and 0.3 uA there offset the replica by 4 mV.
-xmshn_s  gm_gate_n  core_pg    vdd        vdd        sg13_lv_pmos  w=5u    l=2u    ng=1  $ I_d, half the core current
+* The shift is 42 mV. Against the 10 mV of a 5 uA I_d, the two replicas'
+* threshold mismatch spread the gain by 1.3 dB (sigma, at typ). The square
+* terms of the NMOS and PMOS currents cancel in the balanced inverter, so the
+* larger shift lowers the gain by only 0.1 dB.
+xmshn_s  gm_gate_n  core_pg    vdd        vdd        sg13_lv_pmos  w=20u   l=2u    ng=4  $ I_d, about 20 uA
 xrshn    gm_gate_n  vbn        vss                   rppd          w=2u    l=16.4u       $ R_gm, 2.14 kohm
-xmshn_c  shn_diode  core_pg    vdd        vdd        sg13_lv_pmos  w=5u    l=2u    ng=1  $ copy of I_d
-xmshn_d  shn_diode  shn_diode  vss        vss        sg13_lv_nmos  w=2u    l=4u    ng=1  $ long L, drain near vbn
-xmshn_k  vbn        shn_diode  vss        vss        sg13_lv_nmos  w=2u    l=4u    ng=1
-xmshp_s  gm_gate_p  core_pg    vdd        vdd        sg13_lv_pmos  w=5u    l=2u    ng=1  $ I_d
+xmshn_c  shn_diode  core_pg    vdd        vdd        sg13_lv_pmos  w=20u   l=2u    ng=4  $ copy of I_d
+xmshn_d  shn_diode  shn_diode  vss        vss        sg13_lv_nmos  w=8u    l=4u    ng=4  $ long L, drain near vbn
+xmshn_k  vbn        shn_diode  vss        vss        sg13_lv_nmos  w=8u    l=4u    ng=4
+xmshp_s  gm_gate_p  core_pg    vdd        vdd        sg13_lv_pmos  w=20u   l=2u    ng=4  $ I_d
 xrshp    gm_gate_p  vbp        vss                   rppd          w=2u    l=16.4u       $ R_gm
-xmshp_k  vbp        core_ng    vss        vss        sg13_lv_nmos  w=1.25u l=1.2u  ng=1
-xmtest   gm_shift   core_pg    vdd        vdd        sg13_lv_pmos  w=5u    l=2u    ng=1  $ I_d into the shifted output
+xmshp_k  vbp        core_ng    vss        vss        sg13_lv_nmos  w=5u    l=1.2u  ng=4
+xmtest   gm_shift   core_pg    vdd        vdd        sg13_lv_pmos  w=20u   l=2u    ng=4  $ I_d into the shifted output
 
 * loop amplifier
 * It compares the two replica outputs rather than the shifted one with vicm,

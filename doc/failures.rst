@@ -568,6 +568,9 @@ named ss_wcs_1v08_105 and the like are the crossings of the same name in
    * - Gm leftover current of 6.68 uA at fast_hot (own row, at most 4.5)
      - three parts: 0.3 uA of the NMOS shift current left on the replica amplifier's output (4 mV of replica offset); the amplifier's systematic offset, with its output 84 mV under its mirror's diode; and the PMOS gates 3.2 mV over vbp from junction and gate leakage through 4 Mohm, which the replica does not see (8 uA less PMOS current)
      - the shift current returns through a copy of its own source, the amplifier's loads are 4 um wide, the PMOS halves of the pre-charge switches sit in wells on their bias node, and the gate resistors are 2 Mohm: 2.68 uA at fast_hot, 1.95 at typ
+   * - Under mismatch at typ the passband gain spread over 18.67, 19.77 and 21.19 dB in three fixed-seed samples of the ac bench (sigma 1.27 dB), with each Gm finger at 201 to 333 uA against 267 uA (make mismatch with three samples on 08f8555 of a side branch, and the same sample decks by hand with current probes)
+     - the constant-gm loop compares two single-finger replica inverters whose gates differ by only 10.4 mV (I_d of 5 uA through R_gm). Their threshold mismatch (about 1.6 mV sigma for the NMOS finger, 0.6 mV for the PMOS) is a tenth of that shift, while the loop's test current and shift stayed within 4 %
+     - I_d of about 20 uA from four-finger sources, for a shift of 41.7 mV: the same three samples gave 19.54 to 20.14 dB (sigma 0.31), and the gain is 19.94, 19.95 and 20.00 dB at typ, slow_cold and fast_hot against 20.06, 20.09 and 20.02 dB before (signoff sim of the ac bench on 5023371 with the change). The square terms of the NMOS and PMOS currents cancel in the balanced inverter, so the fourfold shift costs only 0.1 dB of gain. The loop's margin at typ is 86.0 deg
    * - The startup bench at slow_cold (both source common modes, 1 and 100 us ramps) and the cmstep bench at slow_cold (steps to 0, 0.4, 0.5 and VDD) stopped with a time step too small, each time at the first fall of settle or in the ramp's common-mode ringing below 0.8 V
      - Newton's method failed there in 100 ns steps. A voltage tolerance of 0.1 uV moved the failures to other runs, gmin changed nothing, and the weaker settle drivers passed two of three failing decks
      - 50 ns steps in both benches: the three failing decks pass, and the startup and cmstep rows at typ, slow_cold and fast_hot all give figures (43.2 us and 11.0 us worst)
