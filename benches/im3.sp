@@ -4,8 +4,9 @@ Binquad im3 bench
 * ------------------------------------------------------------------
 .include ../cells/binquad.spice
 
-.param incm=0.5 narrow_only=0
+.param incm=0.5 narrow_only=0 tone_vp=0.3
 .csparam narrow_only={narrow_only}
+.csparam tone_vp={tone_vp}
 
 * supplies and mode pin
 vdd   vdd  0  {vdd}
@@ -42,11 +43,12 @@ source keep_op.cir
 
 * mode and tones by alter
 
-* size each tone for 0.3 V peak differential at the output, then run
-* 5 us to settle and a 5 us window, which holds whole periods of both tones
-* and both products. At typ, 4 ns steps give the 2 ns steps' figure within
-* 0.01 dB, and reltol 1e-5 moves it by under 0.01 dB.
-* narrow_only=1 leaves the wide mode out, for sweeps outside sign-off
+* size each tone for tone_vp differential at the output (0.3 V peak at
+* full scale), then run 5 us to settle and a 5 us window, which holds whole
+* periods of both tones and both products. At typ, 4 ns steps give the 2 ns
+* steps' figure within 0.01 dB, and reltol 1e-5 moves it by under 0.01 dB.
+* narrow_only=1 leaves the wide mode out, and tone_vp sweeps the level, both
+* for runs outside sign-off
 foreach level 0 1
   if $level = 0 or narrow_only = 0
     let wide_level = $level * supply
@@ -57,8 +59,8 @@ foreach level 0 1
     alter @vn2[sin] = [ 0 0 1.2meg ]
     ac lin 3 1.0meg 1.2meg
     let h = mag((v(outp) - v(outn)) / (v(sp) - v(sn)))
-    let half1 = 0.15 / h[0]
-    let half2 = 0.15 / h[2]
+    let half1 = tone_vp / 2 / h[0]
+    let half2 = tone_vp / 2 / h[2]
     let minus1 = -half1
     let minus2 = -half2
     alter @vp1[sin] = [ 0 $&half1 1.0meg ]

@@ -4,7 +4,8 @@ Binquad noise bench
 * ------------------------------------------------------------------
 .include ../cells/binquad.spice
 
-.param incm=0.5
+.param incm=0.5 spectrum=0
+.csparam spectrum={spectrum}
 
 * supplies and mode pin
 vdd   vdd  0  {vdd}
@@ -41,5 +42,12 @@ setplot noise1
 let vn_density = mean(inoise_spectrum)
 let vn_1mhz_nv = vn_density * 1e9
 print vn_1mhz_nv
+
+* spectrum=1 adds a sweep for the datasheet's plot, outside sign-off
+if spectrum = 1
+  noise v(outp,outn) vsrc dec 10 10k 100meg
+  setplot previous
+  write noise.raw inoise_spectrum onoise_spectrum
+end
 .endc
 .end

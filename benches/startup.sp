@@ -50,6 +50,7 @@ set num_threads=1
 optran 1 0 0 0 100u 10u
 run
 set ramp = $curplot
+write startup.raw v(vdd) v(xdut.settle) v(xdut.tp) v(xdut.tn) v(outp) v(outn)
 
 * each group but the QFG gates against its reference in the same run
 let vcc = v(vdd)
