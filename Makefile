@@ -10,7 +10,7 @@ SAMPLES ?= 30
 BENCHES := ac noise im3 oob function stability startup op cmstep
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup bench test signoff layout layout-png layout-rc crossings mismatch plots \
+.PHONY: setup bench test signoff layout extracted layout-png layout-rc crossings mismatch plots \
 	plot-response plot-im3 plot-noise plot-startup $(addprefix bench-,$(BENCHES))
 
 # python packages that the benches and tests import
@@ -18,7 +18,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # every bench of the chain at one corner, with its figures
-bench: setup layout $(addprefix bench-,$(BENCHES))
+bench: setup extracted $(addprefix bench-,$(BENCHES))
 
 $(addprefix bench-,$(BENCHES)): bench-%:
 	@echo "== $* at $(CORNER)"
@@ -28,25 +28,31 @@ $(addprefix bench-,$(BENCHES)): bench-%:
 layout:
 	$(KLAYOUT) -r layout/ota.py
 
+# Magic's extraction of the OTA, and the copy with its parallel fingers
+# merged that the chain's configurations simulate
+extracted: layout
+	signoff extract signoff/ota.toml ota -D merged=
+	$(PYTHON) -m binquad.fingers build/extracted/ota.spice build/extracted/ota_fingers.spice
+
 layout-png: layout
 	$(KLAYOUT) -r layout/ota_png.py
 
 # op bench at typ with the OTA's wiring resistance, against capacitance only
-layout-rc: layout
+layout-rc: extracted
 	$(PYTHON) tools/layout_rc.py
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup layout
+signoff: setup extracted
 	signoff run $(CONFIG)
 
 # chain benches at the crossing corners, into doc/crossings.rst
-crossings: setup layout
+crossings: setup extracted
 	$(PYTHON) tools/crossings.py -j $(JOBS)
 
 # fixed-seed mismatch samples at typ, into doc/mismatch.rst
-mismatch: setup layout
+mismatch: setup extracted
 	$(PYTHON) tools/mismatch.py --samples $(SAMPLES) -j $(JOBS)
 
 # ==================================================================
@@ -61,23 +67,23 @@ LEVELS  := 0.0754,0.1065,0.1502,0.2121,0.3,0.4238
 
 plots: plot-response plot-im3 plot-noise plot-startup
 
-plot-response: setup layout
+plot-response: setup extracted
 	signoff sim $(CONFIG) ac --corner typ,slow_cold,fast_hot $(ONE) --out $(PLOTS)/ac
 	$(PYTHON) tools/plot_response.py doc/response.png "Response at three corners, $(RUN)" \
 	    typ=$(PLOTS)/ac/spec/ac/typ slow_cold=$(PLOTS)/ac/spec/ac/slow_cold fast_hot=$(PLOTS)/ac/spec/ac/fast_hot
 
 # the sign-off im3 bench also reads the wide record, so the narrow sweep runs
 # the crossings configuration's narrow bench
-plot-im3: setup layout
+plot-im3: setup extracted
 	signoff sim crossings/binquad.toml im3_narrow --corner typ $(ONE) \
 	    --at narrow_only=1 --at tone_vp=$(LEVELS) --out $(PLOTS)/im3
 	$(PYTHON) tools/plot_im3.py $(PLOTS)/im3/spec/im3_narrow doc/im3_level.png "Narrow IM3 at typ, $(RUN)"
 
-plot-noise: setup layout
+plot-noise: setup extracted
 	signoff sim $(CONFIG) noise --corner typ $(ONE) --at spectrum=1 --out $(PLOTS)/noise
 	$(PYTHON) tools/plot_noise.py $(PLOTS)/noise/spec/noise/typ_spectrum_1.0 doc/noise.png "Input noise at typ, $(RUN)"
 
-plot-startup: setup layout
+plot-startup: setup extracted
 	signoff sim $(CONFIG) startup --corner typ $(ONE) --at ramp_us=100 --at incm=0 --out $(PLOTS)/startup
 	$(PYTHON) tools/plot_startup.py $(PLOTS)/startup/spec/startup/typ_incm_0.0_ramp_us_100.0 doc/startup.png \
 	    "Start-up, 100 us ramp, source common mode 0, typ, $(RUN)"
