@@ -40,7 +40,7 @@ def main(argv):
     axes.set_xlabel("time (us)")
     axes.set_ylabel("voltage (V)")
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8, loc="center right")
+    axes.legend(fontsize=8, loc="upper left")
     axes.set_title(caption, fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
