@@ -45,7 +45,7 @@ print vn_1mhz_nv
 
 * spectrum=1 adds a sweep for the datasheet's plot, outside sign-off
 if spectrum = 1
-  noise v(outp,outn) vsrc dec 10 10k 100meg
+  noise v(outp,outn) vsrc dec 10 10k 10meg
   setplot previous
   write noise.raw inoise_spectrum onoise_spectrum
 end

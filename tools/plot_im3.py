@@ -45,7 +45,9 @@ def main(argv):
 
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     axes.plot(level, figure_dbc, "o-", label="narrow, typ")
-    axes.plot(level, figure_dbc[0] + 2 * (level - level[0]), ":", color="grey", label="slope 2 dB/dB")
+    full = np.argmin(np.abs(level - db(0.3)))
+    axes.plot(level, figure_dbc[full] + 2 * (level - level[full]), ":", color="grey",
+              label="2 dB/dB through full scale")
     axes.axhline(LIMIT_DBC, color="red", linewidth=0.8, linestyle="--", label="limit at full scale")
     axes.axvline(db(0.3), color="grey", linewidth=0.8, label="full scale, 0.3 Vp a tone")
     axes.set_xlabel("output level of each tone (dBVp, differential)")

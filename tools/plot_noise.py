@@ -31,11 +31,14 @@ def main(argv):
     plot = read_raw(folder / "noise.raw")[0]
     frequency = np.abs(plot.scale)
     density = np.abs(plot.vector("inoise_spectrum")) * 1e9
+    if len(frequency) < 10:
+        sys.exit(f"{folder / 'noise.raw'}: {len(frequency)} points, not a spectrum")
 
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     axes.loglog(frequency, density, label="input-referred, narrow, typ")
     axes.plot([1e6], [LIMIT_NV], "v", color="red", label=f"limit at 1 MHz, {LIMIT_NV} nV/rtHz")
     axes.set_xlim(frequency[0], frequency[-1])
+    axes.set_ylim(1, 100)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("noise density (nV/rtHz)")
     axes.grid(True, which="both", alpha=0.3)
