@@ -239,6 +239,30 @@ writes the record again from the logs that a run left in `build/crossings`.
 resistance and compares its currents with the capacitance-only run. CI does
 not run it either.
 
+`make mismatch` runs 30 fixed-seed mismatch samples at typ of the narrow IM3,
+the ac bench and the op bench, and writes `doc/mismatch.rst` with the worst
+sample, the mean and the sigma of each figure, and the commit, commands and
+date of the run. `SAMPLES=N` changes the count and `JOBS=N` the runs at a
+time. The narrow IM3 runs as the crossings configuration's `im3_narrow` bench,
+because the post-script of the sign-off bench also reads the wide record that
+`narrow_only=1` leaves out. A run that fails or prints no figure stops the
+target with a non-zero exit, and no record is written. CI does not run it.
+
+`make plots` draws the datasheet's plots into `doc/` from runs of its own in
+`build/plots`, each at two runs at a time: the response of both modes at typ,
+slow_cold and fast_hot (`response.png`), the narrow IM3 against the output
+level of each tone from 12 dB under to 3 dB over full scale (`im3_level.png`),
+the input noise density (`noise.png`) and a start-up from a 100 us supply
+ramp (`startup.png`), all but the first at typ. Each plot names the commit
+that it was made from in its title, and `make plot-response`, `plot-im3`,
+`plot-noise` and `plot-startup` redraw one of them. The plots in `doc/` come
+from `make plots` on commit e7dd6e0, which took 4.8 minutes. Below full scale
+the narrow IM3 rises by 1.2 to 1.5 dB for each dB of output level, not by the
+2 dB of a cubic product: -89.8, -82.5 and -73.6 dBc at 12 dB under, 6 dB under
+and at full scale. The decks that signoff wrote for the two lower levels in
+the same sweep on commit 4b554bf (the same im3 deck), run by hand at reltol
+1e-5, gave -89.7 and -82.4 dBc, so the slope is not a numerical floor.
+
 ## 3. Blocks
 
 Each block is one hand-written SPICE subcircuit in `cells/`. The OTA is also
@@ -287,8 +311,8 @@ coupling balance from its extracted netlist (`python3 -m binquad.coupling`).
 | bench | configuration | what it does |
 |---|---|---|
 | ac | binquad | .ac in both modes: passband gain, -3 dB corners and their ratio |
-| noise | binquad | .noise in the narrow mode, source resistance noiseless |
-| im3 | binquad | two tones at 1.0 and 1.2 MHz sized for 1.2 Vpp out, both modes, 10 us each in 4 ns steps, the last 5 us measured |
+| noise | binquad | .noise in the narrow mode, source resistance noiseless; with spectrum=1 also a sweep from 10 kHz to 10 MHz |
+| im3 | binquad | two tones at 1.0 and 1.2 MHz sized for 1.2 Vpp out (tone_vp sets another level), both modes, 10 us each in 4 ns steps, the last 5 us measured |
 | oob | binquad | tones at 20 and 38 MHz, -30 and then -24 dBVp each on a held 0.25 ns step, and .ac at 2 MHz for the referral |
 | function | binquad | 1 MHz at -40 dBVp beside a 20 MHz blocker at -20 dBVp, 2.5 us in 0.5 ns steps, the last 1 us measured |
 | stability | binquad | Tian's probe in four stage loops, both modes, and in the four bias loops; phase and gain margins |
@@ -378,6 +402,27 @@ These were seen and are not held by any row.
   1.6 in the TIA at typ, input-referred, on the first cut against 1.5 and
   0.9), which is why the Gm was raised to meet the noise row at the hot
   crossings.
+- In three mismatch samples at typ (`make mismatch SAMPLES=3` on commit
+  7472682) the passband gain lay at 18.67, 19.77 and 21.19 dB, and the Gm
+  leftover current reached 9.5 uA against its own row's 4.5 uA. The gain
+  follows the current that the constant-gm loop sets in a Gm finger (201, 251
+  and 333 uA against 267 uA without mismatch, from the same decks run by hand
+  with current probes added), while the loop's test current and
+  gate shift lie within 4 % of their values without mismatch. The likely
+  cause, not yet shown by a run, is the threshold mismatch between the two
+  replica inverters that the loop compares, against a gate shift of only
+  10.7 mV. No row holds the gain or the op figures over mismatch samples.
+- `tests/faults/rb_slip.patch` doubles the length of the core's R_b. It is
+  not yet in a configuration. At typ the core current falls to 0.4 of its
+  value, and the Gm's constant-gm loop restores the Gm current within 3 %
+  through its trim, so the passband gain falls by 0.13 dB (0.19 dB at
+  fast_hot) and the narrow corner by 0.5 %. The start-up after a 1 us ramp
+  takes 45.1 us at typ. At slow_cold the output common modes swing between 0
+  and 0.89 V with a period of about 7 us while settle stays high, so the
+  startup bench gives no figure and the ac bench finds no operating point.
+  These come from `signoff sim` of the ac and startup benches on a copy of
+  commit 03fa324 with the patch applied, the currents from the same ac decks
+  run by hand with current probes added.
 
 Some block targets of the plan are not reached. No row holds them. They were
 measured while the blocks were designed, with block benches that are not part
@@ -396,4 +441,6 @@ of each release, with their fixes and the runs that cover them.
 `doc/failures.rst` keeps each design failure met so far, with its cause and
 fix, and the convergence runs of the transient figures. `doc/crossings.rst`
 holds the figures at every crossing corner, and `doc/ota_layout.png` shows the
-drawn OTA.
+drawn OTA. `doc/mismatch.rst`, once `make mismatch` has run, holds the spread
+over the mismatch samples, and the plots of `make plots` are kept in `doc/`
+for the datasheet.
