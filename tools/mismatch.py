@@ -27,7 +27,7 @@ OUTPUT = "doc/mismatch.rst"
 BUILD = "build/mismatch"
 TIMEOUT_S = 4 * 3600
 
-# bench, configuration that defines it, options, figures left out
+# bench, its configuration, options, bench that its rows name, figures left out
 # The narrow im3 runs under crossings/binquad.toml, whose post-script reads
 # the narrow record alone. The sign-off bench also reads the wide record,
 # which narrow_only=1 leaves out, and fails there.
