@@ -36,6 +36,7 @@ def test_samples_are_read_from_their_logs(monkeypatch, tmp_path):
     assert found == {"ratio": [2.5, 2.39]}
     result = mismatch.statistics_row("ac", "ratio", ROW, found["ratio"])
     assert result["worst"] == 2.39 and result["outside"] == 1
+    assert mismatch.worst(ROW, [2.5, 2.58, 2.45]) == 2.58
 
 
 @pytest.mark.parametrize("code, output, logs, reason", [

@@ -20,7 +20,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from crossings import ROOT, limit_text, misses, read_config, revision, trouble, worst  # noqa: E402
+from crossings import ROOT, limit_text, misses, read_config, revision, trouble  # noqa: E402
 
 CONFIG = "signoff/binquad.toml"
 OUTPUT = "doc/mismatch.rst"
@@ -53,6 +53,15 @@ def figure_rows(rows, bench, left_out):
         if source == bench and name not in left_out and not row.get("stretch"):
             found.setdefault(name, row)
     return found
+
+
+def margin(row, value):
+    """Distance of a value inside its limits, negative beyond them."""
+    return min([value - row["min"]] * ("min" in row) + [row["max"] - value] * ("max" in row))
+
+
+def worst(row, values):
+    return min(values, key=lambda value: margin(row, value))
 
 
 def printed(folder):
