@@ -37,6 +37,8 @@ def test_samples_are_read_from_their_logs(monkeypatch, tmp_path):
     result = mismatch.statistics_row("ac", "ratio", ROW, found["ratio"])
     assert result["worst"] == 2.39 and result["outside"] == 1
     assert mismatch.worst(ROW, [2.5, 2.58, 2.45]) == 2.58
+    assert mismatch.worst({"max": -55}, [-73.0, -72.1, -75.0]) == -72.1
+    assert mismatch.worst({"min": 30}, [212.0, 96.0, 120.0]) == 96.0
 
 
 @pytest.mark.parametrize("code, output, logs, reason", [

@@ -57,7 +57,12 @@ def figure_rows(rows, bench, left_out):
 
 def margin(row, value):
     """Distance of a value inside its limits, negative beyond them."""
-    return min([value - row["min"]] * ("min" in row) + [row["max"] - value] * ("max" in row))
+    distances = []
+    if "min" in row:
+        distances.append(value - row["min"])
+    if "max" in row:
+        distances.append(row["max"] - value)
+    return min(distances)
 
 
 def worst(row, values):
