@@ -246,7 +246,9 @@ date of the run. `SAMPLES=N` changes the count and `JOBS=N` the runs at a
 time. The narrow IM3 runs as the crossings configuration's `im3_narrow` bench,
 because the post-script of the sign-off bench also reads the wide record that
 `narrow_only=1` leaves out. A run that fails or prints no figure stops the
-target with a non-zero exit, and no record is written. CI does not run it.
+target with a non-zero exit, and no record is written. With three samples
+and two runs at a time it took 3.3 minutes on commit 08f8555. CI does not
+run it.
 
 `make plots` draws the datasheet's plots into `doc/` from runs of its own in
 `build/plots`, each at two runs at a time: the response of both modes at typ,
@@ -403,7 +405,7 @@ These were seen and are not held by any row.
   0.9), which is why the Gm was raised to meet the noise row at the hot
   crossings.
 - In three mismatch samples at typ (`make mismatch SAMPLES=3` on commit
-  7472682) the passband gain lay at 18.67, 19.77 and 21.19 dB, and the Gm
+  08f8555) the passband gain lay at 18.67, 19.77 and 21.19 dB, and the Gm
   leftover current reached 9.5 uA against its own row's 4.5 uA. The gain
   follows the current that the constant-gm loop sets in a Gm finger (201, 251
   and 333 uA against 267 uA without mismatch, from the same decks run by hand
