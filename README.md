@@ -405,15 +405,11 @@ These were seen and are not held by any row.
   0.9), which is why the Gm was raised to meet the noise row at the hot
   crossings.
 - In three mismatch samples at typ (`make mismatch SAMPLES=3` on commit
-  08f8555) the passband gain lay at 18.67, 19.77 and 21.19 dB, and the Gm
-  leftover current reached 9.5 uA against its own row's 4.5 uA. The gain
-  follows the current that the constant-gm loop sets in a Gm finger (201, 251
-  and 333 uA against 267 uA without mismatch, from the same decks run by hand
-  with current probes added), while the loop's test current and
-  gate shift lie within 4 % of their values without mismatch. The likely
-  cause, not yet shown by a run, is the threshold mismatch between the two
-  replica inverters that the loop compares, against a gate shift of only
-  10.7 mV. No row holds the gain or the op figures over mismatch samples.
+  08f8555) the Gm leftover current reached 9.5 uA against its own row's
+  4.5 uA, which holds it at the corners only. No row holds the gain or the op
+  figures over mismatch samples. The gain's spread over the same samples,
+  1.27 dB (sigma) there, is mended by the constant-gm loop's larger gate shift
+  (`doc/failures.rst`, section 1.11).
 - `tests/faults/rb_slip.patch` doubles the length of the core's R_b. It is
   not yet in a configuration. At typ the core current falls to 0.4 of its
   value, and the Gm's constant-gm loop restores the Gm current within 3 %
