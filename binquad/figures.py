@@ -63,6 +63,8 @@ def model_figures(found):
     gain = np.abs(narrow.transfer(np.array([F1, F2])))
     tone_dbvp = db(float(np.mean(TONE_PEAK / gain)))
     iip3 = tone_dbvp - figures["im3_narrow_dbc"] / 2
+    # The noise in dBVp is the peak of a sine of the same power, so that
+    # both sides of the SFDR are in one unit.
     noise_dbvp = db(density * math.sqrt(SFDR_BANDWIDTH) * math.sqrt(2))
     figures["iip3_inband_dbvp"] = iip3
     figures["noise_100khz_dbvp"] = noise_dbvp

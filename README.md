@@ -64,43 +64,42 @@ specification and runs from 3.43 mA (slow_cold) to 8.76 mA (fast_hot), as the
 own row below shows.
 
 The chain model gives the figures below, each from its block benches at the
-corner, beside the transistors' own two-tone where the agreement bench runs
-it. They were printed by `signoff sim signoff/binquad.toml model --corner C
---samples 0 -j 2` and the same command for `agreement`, on commit 04bdddd,
-with the extracted OTA and the rest schematic. The SFDR is two thirds of the
-narrow in-band IIP3 less the input noise in 100 kHz, both in dBVp, with the
-noise taken at its density at 1 MHz.
+corner, beside the transistors' own figures. They were printed on commit
+b89bb09, with the extracted OTA and the rest schematic, by `signoff sim
+signoff/binquad.toml BENCH --corner C --samples 0 -j 2` for the model and
+agreement benches, and for the ac, noise and oob benches where a transistor
+figure stands beside the model's. That commit carries the Gm constant-gm
+loop's larger gate shift, so its gain lies about 0.1 dB under the CI run
+above. The SFDR is two thirds of the narrow in-band IIP3 less the input noise
+in 100 kHz, both in dBVp, with the noise taken at its density at 1 MHz.
 
 | Figure | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Model IM3 against the transistors, worse mode (dB) | at most 3 | 0.82 | 0.49 | 0.36 |
-| In-band IM3, narrow, model and transistors (dBc) |  | -73.7 and -73.6 | -72.4 and -72.2 | -67.4 and -67.6 |
-| In-band IM3, wide, model and transistors (dBc) |  | -73.1 and -72.3 | -71.7 and -71.2 | -67.2 and -66.8 |
-| In-band IM3 at the TIA outputs, narrow, model and transistors (dBc) |  | -72.9 and -72.3 | -71.4 and -70.9 | -67.3 and -67.0 |
-| SFDR in 100 kHz, narrow (dB) | at least 74, stretch | 78.1 | 78.1 | 75.6 |
-| In-band IIP3, narrow (dBVp) |  | 6.3 | 5.7 | 3.2 |
-| Input noise in 100 kHz at 1 MHz (dBVp) |  | -110.8 | -111.4 | -110.2 |
-| Passband gain at 100 kHz, narrow and wide (dB) |  | 20.06 and 20.06 | 20.09 and 20.09 | 20.03 and 20.03 |
-| -3 dB corner, narrow and wide (MHz) |  | 3.81 and 9.51 | 3.16 and 7.86 | 4.66 and 11.65 |
-| Wide over narrow corner |  | 2.494 | 2.486 | 2.501 |
+| Model IM3 against the transistors, worse mode (dB) | at most 3 | 0.80 | 0.33 | 0.36 |
+| In-band IM3, narrow, model and transistors (dBc) |  | -73.8 and -73.7 | -72.3 and -72.2 | -67.4 and -67.6 |
+| In-band IM3, wide, model and transistors (dBc) |  | -73.2 and -72.4 | -71.6 and -71.2 | -67.2 and -66.9 |
+| In-band IM3 at the TIA outputs, narrow, model and transistors (dBc) |  | -73.0 and -72.4 | -71.2 and -70.8 | -67.3 and -67.0 |
+| SFDR in 100 kHz, narrow (dB) | at least 74, stretch | 78.2 | 78.1 | 75.6 |
+| In-band IIP3, narrow (dBVp) |  | 6.5 | 5.8 | 3.3 |
+| Input noise in 100 kHz at 1 MHz (dBVp) |  | -110.8 | -111.3 | -110.1 |
+| Passband gain at 100 kHz, narrow, model and transistors (dB) |  | 19.95 and 19.94 | 19.95 and 19.95 | 20.01 and 20.00 |
+| -3 dB corner, narrow, model and transistors (MHz) |  | 3.814 and 3.816 | 3.160 and 3.164 | 4.657 and 4.661 |
+| -3 dB corner, wide, model and transistors (MHz) |  | 9.51 and 9.56 | 7.86 and 7.90 | 11.65 and 11.70 |
 | Narrow corner with the RC product x1.226 and x0.801 (MHz) |  | 3.12 and 4.75 | 2.58 and 3.93 | 3.80 and 5.81 |
-| Input noise at 1 MHz (nV/rtHz) |  | 6.41 | 6.00 | 6.95 |
-| Out-of-band IIP3 (dBVp) |  | 14.9 | 6.2 | 8.8 |
+| Input noise at 1 MHz, model and transistors (nV/rtHz) |  | 6.48 and 6.47 | 6.08 and 6.08 | 6.95 and 6.95 |
+| Out-of-band IIP3, model and transistors (dBVp) |  | 14.2 and 14.6 | 5.9 and 6.0 | 8.9 and 8.7 |
 | TIA and biquad output range (V differential peak) |  | 1.31 and 1.37 | 1.18 and 1.23 | 1.44 and 1.50 |
-| Equal in-band tones where the TIA clips (dBVp) |  | -23.4 | -24.3 | -22.6 |
-| 20 MHz blocker where a stage clips, alone and beside full-scale tones (dBVp) |  | -3.5 and -8.5 | -2.9 and -8.7 | -4.2 and -8.7 |
+| Equal in-band tones where a stage clips (dBVp) |  | -23.3 | -24.1 | -22.6 |
+| 20 MHz blocker where a stage clips, alone and beside full-scale tones (dBVp) |  | -3.3 and -8.4 | -2.7 and -8.5 | -4.2 and -8.7 |
 
-The model's gain, corners and noise lie within 0.02 dB, 0.01 MHz and
-0.01 nV/rtHz of the ac and noise benches in the CI run above, except the wide
-corner, 0.4 to 0.6 % under the ac bench's. Its out-of-band intercept lies
-within 0.4 dB of the oob bench's at typ and slow_cold, where the oob bench
-gave 15.3 and 6.2 dBVp, and 0.1 dB over it at fast_hot. The block figures
-that the model is built from are below.
+The model's wide corner lies 0.4 to 0.6 % under the ac bench's, and its
+in-band IM3 in the wide mode 0.3 to 0.8 dB under the transistors'. The
+block figures that the model is built from are below.
 
 | Block figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| Gm (mS) | 4.525 | 4.169 | 4.935 |
-| Gm cubic, full scale, 6 dB under and out of band (mA/V^3) | 0.72, 1.42, 0.16 | 0.51, 0.99, 1.34 | 2.15, 3.54, 0.84 |
+| Gm (mS) | 4.465 | 4.102 | 4.926 |
+| Gm cubic, full scale, 6 dB under and out of band (mA/V^3) | 0.66, 1.34, 0.19 | 0.54, 0.96, 1.40 | 2.13, 3.52, 0.84 |
 | R_f and biquad R (ohm) | 2232 and 3330 | 2431 and 3627 | 2041 and 3045 |
 | C_f, C1, C2, narrow (pF) | 17.86, 35.73, 3.970 | 19.63, 39.26, 4.362 | 16.10, 32.20, 3.578 |
 | TIA amplifier DC gain (dB) and gain-bandwidth (MHz), narrow | 60.6 and 214 | 61.6 and 161 | 58.0 and 279 |
@@ -478,10 +477,11 @@ the OTA and its layout.
 These were seen and are not held by any row.
 
 - The Gm cell's third-order products 6 dB under full scale lie about 6 dB
-  above those of a cubic (coefficient 1.42 against 0.72 mA/V^3 at typ, Gm
+  above those of a cubic (coefficient 1.34 against 0.66 mA/V^3 at typ, Gm
   bench), so the model's in-band IM3 is known to hold at full scale, where
-  it is fitted, and reads low for weaker tones.
-- The model and agreement benches take about 4.5 and 2.8 minutes of
+  it is fitted, and reads low for weaker tones. The im3 plot shows the same
+  slope in the chain.
+- The model and agreement benches take about 5 and 3 minutes of
   single-thread ngspice at each corner, on top of the chain's own benches,
   against the 12 minutes that the plan allows for a whole corner.
 - The narrow corner at the RC extremes scales every filter capacitor of the
@@ -491,7 +491,7 @@ These were seen and are not held by any row.
   differential peak for the TIA at slow_cold), wider than the 0.2 V to
   VDD - 0.2 V per side that the plan gives for -60 dBc in the loop. The clip
   levels that the model prints are therefore those of hard clipping: a
-  20 MHz blocker beside full-scale tones clips the TIA at -8.7 dBVp at
+  20 MHz blocker beside full-scale tones clips a stage at -8.5 dBVp at
   slow_cold, where design review finding 14 reads -23 dBVp for the linear
   range.
 
