@@ -381,7 +381,7 @@ coupling balance from its extracted netlist (`python3 -m binquad.coupling`).
 | loop | ota | Tian's probe in the TIA's differential and common-mode loops around the extracted OTA, both modes |
 | coupling | ota | worst coupling imbalance between the OTA's partner nets in its extracted netlist |
 | model | binquad | command: the block benches below at the corner, then the chain model's figures |
-| agreement | binquad | command: the same block benches and model, then the im3 bench's own deck at the corner, and the model's IM3 error in the worse mode |
+| agreement | binquad | command: the same block benches without their noise, output-range and out-of-band runs, the model's in-band IM3, then the im3 bench's own deck at the corner, and the model's IM3 error in the worse mode |
 
 The chain model (`binquad/model.py`) is fitted at each corner from block
 benches that `binquad/blocks.py` writes and runs in the command bench's own
