@@ -108,8 +108,8 @@ xcm_psrc    cm_pg     ibp       vdd       vdd      sg13_lv_pmos w=0.3u  l=2u    
 xcm_prep    cm_pg     cm_pg     ibn       vss      sg13_lv_nmos w=5u    l=1u    ng=1   $ weak inversion replica
 xcm_pseudo  cm_cap    cm_pg     ibn       vss      sg13_lv_nmos w=0.15u l=20u   ng=1   $ same pseudo-resistor as the output gates
 
-* While settle is high, xcm_switch ties cm_cap to ibn through a triode NMOS
-* of about 1 Mohm, which empties the charge that the supply ramp or a
+* While settle is high, xcm_switch ties cm_cap to ibn through triode NMOS
+* of a few Mohm, which empty the charge that the supply ramp or a
 * common-mode alarm leaves there. A pseudo-resistor here pumped cm_cap up
 * instead, since it conducts hard below ibn and only nanoamperes above. The
 * resistance keeps the fast loop closed, where a plain switch let the chain's
@@ -117,7 +117,15 @@ xcm_pseudo  cm_cap    cm_pg     ibn       vss      sg13_lv_nmos w=0.15u l=20u   
 * floating node between it and ibn stopped the operating point from
 * converging at slow_cold.
 xcm_switch  cm_cap    settle    cm_return vss      sg13_lv_nmos w=0.5u  l=0.5u  ng=1   $ as the QFG reset
-xcm_restore cm_return vdd       ibn       vss      sg13_lv_nmos w=0.15u l=30u   ng=1   $ 0.5 to 2 Mohm over corners, under 1 us on cm_cap
+
+* The return also high-passes the fast path while settle is high. One 30u
+* device put that corner so high at -40 C and 1.32 V that the trim alone held
+* the biquad's common mode and relaxed every 2.7 us, so settle fell with
+* cm_cap up to 80 mV high. Three in series keep the cell's width, and their
+* lengths differ so that their leads do not share a rail in the layout.
+xcm_restore_a cm_return vdd     restore_a vss      sg13_lv_nmos w=0.15u l=28u   ng=1   $ 90u in all, 1.5 to 6 Mohm over corners
+xcm_restore_b restore_a vdd     restore_b vss      sg13_lv_nmos w=0.15u l=30u   ng=1   $ a few us on cm_cap
+xcm_restore_c restore_b vdd     ibn       vss      sg13_lv_nmos w=0.15u l=32u   ng=1
 
 * The slow trim integrates the remaining common-mode error on xtr_cap and
 * removes the offset left by the fixed and fast shares.

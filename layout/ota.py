@@ -71,7 +71,9 @@ DEVICES = {
     "cm_prep":     ("nmos", 5,     1,    1,  "cm_pg cm_pg ibn vss"),
     "cm_pseudo":   ("nmos", 0.15,  20,   1,  "cm_cap cm_pg ibn vss"),
     "cm_switch":   ("nmos", 0.5,   0.5,  1,  "cm_cap settle cm_return vss"),
-    "cm_restore":  ("nmos", 0.15,  30,   1,  "cm_return vdd ibn vss"),
+    "cm_restore_a": ("nmos", 0.15, 28,   1,  "cm_return vdd restore_a vss"),
+    "cm_restore_b": ("nmos", 0.15, 30,   1,  "restore_a vdd restore_b vss"),
+    "cm_restore_c": ("nmos", 0.15, 32,   1,  "restore_b vdd ibn vss"),
     "tr_tail_a":   ("nmos", 0.4,   4,    1,  "tr_tail_a ibn vss vss"),
     "tr_tail_b":   ("nmos", 0.4,   4,    1,  "tr_tail_b ibn vss vss"),
     "tr_sense_p":  ("nmos", 2,     4,    1,  "trim senp tr_tail_a vss"),
@@ -92,13 +94,16 @@ DEVICES = {
 # group is drawn for the left half, outwards from the centre, and its mirror
 # image with the partner devices forms the right half. A device named n times
 # is drawn in n equal parts. Lines: "down" hangs below the rail, "up" stands
-# on it, "up2" stands above "up" and reaches the supplies through tracks.
+# on it, "up2" stands above "up" and reaches the supplies through tracks, and
+# so on upwards.
 # group         bulk        ring      lines
 GROUPS = {
     "cm_misc":   ("vss",      "single", {"up": "cm_amp cm_prep pc_sink",
                                         "up2": "rep_sink rep_casn rep_diode",
                                         "up3": "cm_pseudo cm_switch nc_diode",
-                                        "up4": "cm_restore"}),
+                                        "up4": "cm_restore_a",
+                                        "up5": "cm_restore_b",
+                                        "up6": "cm_restore_c"}),
     "sinks":     ("vss",      "double", {"down": "sink_p bias_n sink_n",
                                         "up": "casn_p sink_p out_np qfg_diode out_nn sink_n casn_n"}),
     "qfg_l":     ("vss",      "single", {"up": "rz_p reset_p", "up2": "pseudo_p",
@@ -399,6 +404,9 @@ def ring(cell, x1, y1, x2, y2, tap):
                 square(cell, "cont", (sx1 + sx2) / 2, sy1 + RING + t, 0.16)
 
 
+LINES = ("down", "up", "up2", "up3", "up4", "up5", "up6")
+
+
 def draw_group(name, names_map=None):
     """Lines of units inside tap rings; returns cell, pins, box, supply stacks."""
     bulk, style, lines = GROUPS[name]
@@ -409,7 +417,7 @@ def draw_group(name, names_map=None):
     tops = {}
     bottom = GAP
     y_line = {"up": GAP}
-    for line in ("down", "up", "up2", "up3", "up4"):
+    for line in LINES:
         if line not in lines:
             continue
         names = lines[line].split()
@@ -419,7 +427,7 @@ def draw_group(name, names_map=None):
         total = sum(u[1] for u in drawn) + DEVICE_GAP * (len(drawn) - 1)
         x = -total / 2
         if line.startswith("up") and line != "up":
-            previous = {"up2": "up", "up3": "up2", "up4": "up3"}[line]
+            previous = LINES[LINES.index(line) - 1]
             y_line[line] = tops[previous] + LINE_GAP
         for unit_name, (ucell, width, top, upins) in zip(names, drawn):
             kind = DEVICES[unit_name][0]
