@@ -123,7 +123,7 @@ xcm_switch  cm_cap    settle    cm_return vss      sg13_lv_nmos w=0.5u  l=0.5u  
 * the biquad's common mode and relaxed every 2.7 us, so settle fell with
 * cm_cap up to 80 mV high. Three in series keep the cell's width, and their
 * lengths differ so that their leads do not share a rail in the layout.
-xcm_restore_a cm_return vdd     restore_a vss      sg13_lv_nmos w=0.15u l=28u   ng=1   $ 90u in all, 1.5 to 6 Mohm over corners
+xcm_restore_a cm_return vdd     restore_a vss      sg13_lv_nmos w=0.15u l=28u   ng=1   $ 90u in all, 1.6 to 4 Mohm over corners
 xcm_restore_b restore_a vdd     restore_b vss      sg13_lv_nmos w=0.15u l=30u   ng=1   $ a few us on cm_cap
 xcm_restore_c restore_b vdd     ibn       vss      sg13_lv_nmos w=0.15u l=32u   ng=1
 
