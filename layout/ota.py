@@ -156,6 +156,9 @@ PORT_ROW = {"inp": "pair", "inn": "pair", "vicm": "pair", "ibp": "pair",
 SHIELDED = {"drive_p", "drive_n", "fold_p", "fold_n", "qfg_p", "qfg_n", "miller_p",
             "miller_n", "outp", "outn", "senp", "senn", "inp", "inn"}
 
+# Nets whose full-swing edges must keep their risers away from bias risers
+NOISY = {"settle"}
+
 PARTNERS = {"inp": "inn", "outp": "outn", "senp": "senn", "tr_tail_a": "tr_tail_b", "cm_cp": "cm_cn"}
 
 
@@ -928,7 +931,7 @@ RISER_LOG = []
 def riser(x, y1, y2, net, width=RISER):
     RISER_LOG.append((net, x, y1, y2))
     box(top, "m5", x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
-    keep = KEEP if net in SHIELDED else 0.0
+    keep = KEEP if net in SHIELDED or net in NOISY else 0.0
     M5.add(x - width / 2 - keep, min(y1, y2), x + width / 2 + keep, max(y1, y2), net)
 
 
@@ -1033,7 +1036,7 @@ for net in sorted(RISER_NETS, key=lambda n: (partner(n) == n, n)):
         low = [p for p in PINS[0] if p["net"] == net]
         near = sum((p["lo"] + p["hi"]) / 2 for p in low) / len(low)
         y0, y1 = track_y(0, net), track_y(1, net)
-        x = choose(M5, -200, 200, near, RISER / 2, y0 - 0.3, y1 + 0.3)
+        x = choose(M5, -200, 200, near, RISER / 2 + (KEEP if net in NOISY else 0.0), y0 - 0.3, y1 + 0.3)
         riser(x, y0 - 0.3, y1 + 0.3, net)
         for i in (0, 1):
             VIA4.append((x, track_y(i, net)))
