@@ -576,7 +576,7 @@ named ss_wcs_1v08_105 and the like are the crossings of the same name in
      - an NMOS half beside the tie (xtie_n, gate on wide): Newton's method converges from the narrow nodesets in about 3 s, and the three benches run at both crossings
    * - At ss and ff, wcs, 1.32 V, -40 C every bench stopped in its operating point (make crossings on 6c7de02), and with a 10 us supply ramp and the source common mode at VDD the startup bench found the output common mode unsettled 110 us after the ramp
      - after a 10 us ramp the biquad OTA's CMFB trim integrator sits at VDD when settle falls (41 us after the ramp there), and with its 0.25 uA tails it takes about 60 us more to bring the output common mode back (0.582 V against 0.660 V at the end of the configuration's 50 us start-up). Newton's method diverges from that point, also after a 70 us start-up, with a 1 us ramp in the start-up, with gmin or source stepping, 1 Tohm shunts lowered tenfold or tighter pivoting. Ramps of 1 and 100 us settle in 41 to 44 us there. Traced further in a hand run of the startup deck at ss (both OTAs' nodes written), the trim at VDD is a symptom: while settle is high the biquad OTA's common mode relaxes with a 2.75 us period, its output rising at 0.28 V/us from 0.3 to 0.9 V and falling to 0 V within 0.2 us. The settle-gated return of the sense node (one 0.15 by 30 um NMOS, 0.69 Mohm there) high-passes the fast path, and below that corner the trim integrator alone holds the common mode against the positive path through the biquad's feedback network and the tail's conductance. On each rise the return carries the sense current, so cm_cap sits 80 mV over ibn, and settle falls with that charge on it. After the 1 us ramp settle fell where the trim could take the fast path's extra current. After the 10 us ramp it fell with the biquad's input common mode 90 mV under vicm, the trim ran out of range at VDD, and the stage crept back through that positive path, not at the trim's slew
-     - the return is three NMOS in series (0.15 um wide, 28, 30 and 32 um long, 1.6 to 4 Mohm over corners against 0.54 to 0.97 Mohm for one), which lowers that corner threefold, so nothing relaxes and cm_cap is back at ibn long before settle falls (the attempts below). On commit ec7a808, ``signoff sim`` of the startup bench with the 10 us ramp gives 41.07 us at ss, wcs, 1.32 V, -40 C and 17.28 us at ff, wcs, 1.32 V, -40 C, with the source common mode at 0 and at VDD, where the settle timer sets the figure and the output common mode is within 10 mV 1.24 to 1.30 us (ss) and 0.31 to 1.13 us (ff) after the ramp. From the configuration's own 50 us start-up (a copy of ``signoff/crossed_cold.toml`` with that start-up) Newton's method converges at both crossings, and the ac bench gives 20.11 dB, 3.169 MHz and a ratio of 2.498 at ss and 20.10 dB, 3.173 MHz and 2.503 at ff
+     - the return is three NMOS in series (0.15 um wide, 28, 30 and 32 um long, 1.6 to 4 Mohm over corners against 0.54 to 0.97 Mohm for one), which lowers that corner threefold, so nothing relaxes and cm_cap is back at ibn long before settle falls (the attempts below). On commit eb703b0, ``signoff sim`` of the startup bench with the 10 us ramp gives 41.07 us at ss, wcs, 1.32 V, -40 C and 17.28 us at ff, wcs, 1.32 V, -40 C, with the source common mode at 0 and at VDD, where the settle timer sets the figure and the output common mode is within 10 mV 1.23 to 1.30 us (ss) and 0.32 to 1.11 us (ff) after the ramp. From the configuration's own 50 us start-up (a copy of ``signoff/crossed_cold.toml`` with that start-up) Newton's method converges at both crossings in the ac and op benches, and the ac bench gives 20.11 dB, 3.169 MHz and a ratio of 2.498 at ss and 20.10 dB, 3.173 MHz and 2.503 at ff
    * - First attempt, in hand runs of the startup deck at ss, wcs, 1.32 V, -40 C with the return lengthened: one device of 0.15 by 300 um left the output common mode unsettled until 16.6 us after the ramp, and one of 0.15 by 60 um relaxed once after the ramp before it settled (3.3 us)
      - with ten times the resistance the fast path let the TIA's output common mode creep back at only 0.03 V/us while its trim was out of range after the ramp, and twice the resistance left little margin
      - 0.15 by 90 um, which settles in 1.3 us at ss and 0.3 us at ff, wcs, 1.32 V, -40 C, clear of both
@@ -586,6 +586,9 @@ named ss_wcs_1v08_105 and the like are the crossings of the same name in
    * - Third attempt: with the three devices 26, 28 and 30 um long the layout script found no rail for the ibn lead of ``cm_pseudo``
      - the leads of stacked single-finger devices lie on the same columns and block each other's rails
      - lengths of 28, 30 and 32 um, whose leads fall 1 um apart: 161.9 by 148.3 um (24,010 um2)
+   * - With that layout the cmstep bench at slow_cold recovered in 10.95 us after the step to VDD against 6.55 us before (typ 6.47 against 4.04 us)
+     - the taller CMFB group moved the rep_need riser out of the bottom band to 1.2 um beside the settle riser, over about 50 um (3.9 fF between them against 0.05 fF). The fall of settle then kicked the fixed loads' gate, and the output common mode dipped 11.3 mV against 1.7 mV, out of its 10 mV band. The same deck with the three returns at 10 um each, the old resistance, gave the same 10.95 us, so the longer return was not the cause
+     - settle's riser keeps 3 um from the others, like a shielded net's (0.9 fF to rep_need): 4.66 and 6.55 us at slow_cold after the steps to 0 and VDD, as before, and 163.3 by 148.3 um (24,221 um2)
    * - The planted fault no_core_startup cannot fail the start-up row at fast_hot, while the bias block said that only xmstart starts the core
      - at fast_hot the core's devices conduct below threshold, where K = 4 gives the loop a gain above one, so the core has no zero-current state there. A stronger bleeder (down to 0.5 Mohm, 8 % of the core current), a diode-connected hold, and holds gated by start_kick either did not hold it at fast_hot or slowed or stopped the normal start at slow_cold
      - not mended: the comment says that the core starts without xmstart at fast_hot (at about 0.3 V of a 100 us ramp, 1.3 us after a 1 us ramp), and the fault is caught at typ and slow_cold
