@@ -587,7 +587,7 @@ named ss_wcs_1v08_105 and the like are the crossings of the same name in
      - the leads of stacked single-finger devices lie on the same columns and block each other's rails
      - lengths of 28, 30 and 32 um, whose leads fall 1 um apart: 161.9 by 148.3 um (24,010 um2)
    * - With that layout the cmstep bench at slow_cold recovered in 10.95 us after the step to VDD against 6.55 us before (typ 6.47 against 4.04 us)
-     - the taller CMFB group moved the rep_need riser out of the bottom band to 1.2 um beside the settle riser, over about 50 um (3.9 fF between them against 0.05 fF). The fall of settle then kicked the fixed loads' gate, and the output common mode dipped 11.3 mV against 1.7 mV, out of its 10 mV band. The same deck with the three returns at 10 um each, the old resistance, gave the same 10.95 us, so the longer return was not the cause
+     - the wider CMFB group moved rep_need's pin 1 um to the right, and its riser out of the bottom band then found the nearest free place on the other side, 1.2 um beside the settle riser over about 50 um (3.9 fF between them against 0.05 fF). The fall of settle then kicked the fixed loads' gate, and the output common mode dipped 11.3 mV against 1.7 mV, out of its 10 mV band. The same deck with the three returns at 10 um each, the old resistance, gave the same 10.95 us, so the longer return was not the cause
      - settle's riser keeps 3 um from the others, like a shielded net's (0.9 fF to rep_need): 4.66 and 6.55 us at slow_cold after the steps to 0 and VDD, as before, and 163.3 by 148.3 um (24,221 um2)
    * - The planted fault no_core_startup cannot fail the start-up row at fast_hot, while the bias block said that only xmstart starts the core
      - at fast_hot the core's devices conduct below threshold, where K = 4 gives the loop a gain above one, so the core has no zero-current state there. A stronger bleeder (down to 0.5 Mohm, 8 % of the core current), a diode-connected hold, and holds gated by start_kick either did not hold it at fast_hot or slowed or stopped the normal start at slow_cold
