@@ -71,7 +71,9 @@ DEVICES = {
     "cm_prep":     ("nmos", 5,     1,    1,  "cm_pg cm_pg ibn vss"),
     "cm_pseudo":   ("nmos", 0.15,  20,   1,  "cm_cap cm_pg ibn vss"),
     "cm_switch":   ("nmos", 0.5,   0.5,  1,  "cm_cap settle cm_return vss"),
-    "cm_restore":  ("nmos", 0.15,  30,   1,  "cm_return vdd ibn vss"),
+    "cm_restore_a": ("nmos", 0.15, 28,   1,  "cm_return vdd restore_a vss"),
+    "cm_restore_b": ("nmos", 0.15, 30,   1,  "restore_a vdd restore_b vss"),
+    "cm_restore_c": ("nmos", 0.15, 32,   1,  "restore_b vdd ibn vss"),
     "tr_tail_a":   ("nmos", 0.4,   4,    1,  "tr_tail_a ibn vss vss"),
     "tr_tail_b":   ("nmos", 0.4,   4,    1,  "tr_tail_b ibn vss vss"),
     "tr_sense_p":  ("nmos", 2,     4,    1,  "trim senp tr_tail_a vss"),
@@ -92,13 +94,16 @@ DEVICES = {
 # group is drawn for the left half, outwards from the centre, and its mirror
 # image with the partner devices forms the right half. A device named n times
 # is drawn in n equal parts. Lines: "down" hangs below the rail, "up" stands
-# on it, "up2" stands above "up" and reaches the supplies through tracks.
+# on it, "up2" stands above "up" and reaches the supplies through tracks, and
+# so on upwards.
 # group         bulk        ring      lines
 GROUPS = {
     "cm_misc":   ("vss",      "single", {"up": "cm_amp cm_prep pc_sink",
                                         "up2": "rep_sink rep_casn rep_diode",
                                         "up3": "cm_pseudo cm_switch nc_diode",
-                                        "up4": "cm_restore"}),
+                                        "up4": "cm_restore_a",
+                                        "up5": "cm_restore_b",
+                                        "up6": "cm_restore_c"}),
     "sinks":     ("vss",      "double", {"down": "sink_p bias_n sink_n",
                                         "up": "casn_p sink_p out_np qfg_diode out_nn sink_n casn_n"}),
     "qfg_l":     ("vss",      "single", {"up": "rz_p reset_p", "up2": "pseudo_p",
@@ -150,6 +155,9 @@ PORT_ROW = {"inp": "pair", "inn": "pair", "vicm": "pair", "ibp": "pair",
 # Nets held between supply shields in every row
 SHIELDED = {"drive_p", "drive_n", "fold_p", "fold_n", "qfg_p", "qfg_n", "miller_p",
             "miller_n", "outp", "outn", "senp", "senn", "inp", "inn"}
+
+# Nets whose full-swing edges must keep their risers away from bias risers
+NOISY = {"settle"}
 
 PARTNERS = {"inp": "inn", "outp": "outn", "senp": "senn", "tr_tail_a": "tr_tail_b", "cm_cp": "cm_cn"}
 
@@ -399,6 +407,9 @@ def ring(cell, x1, y1, x2, y2, tap):
                 square(cell, "cont", (sx1 + sx2) / 2, sy1 + RING + t, 0.16)
 
 
+LINES = ("down", "up", "up2", "up3", "up4", "up5", "up6")
+
+
 def draw_group(name, names_map=None):
     """Lines of units inside tap rings; returns cell, pins, box, supply stacks."""
     bulk, style, lines = GROUPS[name]
@@ -409,7 +420,7 @@ def draw_group(name, names_map=None):
     tops = {}
     bottom = GAP
     y_line = {"up": GAP}
-    for line in ("down", "up", "up2", "up3", "up4"):
+    for line in LINES:
         if line not in lines:
             continue
         names = lines[line].split()
@@ -419,7 +430,7 @@ def draw_group(name, names_map=None):
         total = sum(u[1] for u in drawn) + DEVICE_GAP * (len(drawn) - 1)
         x = -total / 2
         if line.startswith("up") and line != "up":
-            previous = {"up2": "up", "up3": "up2", "up4": "up3"}[line]
+            previous = LINES[LINES.index(line) - 1]
             y_line[line] = tops[previous] + LINE_GAP
         for unit_name, (ucell, width, top, upins) in zip(names, drawn):
             kind = DEVICES[unit_name][0]
@@ -920,7 +931,7 @@ RISER_LOG = []
 def riser(x, y1, y2, net, width=RISER):
     RISER_LOG.append((net, x, y1, y2))
     box(top, "m5", x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
-    keep = KEEP if net in SHIELDED else 0.0
+    keep = KEEP if net in SHIELDED or net in NOISY else 0.0
     M5.add(x - width / 2 - keep, min(y1, y2), x + width / 2 + keep, max(y1, y2), net)
 
 
@@ -1025,7 +1036,7 @@ for net in sorted(RISER_NETS, key=lambda n: (partner(n) == n, n)):
         low = [p for p in PINS[0] if p["net"] == net]
         near = sum((p["lo"] + p["hi"]) / 2 for p in low) / len(low)
         y0, y1 = track_y(0, net), track_y(1, net)
-        x = choose(M5, -200, 200, near, RISER / 2, y0 - 0.3, y1 + 0.3)
+        x = choose(M5, -200, 200, near, RISER / 2 + (KEEP if net in NOISY else 0.0), y0 - 0.3, y1 + 0.3)
         riser(x, y0 - 0.3, y1 + 0.3, net)
         for i in (0, 1):
             VIA4.append((x, track_y(i, net)))
