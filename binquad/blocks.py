@@ -7,11 +7,11 @@ import math
 import numpy as np
 
 from .measure import split_pair
-from .model import (F1, F2, TONE_PEAK, WINDOW, Admittance, Amplifier, Blocks, Capacitor, Cubic,
-                    Elements, GmCell, Stage, biquad_admittances, biquad_error_gain,
-                    feedback_admittance, products, tia_error_gain)
-from .spice import (CELLS, KEEP_OP, BenchError, deck_text, instances, place, run_deck,
-                    top_instance, wire_loads)
+from .model import (BLOCKER_F, F1, F2, TONE_PEAK, WINDOW, Admittance, Amplifier, Blocker,
+                    Blocks, Capacitor, Cubic, Elements, GmCell, Stage, biquad_admittances,
+                    biquad_error_gain, feedback_admittance, products, tia_error_gain)
+from .spice import (CELLS, KEEP_OP, BenchError, deck_text, instances, logical_lines,
+                    node_count, place, run_deck, top_instance, wire_loads)
 from .tones import MeasureError, tone_phasors
 
 TRAN = "tran 4n 10u 0 4n"
@@ -32,6 +32,14 @@ CLIP_RISE = 20e-6
 CLIP_TRAN = "tran 4n 21u 0 4n"
 CLIP_COMPRESSION_DB = 1.0
 CLIP_SOURCE = ["venvelope envelope 0 dc 0 pwl(0 0 1 0)"]
+
+# blocker runs: full-scale tones with a BLOCKER_F tone of BLOCKER_PEAK at the
+# Gm cell's pins, or its current at the TIA's virtual grounds
+BLOCKER_PEAK = 10 ** (-11.5 / 20)
+BLOCKER_TRAN = "tran 2n 10u 0 2n"
+
+# what each bench runs beside the in-band tones
+PARTS = ("noise", "range", "oob", "blocker", "level")
 
 
 # ==================================================================
@@ -269,13 +277,25 @@ GM_NOISE = {"gm_inverters": ["xgm.xm"], "gm_bias_resistors": ["xgm.xr"], "gm_oth
 GM_SAVED = ("v(inp) v(inn) v(vgp) v(vgn) v(tp) v(tn) i(vprobe_p) i(vprobe_n)")
 
 
-def gm_bench(corner, elements, full=True):
+def tone_lines(sources, frequencies=("1.0meg", "1.2meg")):
+    """alter lines that put amplitude1 and amplitude2 on (p, n) source pairs."""
+    lines = ["let half1 = amplitude1", "let half2 = amplitude2",
+             "let minus1 = -half1", "let minus2 = -half2"]
+    for (positive, negative), index, frequency in zip(sources, (1, 2), frequencies):
+        lines += [f"alter @{positive}[sin] = [ 0 $&half{index} {frequency} ]",
+                  f"alter @{negative}[sin] = [ 0 $&minus{index} {frequency} ]"]
+    return lines
+
+
+def gm_bench(corner, elements, parts=PARTS):
     body = supplies() + [
         "vcm   cm   0  {0.5*vdd}",
         "vp1   sp   mp dc 0 ac 0.5     sin(0 0 1.0meg)",
-        "vp2   mp   cm dc 0            sin(0 0 1.2meg)",
+        "vp2   mp   mq dc 0            sin(0 0 1.2meg)",
+        "vp3   mq   cm dc 0            sin(0 0 20meg)",
         "vn1   sn   mn dc 0 ac 0.5 180 sin(0 0 1.0meg)",
-        "vn2   mn   cm dc 0            sin(0 0 1.2meg)",
+        "vn2   mn   mr dc 0            sin(0 0 1.2meg)",
+        "vn3   mr   cm dc 0            sin(0 0 20meg)",
         "rsp   sp   inp 50",
         "rsn   sn   inn 50",
         top_instance("xbias"),
@@ -291,18 +311,20 @@ def gm_bench(corner, elements, full=True):
         "alter @vp1[acmag] = 0", "alter @vn1[acmag] = 0", "alter @iinj[acmag] = 0.5",
         AC_SWEEP, f"write gm_inject.raw {GM_SAVED}",
         "alter @iinj[acmag] = 0", "alter @vp1[acmag] = 0.5", "alter @vn1[acmag] = 0.5"]
-    if full:
+    if "noise" in parts:
         control += ["noise v(tp,tn) vp1 lin 1 1meg 1meg 1", "write gm_noise.raw all"]
-    levels = GM_LEVELS if full else {"inband": GM_LEVELS["inband"]}
+    levels = GM_LEVELS if "noise" in parts else {"inband": GM_LEVELS["inband"]}
+    pairs = [("vp1", "vn1"), ("vp2", "vn2")]
     for name, level in levels.items():
         control += tone_sizing("(v(tp) - v(tn)) / (v(sp) - v(sn))", level)
-        control += ["let half1 = amplitude1", "let half2 = amplitude2",
-                    "let minus1 = -half1", "let minus2 = -half2",
-                    "alter @vp1[sin] = [ 0 $&half1 1.0meg ]",
-                    "alter @vp2[sin] = [ 0 $&half2 1.2meg ]",
-                    "alter @vn1[sin] = [ 0 $&minus1 1.0meg ]",
-                    "alter @vn2[sin] = [ 0 $&minus2 1.2meg ]",
-                    TRAN, f"write gm_{name}.raw {GM_SAVED}"]
+        control += tone_lines(pairs) + [TRAN, f"write gm_{name}.raw {GM_SAVED}"]
+    if "blocker" in parts:
+        control += tone_sizing("(v(tp) - v(tn)) / (v(sp) - v(sn))", 1)
+        control += tone_lines(pairs) + [
+            f"alter @vp3[sin] = [ 0 {BLOCKER_PEAK / 2} {BLOCKER_F:g} ]",
+            f"alter @vn3[sin] = [ 0 {-BLOCKER_PEAK / 2} {BLOCKER_F:g} ]",
+            BLOCKER_TRAN, f"write gm_blocker.raw {GM_SAVED}",
+            f"alter @vp3[sin] = [ 0 0 {BLOCKER_F:g} ]", f"alter @vn3[sin] = [ 0 0 {BLOCKER_F:g} ]"]
 
     # The step is held at 0.25 ns, as in the oob bench, so that a varying
     # step leaves no numerical product beside the real one.
@@ -313,9 +335,13 @@ def gm_bench(corner, elements, full=True):
                 f"alter @vn2[sin] = [ 0 $&minus {OOB_F2:g} ]",
                 "tran 0.25n 2u 0 0.25n", f"write gm_oob.raw {GM_SAVED}"]
     outputs = ["gm_drive.raw", "gm_inject.raw"] + [f"gm_{name}.raw" for name in levels]
-    if full:
+    if "blocker" in parts:
+        outputs.append("gm_blocker.raw")
+    if "oob" in parts:
         control += oob
-        outputs += ["gm_noise.raw", "gm_oob.raw"]
+        outputs.append("gm_oob.raw")
+    if "noise" in parts:
+        outputs.append("gm_noise.raw")
     raws = run_deck(corner.folder / "gm", deck_text("Gm cell bench", corner, body, control,
                                                     [TIMER_HINT]), outputs)
 
@@ -332,10 +358,17 @@ def gm_bench(corner, elements, full=True):
 
     cubic = {name: gm_cubic(plot_of(raws, f"gm_{name}.raw", "tran"), gm, output, level)
              for name, level in levels.items()}
-    if not full:
-        return GmCell(gm=gm, output=output, cubic=cubic, noise={}, ota_noise=math.nan)
-    cubic["oob"] = gm_cubic(plot_of(raws, "gm_oob.raw", "tran"), gm, output, 1.0,
-                            OOB_F1, OOB_F2, OOB_WINDOW)
+    blocker = None
+    if "blocker" in parts:
+        blocker = gm_blocker(plot_of(raws, "gm_inband.raw", "tran"),
+                             plot_of(raws, "gm_blocker.raw", "tran"), gm, output)
+    if "oob" in parts:
+        cubic["oob"] = gm_cubic(plot_of(raws, "gm_oob.raw", "tran"), gm, output, 1.0,
+                                OOB_F1, OOB_F2, OOB_WINDOW)
+    level = gm_noise_level(corner, gm, abs(at(inject, "v(tp),v(tn)", 1e6))) if "level" in parts else {}
+    if "noise" not in parts:
+        return GmCell(gm=gm, output=output, cubic=cubic, noise={}, ota_noise=math.nan,
+                      blocker=blocker, noise_level=level)
 
     # noise: currents at the virtual grounds through the injected transfer,
     # the TIA amplifier as its own input density
@@ -347,7 +380,8 @@ def gm_bench(corner, elements, full=True):
     loaded = tia_from_inject(inject, elements, "narrow", 1.0)
     error_gain = tia_error_gain(elements, "narrow", amplifier, loaded, np.array([1e6]))[0]
     ota_noise = densities["tia_ota"] / abs(error_gain)
-    return GmCell(gm=gm, output=output, cubic=cubic, noise=noise, ota_noise=ota_noise)
+    return GmCell(gm=gm, output=output, cubic=cubic, noise=noise, ota_noise=ota_noise,
+                  blocker=blocker, noise_level=level)
 
 
 def gm_cubic(plot, gm, output, level=1.0, f1=F1, f2=F2, window=WINDOW):
@@ -363,6 +397,95 @@ def gm_cubic(plot, gm, output, level=1.0, f1=F1, f2=F2, window=WINDOW):
     current = phasors(plot, "i(vprobe_p),i(vprobe_n)", frequencies, window, [f1, f2])
     excess = current - (gm * source - output.at(np.array(frequencies)) * virtual)
     return cubic_from(excess[2], excess[3], source[0], source[1], level)
+
+
+def gm_blocker(plain, blocked, gm, output):
+    """The Gm cell's tone change and cubic with the blocker, against the plain record."""
+    frequencies = [F1, F2]
+    tones = (F1, F2, BLOCKER_F)
+
+    def transconductance(plot):
+        source = phasors(plot, "v(inp),v(inn)", frequencies, WINDOW, tones)
+        virtual = phasors(plot, "v(vgp),v(vgn)", frequencies, WINDOW, tones)
+        current = phasors(plot, "i(vprobe_p),i(vprobe_n)", frequencies, WINDOW, tones)
+        return (current + output.at(np.array(frequencies)) * virtual) / source
+
+    change = np.mean(transconductance(blocked) / transconductance(plain)) - 1
+    (level,) = np.abs(phasors(blocked, "v(inp),v(inn)", [BLOCKER_F], WINDOW, tones))
+    return Blocker(level=float(level), change=complex(change),
+                   cubic=gm_cubic(blocked, gm, output))
+
+
+# The Gm cell is AC-coupled, so a DC input cannot move its operating point.
+# The level run places the cell's devices one by one and moves each side's
+# gate bias by a DC source instead, the p side up and the n side down by
+# half the differential peak of the full-scale tones, which is where the
+# tones' peak puts the inverters.
+LEVEL_SHARES = {"idle": 0.0, "half": 0.5, "peak": 1.0}
+
+
+def subckt_ports(path, name):
+    for line in logical_lines(path.read_text()):
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise BenchError(f"{path}: no subcircuit {name}")
+
+
+def gm_placed(sides):
+    """The Gm cell's devices at the top level, each side's gate bias on its own nets."""
+    path = CELLS / "gm_cell.spice"
+    top = top_instance("xgm").split()
+    ports = dict(zip(subckt_ports(path, "gm_cell"), top[1:]))
+    lines = []
+    for name, words in instances(path, "gm_cell").items():
+        nodes = words[1:1 + node_count(words)]
+        rename = {node: ports.get(node, f"gm_{node}") for node in nodes}
+        for side, gates in sides.items():
+            if any(node in gates for node in nodes):
+                rename.update({"vbn": f"vbn_{side}", "vbp": f"vbp_{side}"})
+        rename["vss"] = "0"
+        lines.append(place(words, rename))
+    return lines
+
+
+def gm_noise_level(corner, gm, transimpedance):
+    """Input-referred noise of the Gm bench's circuit with its gates held at the tones' peak."""
+    sides = {"p": ("gate_np", "gate_pp"), "n": ("gate_nn", "gate_pn")}
+    peak = 2 * TONE_PEAK / (abs(gm) * transimpedance)
+    body = supplies() + [
+        "vcm   cm   0  {0.5*vdd}",
+        "vp1   sp   cm dc 0 ac 0.5",
+        "vn1   sn   cm dc 0 ac 0.5 180",
+        "rsp   sp   inp 50",
+        "rsn   sn   inn 50",
+        top_instance("xbias"),
+        *gm_placed(sides),
+        "vshift_np vbn_p vbn dc 0", "vshift_pp vbp_p vbp dc 0",
+        "vshift_nn vbn_n vbn dc 0", "vshift_pn vbp_n vbp dc 0",
+        top_instance("xtia"),
+        *wire_loads({"tp", "tn", "ibp1", "ibn1", "ibp2", "ibn2", "vocm", "vicm", "settle"})]
+    control = KEEP_OP[:]
+    outputs = []
+    for name, share in LEVEL_SHARES.items():
+        shift = share * peak / 2
+        control += [f"alter vshift_np dc = {shift:.6g}", f"alter vshift_pp dc = {shift:.6g}",
+                    f"alter vshift_nn dc = {-shift:.6g}", f"alter vshift_pn dc = {-shift:.6g}",
+                    "ac lin 1 1meg 1meg", f"write level_{name}_ac.raw v(tp) v(tn) v(inp) v(inn)",
+                    "noise v(tp,tn) vp1 lin 1 1meg 1meg 1", f"write level_{name}_noise.raw all"]
+        outputs += [f"level_{name}_ac.raw", f"level_{name}_noise.raw"]
+    raws = run_deck(corner.folder / "gm_level", deck_text("Gm noise against level bench", corner,
+                                                          body, control, [TIMER_HINT]), outputs)
+    found = {}
+    for name in LEVEL_SHARES:
+        plot = plot_of(raws, f"level_{name}_ac.raw")
+        gain = abs(at(plot, "v(tp),v(tn)", 1e6) / at(plot, "v(inp),v(inn)", 1e6))
+        groups = noise_groups(plot_of(raws, f"level_{name}_noise.raw", "noise"),
+                              {"source": ["rsp", "rsn"]})
+        found[name] = math.sqrt(sum(value ** 2 for group, value in groups.items()
+                                    if group != "source")) / gain
+    found["peak_shift"] = peak / 2
+    return found
 
 
 def tia_from_inject(plot, elements, mode, injected):
@@ -382,12 +505,14 @@ def tia_from_inject(plot, elements, mode, injected):
 TIA_SAVED = "v(vgp) v(vgn) v(tp) v(tn) v(outp) v(outn)"
 
 
-def tia_bench(corner, elements, full=True):
+def tia_bench(corner, elements, parts=PARTS, gm=None):
+    """gm sizes the blocker run's current, the Gm cell's at 1 MHz times BLOCKER_PEAK."""
     body = supplies() + [
         top_instance("xbias"),
         "iinj   vgn  vgp dc 0 ac 0.5",
         "itone1 vgn  vgp dc 0 sin(0 0 1.0meg)",
         "itone2 vgn  vgp dc 0 sin(0 0 1.2meg)",
+        "itone3 vgn  vgp dc 0 sin(0 0 20meg)",
         *CLIP_SOURCE,
         "bclip  vgn  vgp i = v(envelope) * sin(2 * pi * 1e6 * time)",
         top_instance("xtia"),
@@ -407,14 +532,27 @@ def tia_bench(corner, elements, full=True):
             TRAN, f"write tia_{mode}_tones.raw {TIA_SAVED}",
             "alter @itone1[sin] = [ 0 0 1.0meg ]",
             "alter @itone2[sin] = [ 0 0 1.2meg ]"]
-        if mode == "narrow" and full:
+        if mode == "narrow" and "range" in parts:
             control += ["alter @iinj[acmag] = 0.5",
                         *clip_lines("v(tp) - v(tn)", f"{CLIP_TOP / 2} / h[0]",
                                     f"tia_clip.raw {TIA_SAVED} v(envelope)"),
                         "alter @iinj[acmag] = 0"]
+        if mode == "narrow" and "blocker" in parts:
+            current = abs(gm) * BLOCKER_PEAK / 2
+            control += ["alter @iinj[acmag] = 0.5", *tone_sizing("v(tp) - v(tn)", 1),
+                        "alter @iinj[acmag] = 0",
+                        "alter @itone1[sin] = [ 0 $&amplitude1 1.0meg ]",
+                        "alter @itone2[sin] = [ 0 $&amplitude2 1.2meg ]",
+                        f"alter @itone3[sin] = [ 0 {current:.6g} {BLOCKER_F:g} ]",
+                        BLOCKER_TRAN, f"write tia_blocker.raw {TIA_SAVED}",
+                        "alter @itone1[sin] = [ 0 0 1.0meg ]",
+                        "alter @itone2[sin] = [ 0 0 1.2meg ]",
+                        f"alter @itone3[sin] = [ 0 0 {BLOCKER_F:g} ]"]
     outputs = [f"tia_{mode}_{kind}.raw" for mode in MODES for kind in ("ac", "tones")]
-    if full:
+    if "range" in parts:
         outputs.append("tia_clip.raw")
+    if "blocker" in parts:
+        outputs.append("tia_blocker.raw")
     raws = run_deck(corner.folder / "tia", deck_text("TIA bench", corner, body, control,
                                                      [TIMER_HINT]), outputs)
     amplifier, nodes, cubic = {}, {}, {}
@@ -429,10 +567,27 @@ def tia_bench(corner, elements, full=True):
         out = phasors(tones, "v(tp),v(tn)", [F1, F2, low, high])
         error_gain = tia_error_gain(elements, mode, amplifier[mode], nodes[mode], np.array([low, high]))
         cubic[mode] = cubic_from(out[2] / error_gain[0], out[3] / error_gain[1], out[0], out[1])
-    if not full:
-        return Stage(amplifier=amplifier, nodes=nodes, cubic=cubic)
-    limit = output_range(plot_of(raws, "tia_clip.raw", "tran"), "v(tp),v(tn)")
-    return Stage(amplifier=amplifier, nodes=nodes, cubic=cubic, output_range=limit)
+    stage = Stage(amplifier=amplifier, nodes=nodes, cubic=cubic)
+    if "range" in parts:
+        stage.output_range = output_range(plot_of(raws, "tia_clip.raw", "tran"), "v(tp),v(tn)")
+    if "blocker" in parts:
+        error_gain = tia_error_gain(elements, "narrow", amplifier["narrow"], nodes["narrow"],
+                                    np.array([low, high]))
+        stage.blocker = stage_blocker(plot_of(raws, "tia_narrow_tones.raw", "tran"),
+                                      plot_of(raws, "tia_blocker.raw", "tran"), "v(tp),v(tn)",
+                                      error_gain)
+    return stage
+
+
+def stage_blocker(plain, blocked, pair, error_gain):
+    """A stage's tone change and cubic with the blocker at its output, against the plain record."""
+    low, high = products()
+    tones = (F1, F2, BLOCKER_F)
+    before = phasors(plain, pair, [F1, F2], WINDOW, tones)
+    out = phasors(blocked, pair, [F1, F2, low, high, BLOCKER_F], WINDOW, tones)
+    change = np.mean(out[:2] / before) - 1
+    cubic = cubic_from(out[2] / error_gain[0], out[3] / error_gain[1], out[0], out[1])
+    return Blocker(level=float(abs(out[4])), change=complex(change), cubic=cubic)
 
 
 # ==================================================================
@@ -447,7 +602,7 @@ BIQUAD_NOISE = {"biquad_resistors": ["xbiquad.xr"], "biquad_sinks": ["xbiquad.xs
                 "bias": ["xbias."]}
 
 
-def biquad_bench(corner, elements, full=True):
+def biquad_bench(corner, elements, parts=PARTS):
     body = supplies() + [
         top_instance("xbias", {"vgp": "vicm", "vgn": "vicm"}),
         "emid   mid    0   vocm 0 1",
@@ -465,7 +620,7 @@ def biquad_bench(corner, elements, full=True):
     for mode in MODES:
         control += mode_lines(mode) + [
             AC_SWEEP, f"write biquad_{mode}_ac.raw {BIQUAD_SAVED}"]
-        if mode == "narrow" and full:
+        if mode == "narrow" and "noise" in parts:
             control += ["noise v(outp,outn) vtone1 lin 1 1meg 1meg 1",
                         "write biquad_noise.raw all"]
         control += [
@@ -476,12 +631,14 @@ def biquad_bench(corner, elements, full=True):
             TRAN, f"write biquad_{mode}_tones.raw {BIQUAD_SAVED}",
             "alter @vtone1[sin] = [ 0 0 1.0meg ]",
             "alter @vtone2[sin] = [ 0 0 1.2meg ]"]
-        if mode == "narrow" and full:
+        if mode == "narrow" and "range" in parts:
             control += clip_lines("(v(outp) - v(outn)) / (v(tp) - v(tn))", f"{CLIP_TOP} / h[0]",
                                   f"biquad_clip.raw {BIQUAD_SAVED} v(envelope)")
     outputs = [f"biquad_{mode}_{kind}.raw" for mode in MODES for kind in ("ac", "tones")]
-    if full:
-        outputs += ["biquad_noise.raw", "biquad_clip.raw"]
+    if "noise" in parts:
+        outputs.append("biquad_noise.raw")
+    if "range" in parts:
+        outputs.append("biquad_clip.raw")
     raws = run_deck(corner.folder / "biquad", deck_text("biquad bench", corner, body, control,
                                                         [TIMER_HINT]), outputs)
     amplifier, nodes, cubic = {}, {}, {}
@@ -502,21 +659,26 @@ def biquad_bench(corner, elements, full=True):
         error_gain = biquad_error_gain(elements, mode, amplifier[mode], nodes[mode],
                                        np.array([low, high]))
         cubic[mode] = cubic_from(out[2] / error_gain[0], out[3] / error_gain[1], out[0], out[1])
-    if not full:
-        return Stage(amplifier=amplifier, nodes=nodes, cubic=cubic)
-    noise = noise_groups(plot_of(raws, "biquad_noise.raw", "noise"), BIQUAD_NOISE)
-    limit = output_range(plot_of(raws, "biquad_clip.raw", "tran"), "v(outp),v(outn)")
-    return Stage(amplifier=amplifier, nodes=nodes, cubic=cubic, noise=noise, output_range=limit)
+    stage = Stage(amplifier=amplifier, nodes=nodes, cubic=cubic)
+    if "noise" in parts:
+        stage.noise = noise_groups(plot_of(raws, "biquad_noise.raw", "noise"), BIQUAD_NOISE)
+    if "range" in parts:
+        stage.output_range = output_range(plot_of(raws, "biquad_clip.raw", "tran"),
+                                          "v(outp),v(outn)")
+    return stage
 
 
 # ==================================================================
 # Every block at one corner
 # ==================================================================
 
-def measure(corner, full=True):
-    """Every block bench at the corner; full=False keeps only what the in-band IM3 needs."""
+def measure(corner, parts=PARTS):
+    """Every block bench at the corner, with the runs that parts names beside the in-band tones."""
+    unknown = set(parts) - set(PARTS)
+    if unknown:
+        raise BenchError(f"no block bench part {', '.join(sorted(unknown))}")
     elements = elements_bench(corner)
-    gm = gm_bench(corner, elements, full)
-    tia = tia_bench(corner, elements, full)
-    biquad = biquad_bench(corner, elements, full)
+    gm = gm_bench(corner, elements, parts)
+    tia = tia_bench(corner, elements, parts, gm.gm)
+    biquad = biquad_bench(corner, elements, parts)
     return Blocks(corner=corner.name, elements=elements, gm=gm, tia=tia, biquad=biquad)

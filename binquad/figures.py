@@ -12,7 +12,7 @@ import numpy as np
 from . import blocks
 from .blocks import OOB_F1, OOB_F2, OOB_TONE
 from .measure import im3
-from .model import F1, F2, TONE_PEAK, WINDOW, Chain, db
+from .model import BLOCKER_F, F1, F2, TONE_PEAK, WINDOW, Chain, db
 from .rawfile import RawFileError
 from .spice import CELLS, ROOT, BenchError, Corner, run_deck, subckt_text
 from .tones import MeasureError
@@ -22,6 +22,16 @@ RC_SLOW, RC_FAST = 1.226, 0.801
 
 # SFDR bandwidth
 SFDR_BANDWIDTH = 100e3
+
+# sweeps, narrow: blocker levels beside full-scale tones, and the out-of-band
+# tones' lower frequency with the product held at 2 MHz
+BLOCKER_LEVELS = range(-30, -4)
+INTERCEPT_F1 = [frequency * 1e6 for frequency in range(12, 41, 2)]
+INTERCEPT_SPACING = 2e6
+
+# The agreement's blocker point lies this far under the level at which the
+# model's first stage clips beside full-scale tones.
+BLOCKER_BACKOFF_DB = 3.0
 
 
 # ==================================================================
@@ -79,6 +89,36 @@ def model_figures(found):
     taken = {stage: float(np.sum(np.abs(value[:2] * full_scale)))
              for stage, value in narrow.stage_gains(np.array([F1, F2])).items()}
     figures["clip_blocker_20mhz_with_tones_dbvp"] = narrow.clip_level([OOB_F1], taken)
+
+    # Gm bench noise against level, input-referred, source excluded
+    for name, value in found.gm.noise_level.items():
+        unit = "mv" if name == "peak_shift" else "nv"
+        scale = 1e3 if name == "peak_shift" else 1e9
+        figures[f"gm_level_{name}_{unit}"] = value * scale
+    if found.gm.noise_level:
+        figures["gm_level_change_db"] = db(found.gm.noise_level["peak"]
+                                           / found.gm.noise_level["idle"])
+
+    figures.update(sweep_figures(narrow))
+    return figures
+
+
+def level_name(value):
+    return f"m{-value:g}" if value < 0 else f"{value:g}"
+
+
+def sweep_figures(chain):
+    """Blocker and out-of-band intercept sweeps, narrow, with their clip marks."""
+    figures = {"sweep_blocker_clip_dbvp": chain.blocker_clip()}
+    for row in chain.blocker_sweep(BLOCKER_LEVELS):
+        name = level_name(row["blocker_dbvp"])
+        figures[f"sweep_blocker_{name}_gain_change_db"] = row["gain_change_db"]
+        figures[f"sweep_blocker_{name}_im3_dbc"] = row["im3_dbc"]
+    for row in chain.intercept_sweep(INTERCEPT_F1, INTERCEPT_SPACING):
+        name = f"{row['f1_mhz']:g}"
+        if math.isfinite(row["iip3_dbvp"]):
+            figures[f"sweep_oob_f{name}_iip3_dbvp"] = row["iip3_dbvp"]
+        figures[f"sweep_oob_f{name}_clip_dbvp"] = row["clip_dbvp"]
     return figures
 
 
@@ -115,8 +155,8 @@ def show(figures, stream=sys.stdout):
 # Chain two-tone
 # ==================================================================
 
-def chain_im3(corner):
-    """The im3 bench's own deck on the corner's cells, with the TIA outputs kept."""
+def im3_deck(corner):
+    """The im3 bench's own deck with the corner's cells in place of its include."""
     text = (ROOT / "benches" / "im3.sp").read_text()
     include = re.compile(r"^\.include\s+\.\./cells/binquad\.spice\s*$", re.MULTILINE)
     if not include.search(text):
@@ -124,7 +164,39 @@ def chain_im3(corner):
     cells = "\n".join([f".include {corner.header}", f".include {corner.netlist}",
                        f".include {CELLS / 'tia.spice'}", f".include {CELLS / 'biquad.spice'}",
                        subckt_text(CELLS / "binquad.spice", "binquad")])
-    text = include.sub(lambda _: cells, text)
+    return include.sub(lambda _: cells, text)
+
+
+def replaced(text, old, new):
+    if old not in text:
+        raise BenchError(f"benches/im3.sp: no '{old}' line")
+    return text.replace(old, new)
+
+
+def chain_blocker(corner, level):
+    """The im3 bench's narrow run with a BLOCKER_F tone of level (V peak) at the input."""
+    text = im3_deck(corner)
+    text = replaced(text, ".param incm=0.5 narrow_only=0 tone_vp=0.3",
+                    ".param incm=0.5 narrow_only=1 tone_vp=0.3")
+    for side, sign in (("p", 1), ("n", -1)):
+        text = replaced(text, f"v{side}2   m{side}   cm dc 0            sin(0 0 1.2meg)",
+                        f"v{side}2   m{side}   b{side}  dc 0            sin(0 0 1.2meg)\n"
+                        f"v{side}3   b{side}   cm dc 0            "
+                        f"sin(0 {sign * level / 2:.6g} {BLOCKER_F:g})")
+    text = replaced(text, "tran 4n 10u 0 4n", blocks.BLOCKER_TRAN)
+    raws = run_deck(corner.folder / "chain_blocker", text, ["im3_narrow.raw"])
+    plot = blocks.plot_of(raws, "im3_narrow.raw", "tran")
+    signal = blocks.vector(plot, "v(outp),v(outn)")
+    try:
+        figure, detail = im3(plot.scale, signal, F1, F2, WINDOW)
+    except MeasureError as error:
+        raise BenchError(f"chain_blocker/im3_narrow.raw: {error}") from None
+    return figure, detail
+
+
+def chain_im3(corner):
+    """The im3 bench's own deck on the corner's cells, with the TIA outputs kept."""
+    text = im3_deck(corner)
     for mode in blocks.MODES:
         line = f"write im3_{mode}.raw v(outp) v(outn)"
         if line not in text:
@@ -136,11 +208,11 @@ def chain_im3(corner):
         plot = blocks.plot_of(raws, f"im3_{mode}.raw", "tran")
         for node, pair in (("out", "v(outp),v(outn)"), ("tia", "v(xdut.tp),v(xdut.tn)")):
             try:
-                figure, _ = im3(plot.scale, blocks.vector(plot, pair), F1, F2,
-                                WINDOW)
+                figure, detail = im3(plot.scale, blocks.vector(plot, pair), F1, F2, WINDOW)
             except MeasureError as error:
                 raise BenchError(f"im3_{mode}.raw: {error}") from None
             figures[f"chain_{node}_{mode}_dbc"] = figure
+            figures[f"chain_{node}_{mode}_tone1"] = detail["tone1"]
     return figures
 
 
@@ -161,9 +233,10 @@ def main(argv=None):
             show(model_figures(found))
             return 0
 
-        # The agreement needs the in-band IM3 alone, so the block benches
-        # leave out their noise, output-range and out-of-band runs.
-        found = blocks.measure(corner, full=False)
+        # The agreement needs the in-band IM3, the output ranges and the
+        # blocker runs, so the block benches leave out their noise, noise
+        # level and out-of-band runs.
+        found = blocks.measure(corner, ("range", "blocker"))
         model = {mode: Chain(found, mode).im3() for mode in blocks.MODES}
         chain = chain_im3(corner)
         errors = {}
@@ -175,6 +248,21 @@ def main(argv=None):
             errors[f"im3_{mode}_at_tia_model_dbc"] = detail["at_tia"]
             errors[f"im3_{mode}_at_tia_chain_dbc"] = chain[f"chain_tia_{mode}_dbc"]
         errors["im3_error_db"] = max(errors[f"im3_{mode}_error_db"] for mode in blocks.MODES)
+
+        # blocker point, narrow
+        narrow = Chain(found, "narrow")
+        point = narrow.blocker_clip() - BLOCKER_BACKOFF_DB
+        figure, detail = narrow.im3(blocker=10 ** (point / 20))
+        if detail["clipped"]:
+            raise BenchError(f"{', '.join(detail['clipped'])} clips at the blocker point")
+        chain_figure, chain_detail = chain_blocker(corner, 10 ** (point / 20))
+        plain = chain["chain_out_narrow_tone1"]
+        errors["blocker_point_dbvp"] = point
+        errors["blocker_im3_model_dbc"] = figure
+        errors["blocker_im3_chain_dbc"] = chain_figure
+        errors["blocker_im3_error_db"] = abs(figure - chain_figure)
+        errors["blocker_gain_change_model_db"] = detail["gain_change"]
+        errors["blocker_gain_change_chain_db"] = db(chain_detail["tone1"] / plain)
         show(errors)
         return 0
     except (BenchError, RawFileError, MeasureError, ValueError, np.linalg.LinAlgError) as error:

@@ -12,6 +12,9 @@ F1, F2 = 1.0e6, 1.2e6
 WINDOW = 5e-6
 TONE_PEAK = 0.3
 
+# blocker of the sweeps and of the agreement bench's blocker point
+BLOCKER_F = 20e6
+
 # Every quantity is differential, with the per-side element values of the
 # half circuit: v_in at the Gm cell's pins, i into the TIA's virtual grounds,
 # v_t across the TIA outputs (tp, tn), v_o across the filter outputs.
@@ -90,6 +93,19 @@ class Cubic:
 
 
 @dataclass
+class Blocker:
+    """A block's response to a 20 MHz blocker beside full-scale tones.
+
+    level is the blocker's peak at the block's reference point (the Gm cell's
+    pins, the TIA's outputs), change the relative change of the tones there,
+    and cubic the in-band cubic measured with the blocker present.
+    """
+    level: float
+    change: complex
+    cubic: Cubic
+
+
+@dataclass
 class Elements:
     r_f: float
     r_1: float
@@ -110,6 +126,8 @@ class GmCell:
     cubic: dict
     noise: dict
     ota_noise: float
+    blocker: Blocker = None
+    noise_level: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -121,6 +139,7 @@ class Stage:
     cubic: dict
     noise: dict = field(default_factory=dict)
     output_range: float = math.inf
+    blocker: Blocker = None
 
 
 @dataclass
@@ -134,6 +153,21 @@ class Blocks:
 
 def products(f1=F1, f2=F2):
     return 2 * f1 - f2, 2 * f2 - f1
+
+
+def under_blocker(blocker, cubic, level):
+    """Tone factor and cubic of a block at a blocker of the given peak.
+
+    Both the change of the tones and that of the cubic are taken to grow
+    with the square of the blocker, as third- and fifth-order terms do, from
+    the block's one measured level. Beyond that level they are extrapolated.
+    """
+    if blocker is None or level == 0:
+        return 1.0, cubic
+    share = (level / blocker.level) ** 2
+    return (1 + blocker.change * share,
+            Cubic(low=cubic.low + (blocker.cubic.low - cubic.low) * share,
+                  high=cubic.high + (blocker.cubic.high - cubic.high) * share))
 
 
 # ==================================================================
@@ -280,13 +314,18 @@ class Chain:
     # two tones
     # ---------------------------------------------------------------
 
-    def two_tone(self, f1, f2, v1, v2, gm_cubic="inband"):
+    def two_tone(self, f1, f2, v1, v2, gm_cubic="inband", blocker=0.0):
         """Output tones and third-order products of input phasors v1 at f1, v2 at f2.
 
         Each cubic k x^3 puts (3/4) k x1^2 conj(x2) at 2 f1 - f2 and
         (3/4) k x2^2 conj(x1) at 2 f2 - f1, where x1 and x2 are the tones
         at the place of that cubic. Each product reaches the output through
         the chain from where it arises, and the products add as phasors.
+
+        blocker is the peak of a BLOCKER_F tone at the input. It changes the
+        Gm cell's and the TIA's tones and cubics as their block benches
+        measured. The biquad's response to it is left out, because the
+        blocker reaches the biquad's output 30 dB or more under the tones.
         """
         cubic_gm = self.blocks.gm.cubic[gm_cubic]
         cubic_tia = self.blocks.tia.cubic[self.mode]
@@ -294,9 +333,12 @@ class Chain:
         frequency = np.array([f1, f2, *products(f1, f2)])
         transimpedance, tia_error = self.tia(frequency)
         biquad, biquad_error = self.biquad(frequency)
+        blocker_at_tia = blocker * abs(self.stage_gains(np.array([BLOCKER_F]))["tia"][0])
+        gm_factor, cubic_gm = under_blocker(self.blocks.gm.blocker, cubic_gm, blocker)
+        tia_factor, cubic_tia = under_blocker(self.blocks.tia.blocker, cubic_tia, blocker_at_tia)
 
-        current = self.gm * np.array([v1, v2])
-        tia_out = transimpedance[:2] * current
+        current = self.gm * gm_factor * np.array([v1, v2])
+        tia_out = transimpedance[:2] * current * tia_factor
         out = -biquad[:2] * tia_out
 
         def product(k, x1, x2):
@@ -308,24 +350,31 @@ class Chain:
             "tia": product(cubic_tia, *tia_out) * tia_error[2:] * -biquad[2:],
             "biquad": product(cubic_biquad, *out) * biquad_error[2:],
         }
-        stages = {"tia": tia_out, "out": out,
+        blocker_out = blocker * abs(self.stage_gains(np.array([BLOCKER_F]))["out"][0])
+        stages = {"tia": np.append(tia_out, blocker_at_tia), "out": np.append(out, blocker_out),
                   "tia_products": (product(cubic_gm, v1, v2) * transimpedance[2:]
                                    + product(cubic_tia, *tia_out) * tia_error[2:])}
         return out, terms, stages
 
-    def im3(self, f1=F1, f2=F2, peak=TONE_PEAK):
-        """Worse product against the smaller tone, tones sized for peak at the output."""
+    def im3(self, f1=F1, f2=F2, peak=TONE_PEAK, blocker=0.0):
+        """Worse product against the smaller tone, tones sized for peak at the output.
+
+        With a blocker (peak at the input) the tones keep the input level of
+        full scale, and the detail gives their change in dB.
+        """
         gain = np.abs(self.transfer(np.array([f1, f2])))
-        out, terms, stages = self.two_tone(f1, f2, peak / gain[0], peak / gain[1])
+        out, terms, stages = self.two_tone(f1, f2, peak / gain[0], peak / gain[1],
+                                           blocker=blocker)
         total = sum(terms.values())
         reference = min(abs(out[0]), abs(out[1]))
         detail = {name: db(max(np.max(np.abs(value)) / reference, 1e-15))
                   for name, value in terms.items()}
+        detail["gain_change"] = db(abs(out[0]) / peak)
         detail["tia_peak"] = float(np.sum(np.abs(stages["tia"])))
         detail["out_peak"] = float(np.sum(np.abs(stages["out"])))
         detail["clipped"] = self.clipped(stages)
         detail["at_tia"] = db(np.max(np.abs(stages["tia_products"]))
-                              / np.min(np.abs(stages["tia"])))
+                              / np.min(np.abs(stages["tia"][:2])))
         return db(np.max(np.abs(total)) / reference), detail
 
     def intercept(self, f1, f2, level_dbvp):
@@ -342,6 +391,37 @@ class Chain:
         gain = abs(self.transfer(np.array([abs(2 * f1 - f2)]))[0])
         referred = product / gain
         return (3 * db(amplitude) - db(referred)) / 2
+
+    # ---------------------------------------------------------------
+    # sweeps
+    # ---------------------------------------------------------------
+
+    def blocker_clip(self, f1=F1, f2=F2, peak=TONE_PEAK):
+        """Blocker level in dBVp where a stage clips beside tones of peak at the output."""
+        gain = np.abs(self.transfer(np.array([f1, f2])))
+        taken = {stage: float(np.sum(np.abs(value * peak / gain)))
+                 for stage, value in self.stage_gains(np.array([f1, f2])).items()}
+        return self.clip_level([BLOCKER_F], taken)
+
+    def blocker_sweep(self, levels_dbvp):
+        """Tone change and IM3 of full-scale tones against the blocker's level."""
+        rows = []
+        for level in levels_dbvp:
+            figure, detail = self.im3(blocker=10 ** (level / 20))
+            rows.append({"blocker_dbvp": float(level), "gain_change_db": detail["gain_change"],
+                         "im3_dbc": figure, "clipped": bool(detail["clipped"])})
+        return rows
+
+    def intercept_sweep(self, frequencies, spacing=2e6, level_dbvp=-30.0):
+        """Out-of-band intercept with f2 = 2 f1 - spacing, product at spacing."""
+        rows = []
+        for f1 in frequencies:
+            f2 = 2 * f1 - spacing
+            clip = self.clip_level([f1, f2])
+            intercept = self.intercept(f1, f2, level_dbvp) if level_dbvp < clip else math.nan
+            rows.append({"f1_mhz": f1 / 1e6, "f2_mhz": f2 / 1e6, "iip3_dbvp": intercept,
+                         "clip_dbvp": clip})
+        return rows
 
     # ---------------------------------------------------------------
     # noise
