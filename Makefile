@@ -7,10 +7,11 @@ CONFIG  := signoff/binquad.toml
 CORNER  ?= typ
 JOBS    ?= 6
 SAMPLES ?= 30
+SWEEP_JOBS ?= 2
 BENCHES := ac noise im3 oob function stability startup op cmstep
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: setup bench test signoff layout extracted layout-png layout-rc crossings mismatch plots \
+.PHONY: setup bench test signoff layout extracted layout-png layout-rc crossings mismatch sweeps plots \
 	plot-response plot-im3 plot-noise plot-startup $(addprefix bench-,$(BENCHES))
 
 # python packages that the benches and tests import
@@ -54,6 +55,11 @@ crossings: setup extracted
 # fixed-seed mismatch samples at typ, into doc/mismatch.rst
 mismatch: setup extracted
 	$(PYTHON) tools/mismatch.py --samples $(SAMPLES) -j $(JOBS)
+
+# model blocker and intercept sweeps at three corners, into doc/sweeps.rst
+# and three plots
+sweeps: setup extracted
+	$(PYTHON) tools/sweeps.py -j $(SWEEP_JOBS)
 
 # ==================================================================
 # Datasheet plots

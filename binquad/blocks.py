@@ -9,7 +9,7 @@ import numpy as np
 from .measure import split_pair
 from .model import (BLOCKER_F, F1, F2, TONE_PEAK, WINDOW, Admittance, Amplifier, Blocker,
                     Blocks, Capacitor, Cubic, Elements, GmCell, Stage, biquad_admittances,
-                    biquad_error_gain, feedback_admittance, products, tia_error_gain)
+                    biquad_error_gain, feedback_admittance, products, tia_error_gain, tia_terms)
 from .spice import (CELLS, KEEP_OP, BenchError, deck_text, instances, logical_lines,
                     node_count, place, run_deck, top_instance, wire_loads)
 from .tones import MeasureError, tone_phasors
@@ -358,17 +358,21 @@ def gm_bench(corner, elements, parts=PARTS):
 
     cubic = {name: gm_cubic(plot_of(raws, f"gm_{name}.raw", "tran"), gm, output, level)
              for name, level in levels.items()}
-    blocker = None
+    amplifier = fit_amplifier(frequency, -vector(inject, "v(tp),v(tn)") / ground)
+    loaded = tia_from_inject(inject, elements, "narrow", 1.0)
+    blocker = stage = None
     if "blocker" in parts:
-        blocker = gm_blocker(plot_of(raws, "gm_inband.raw", "tran"),
-                             plot_of(raws, "gm_blocker.raw", "tran"), gm, output)
+        plain, blocked = plot_of(raws, "gm_inband.raw", "tran"), plot_of(raws, "gm_blocker.raw", "tran")
+        blocker = gm_blocker(plain, blocked, gm, output)
+        own = Admittance(g=loaded.g - output.g, c=loaded.c - output.c)
+        stage = tia_blocker(plain, blocked, elements, amplifier, own)
     if "oob" in parts:
         cubic["oob"] = gm_cubic(plot_of(raws, "gm_oob.raw", "tran"), gm, output, 1.0,
                                 OOB_F1, OOB_F2, OOB_WINDOW)
     level = gm_noise_level(corner, gm, abs(at(inject, "v(tp),v(tn)", 1e6))) if "level" in parts else {}
     if "noise" not in parts:
         return GmCell(gm=gm, output=output, cubic=cubic, noise={}, ota_noise=math.nan,
-                      blocker=blocker, noise_level=level)
+                      blocker=blocker, tia_blocker=stage, noise_level=level)
 
     # noise: currents at the virtual grounds through the injected transfer,
     # the TIA amplifier as its own input density
@@ -376,12 +380,10 @@ def gm_bench(corner, elements, parts=PARTS):
     transimpedance = abs(at(inject, "v(tp),v(tn)", 1e6))
     noise = {group: value / transimpedance for group, value in densities.items()
              if group not in ("tia_ota", "source")}
-    amplifier = fit_amplifier(frequency, -vector(inject, "v(tp),v(tn)") / ground)
-    loaded = tia_from_inject(inject, elements, "narrow", 1.0)
     error_gain = tia_error_gain(elements, "narrow", amplifier, loaded, np.array([1e6]))[0]
     ota_noise = densities["tia_ota"] / abs(error_gain)
     return GmCell(gm=gm, output=output, cubic=cubic, noise=noise, ota_noise=ota_noise,
-                  blocker=blocker, noise_level=level)
+                  blocker=blocker, tia_blocker=stage, noise_level=level)
 
 
 def gm_cubic(plot, gm, output, level=1.0, f1=F1, f2=F2, window=WINDOW):
@@ -420,7 +422,9 @@ def gm_blocker(plain, blocked, gm, output):
 # The level run places the cell's devices one by one and moves each side's
 # gate bias by a DC source instead, the p side up and the n side down by
 # half the differential peak of the full-scale tones, which is where the
-# tones' peak puts the inverters.
+# tones' peak puts the inverters. Only the Gm cell's own devices are kept
+# from that run, because a static output puts the TIA's class-AB stage where
+# no 1 MHz swing does: its quasi-floating gates hold their bias at DC.
 LEVEL_SHARES = {"idle": 0.0, "half": 0.5, "peak": 1.0}
 
 
@@ -450,7 +454,10 @@ def gm_placed(sides):
 
 
 def gm_noise_level(corner, gm, transimpedance):
-    """Input-referred noise of the Gm bench's circuit with its gates held at the tones' peak."""
+    """Input-referred noise of the Gm cell's devices with its gates held at the tones' peak.
+
+    The gain at each point refers the noise, so the TIA's share of it cancels.
+    """
     sides = {"p": ("gate_np", "gate_pp"), "n": ("gate_nn", "gate_pn")}
     peak = 2 * TONE_PEAK / (abs(gm) * transimpedance)
     body = supplies() + [
@@ -476,14 +483,14 @@ def gm_noise_level(corner, gm, transimpedance):
         outputs += [f"level_{name}_ac.raw", f"level_{name}_noise.raw"]
     raws = run_deck(corner.folder / "gm_level", deck_text("Gm noise against level bench", corner,
                                                           body, control, [TIMER_HINT]), outputs)
+    devices = [line.split()[0] + "." for line in gm_placed(sides)]
     found = {}
     for name in LEVEL_SHARES:
         plot = plot_of(raws, f"level_{name}_ac.raw")
         gain = abs(at(plot, "v(tp),v(tn)", 1e6) / at(plot, "v(inp),v(inn)", 1e6))
         groups = noise_groups(plot_of(raws, f"level_{name}_noise.raw", "noise"),
-                              {"source": ["rsp", "rsn"]})
-        found[name] = math.sqrt(sum(value ** 2 for group, value in groups.items()
-                                    if group != "source")) / gain
+                              {"gm": devices, "source": ["rsp", "rsn"]})
+        found[name] = groups["gm"] / gain
     found["peak_shift"] = peak / 2
     return found
 
@@ -505,14 +512,12 @@ def tia_from_inject(plot, elements, mode, injected):
 TIA_SAVED = "v(vgp) v(vgn) v(tp) v(tn) v(outp) v(outn)"
 
 
-def tia_bench(corner, elements, parts=PARTS, gm=None):
-    """gm sizes the blocker run's current, the Gm cell's at 1 MHz times BLOCKER_PEAK."""
+def tia_bench(corner, elements, parts=PARTS):
     body = supplies() + [
         top_instance("xbias"),
         "iinj   vgn  vgp dc 0 ac 0.5",
         "itone1 vgn  vgp dc 0 sin(0 0 1.0meg)",
         "itone2 vgn  vgp dc 0 sin(0 0 1.2meg)",
-        "itone3 vgn  vgp dc 0 sin(0 0 20meg)",
         *CLIP_SOURCE,
         "bclip  vgn  vgp i = v(envelope) * sin(2 * pi * 1e6 * time)",
         top_instance("xtia"),
@@ -537,22 +542,9 @@ def tia_bench(corner, elements, parts=PARTS, gm=None):
                         *clip_lines("v(tp) - v(tn)", f"{CLIP_TOP / 2} / h[0]",
                                     f"tia_clip.raw {TIA_SAVED} v(envelope)"),
                         "alter @iinj[acmag] = 0"]
-        if mode == "narrow" and "blocker" in parts:
-            current = abs(gm) * BLOCKER_PEAK / 2
-            control += ["alter @iinj[acmag] = 0.5", *tone_sizing("v(tp) - v(tn)", 1),
-                        "alter @iinj[acmag] = 0",
-                        "alter @itone1[sin] = [ 0 $&amplitude1 1.0meg ]",
-                        "alter @itone2[sin] = [ 0 $&amplitude2 1.2meg ]",
-                        f"alter @itone3[sin] = [ 0 {current:.6g} {BLOCKER_F:g} ]",
-                        BLOCKER_TRAN, f"write tia_blocker.raw {TIA_SAVED}",
-                        "alter @itone1[sin] = [ 0 0 1.0meg ]",
-                        "alter @itone2[sin] = [ 0 0 1.2meg ]",
-                        f"alter @itone3[sin] = [ 0 0 {BLOCKER_F:g} ]"]
     outputs = [f"tia_{mode}_{kind}.raw" for mode in MODES for kind in ("ac", "tones")]
     if "range" in parts:
         outputs.append("tia_clip.raw")
-    if "blocker" in parts:
-        outputs.append("tia_blocker.raw")
     raws = run_deck(corner.folder / "tia", deck_text("TIA bench", corner, body, control,
                                                      [TIMER_HINT]), outputs)
     amplifier, nodes, cubic = {}, {}, {}
@@ -570,23 +562,31 @@ def tia_bench(corner, elements, parts=PARTS, gm=None):
     stage = Stage(amplifier=amplifier, nodes=nodes, cubic=cubic)
     if "range" in parts:
         stage.output_range = output_range(plot_of(raws, "tia_clip.raw", "tran"), "v(tp),v(tn)")
-    if "blocker" in parts:
-        error_gain = tia_error_gain(elements, "narrow", amplifier["narrow"], nodes["narrow"],
-                                    np.array([low, high]))
-        stage.blocker = stage_blocker(plot_of(raws, "tia_narrow_tones.raw", "tran"),
-                                      plot_of(raws, "tia_blocker.raw", "tran"), "v(tp),v(tn)",
-                                      error_gain)
     return stage
 
 
-def stage_blocker(plain, blocked, pair, error_gain):
-    """A stage's tone change and cubic with the blocker at its output, against the plain record."""
+def tia_blocker(plain, blocked, elements, amplifier, node):
+    """The TIA's tone change and cubic with the blocker, from the Gm bench's records.
+
+    The probed Gm current already holds what the Gm cell's output admittance
+    takes, so node is the TIA's own. The error at the amplifier's input is
+    what the TIA's output holds beyond its transimpedance times that current.
+    """
     low, high = products()
+    frequencies = np.array([F1, F2, low, high])
     tones = (F1, F2, BLOCKER_F)
-    before = phasors(plain, pair, [F1, F2], WINDOW, tones)
-    out = phasors(blocked, pair, [F1, F2, low, high, BLOCKER_F], WINDOW, tones)
-    change = np.mean(out[:2] / before) - 1
-    cubic = cubic_from(out[2] / error_gain[0], out[3] / error_gain[1], out[0], out[1])
+    transimpedance, error_gain = tia_terms(elements, "narrow", amplifier, node, frequencies)
+
+    def tones_over_linear(plot):
+        out = phasors(plot, "v(tp),v(tn)", [F1, F2], WINDOW, tones)
+        current = phasors(plot, "i(vprobe_p),i(vprobe_n)", [F1, F2], WINDOW, tones)
+        return out / (transimpedance[:2] * current)
+
+    change = np.mean(tones_over_linear(blocked) / tones_over_linear(plain)) - 1
+    out = phasors(blocked, "v(tp),v(tn)", [*frequencies, BLOCKER_F], WINDOW, tones)
+    current = phasors(blocked, "i(vprobe_p),i(vprobe_n)", frequencies, WINDOW, tones)
+    error = (out[:4] - transimpedance * current) / error_gain
+    cubic = cubic_from(error[2], error[3], out[0], out[1])
     return Blocker(level=float(abs(out[4])), change=complex(change), cubic=cubic)
 
 
@@ -679,6 +679,11 @@ def measure(corner, parts=PARTS):
         raise BenchError(f"no block bench part {', '.join(sorted(unknown))}")
     elements = elements_bench(corner)
     gm = gm_bench(corner, elements, parts)
-    tia = tia_bench(corner, elements, parts, gm.gm)
+    tia = tia_bench(corner, elements, parts)
+
+    # The TIA's blocker response is taken where the real Gm cell drives it.
+    # Driven by an ideal current in its own bench, it gave products 3.7 times
+    # those of the chain's TIA at slow_cold.
+    tia.blocker = gm.tia_blocker
     biquad = biquad_bench(corner, elements, parts)
     return Blocks(corner=corner.name, elements=elements, gm=gm, tia=tia, biquad=biquad)

@@ -90,7 +90,7 @@ def model_figures(found):
              for stage, value in narrow.stage_gains(np.array([F1, F2])).items()}
     figures["clip_blocker_20mhz_with_tones_dbvp"] = narrow.clip_level([OOB_F1], taken)
 
-    # Gm bench noise against level, input-referred, source excluded
+    # Gm cell's own noise against level, input-referred
     for name, value in found.gm.noise_level.items():
         unit = "mv" if name == "peak_shift" else "nv"
         scale = 1e3 if name == "peak_shift" else 1e9

@@ -119,14 +119,16 @@ class Elements:
 @dataclass
 class GmCell:
     """Gm and its output admittance, cubics in band by level and out of band,
-    noise currents at the virtual grounds (A/rtHz) and the TIA amplifier's
-    input noise (V/rtHz)."""
+    noise currents at the virtual grounds (A/rtHz), the TIA amplifier's
+    input noise (V/rtHz), the blocker responses of the cell and of the TIA
+    that it drives, and the cell's own noise against level (V/rtHz)."""
     gm: complex
     output: Admittance
     cubic: dict
     noise: dict
     ota_noise: float
     blocker: Blocker = None
+    tia_blocker: Blocker = None
     noise_level: dict = field(default_factory=dict)
 
 
