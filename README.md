@@ -92,6 +92,37 @@ in 100 kHz, both in dBVp, with the noise taken at its density at 1 MHz.
 | Equal in-band tones where a stage clips (dBVp) |  | -23.3 | -24.1 | -22.6 |
 | 20 MHz blocker where a stage clips, alone and beside full-scale tones (dBVp) |  | -3.3 and -8.4 | -2.7 and -8.5 | -4.2 and -8.7 |
 
+The blocker point of the agreement bench, the model's own gain row and the
+Gm cell's noise against level were added since. The table below was printed
+on commit a869290, with the extracted OTA and the rest schematic, by `make
+sweeps` for the model bench (`signoff sim signoff/binquad.toml model
+--corner C --samples 0 -j 1` at each corner) and by `signoff sim
+signoff/binquad.toml agreement --corner C --samples 0 -j 1` for the
+agreement bench. The model's other figures there equal those of the table
+above within 0.01 dB. The blocker point lies 3 dB under the level at which
+the model's first stage clips beside full-scale tones (section 4), and the
+Gm cell's noise is its own devices' alone, input-referred, with its gates
+held at the full-scale tones' peak (31 mV a side).
+
+| Figure | Limit | typ | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Passband gain at 100 kHz, narrow, model (dB) | 18.5 to 21.5, own row | 19.95 | 19.95 | 20.01 |
+| Model IM3 against the transistors with a 20 MHz blocker, narrow (dB) | at most 3, own row | 0.76 | 1.60 | 3.42, pending |
+| Blocker point (dBVp) |  | -11.4 | -11.5 | -11.7 |
+| In-band IM3 at the blocker point, model and transistors (dBc) |  | -54.9 and -54.1 | -67.8 and -66.2 | -54.4 and -57.8 |
+| Tone change at the blocker point, model and transistors (dB) |  | +0.01 and -0.00 | +0.31 and +0.30 | -0.11 and -0.12 |
+| Gm cell's own input noise at 1 MHz, idle and at the tones' peak (nV/rtHz) |  | 3.73 and 3.77 | 3.30 and 3.35 | 4.27 and 4.31 |
+
+The Gm cell's noise rises by 0.08 to 0.13 dB at the tones' peak, so the
+model keeps the idle .noise for its noise and its SFDR. With a blocker near
+-11.5 dBVp the in-band IM3 of the transistors reaches -54.1 dBc at typ, over
+the -55 dBc that the specification asks without a blocker, and the model's
+blocker sweeps (`doc/sweeps.rst`, `doc/sweeps_blocker_im3.png`) put -55 dBc
+near -11.5 dBVp at typ and -12.1 dBVp at fast_hot, while at slow_cold the
+IM3 stays under -60 dBc up to the clip mark. The
+out-of-band intercept sweep stays within 0.02 dB of its 20 MHz figure from
+12 to 40 MHz, because the Gm cell's cubic is measured at 20 and 38 MHz only.
+
 The model's wide corner lies 0.4 to 0.6 % under the ac bench's, and its
 in-band IM3 in the wide mode 0.3 to 0.8 dB under the transistors'. The
 block figures that the model is built from are below.
@@ -310,6 +341,14 @@ and at full scale. The decks that signoff wrote for the two lower levels in
 the same sweep on commit 4b554bf (the same im3 deck), run by hand at reltol
 1e-5, gave -89.7 and -82.4 dBc, so the slope is not a numerical floor.
 
+`make sweeps` runs the model bench at typ, slow_cold and fast_hot through
+`signoff sim` into `build/sweeps` (two runs at a time, `SWEEP_JOBS=N` changes
+that) and writes its blocker and intercept sweeps to `doc/sweeps.rst`, with
+three plots beside it (`sweeps_blocker_im3.png`, `sweeps_blocker_gain.png`
+and `sweeps_intercept.png`). The record and the plots name the commit and the
+command, and a run that fails or leaves a figure missing stops the target
+with no record written. CI does not run it.
+
 The chain model runs as two command benches of the chain's configuration,
 for example at typ:
 
@@ -319,8 +358,9 @@ signoff sim signoff/binquad.toml agreement --corner typ --samples 0
 ```
 
 Each writes its block benches' decks, logs and raw files under its run
-folder, in `elements`, `gm`, `tia` and `biquad`, and the agreement bench its
-chain two-tone in `chain`.
+folder, in `elements`, `gm`, `tia` and `biquad`, the model bench its Gm noise
+level run in `gm_level`, and the agreement bench its chain two-tones in
+`chain` and `chain_blocker`.
 
 ## 3. Blocks
 
@@ -380,8 +420,8 @@ coupling balance from its extracted netlist (`python3 -m binquad.coupling`).
 | cmstep | binquad | source common-mode steps from 0.45 VDD by +-1, +-2 and +-5 % of VDD and to 0 and VDD after settle, 100 us in steps of at most 50 ns (eight runs) |
 | loop | ota | Tian's probe in the TIA's differential and common-mode loops around the extracted OTA, both modes |
 | coupling | ota | worst coupling imbalance between the OTA's partner nets in its extracted netlist |
-| model | binquad | command: the block benches below at the corner, then the chain model's figures |
-| agreement | binquad | command: the same block benches without their noise, output-range and out-of-band runs, the model's in-band IM3, then the im3 bench's own deck at the corner, and the model's IM3 error in the worse mode |
+| model | binquad | command: the block benches below at the corner, then the chain model's figures and its blocker and intercept sweeps |
+| agreement | binquad | command: the same block benches without their noise, noise level and out-of-band runs, the model's in-band IM3, then the im3 bench's own deck at the corner, and the model's IM3 error in the worse mode; the same in the narrow mode with a 20 MHz blocker 3 dB under the model's first stage clip |
 
 The chain model (`binquad/model.py`) is fitted at each corner from block
 benches that `binquad/blocks.py` writes and runs in the command bench's own
@@ -395,7 +435,8 @@ with the top cell unchanged.
 | block bench | circuit | stimulus | figures |
 |---|---|---|---|
 | elements | bias block, one of each rppd and cap_bank instance of the TIA and the biquad, each terminal at its common mode in the chain | .ac from 10 kHz to 100 MHz, both modes | R_f, R1 to R3, and each bank's admittance |
-| gm | bias block, Gm cell through 0 V probes into the TIA, 100 ohm source | .ac from the pins and into the virtual grounds, .noise at 1 MHz, two tones at 1.0 and 1.2 MHz at full scale and 6 dB under, tones of the oob bench | Gm and its output admittance, its cubic at each level and out of band, noise currents at the virtual grounds, TIA amplifier input noise |
+| gm | bias block, Gm cell through 0 V probes into the TIA, 100 ohm source | .ac from the pins and into the virtual grounds, .noise at 1 MHz, two tones at 1.0 and 1.2 MHz at full scale and 6 dB under, the full-scale tones with a 20 MHz blocker of -11.5 dBVp in 2 ns steps, tones of the oob bench | Gm and its output admittance, its cubic at each level and out of band, the Gm cell's and the TIA's tone change and cubic with the blocker, noise currents at the virtual grounds, TIA amplifier input noise |
+| gm_level | bias block, the Gm cell's devices placed one by one with each side's gate bias on its own DC source, TIA, 100 ohm source | .ac and .noise at 1 MHz with the gates moved by 0, half and all of the full-scale tones' peak, the p side up and the n side down | the Gm cell's own input-referred noise at each point |
 | tia | bias block, TIA, biquad, 2 pF loads, current into the virtual grounds | .ac, two tones sized for 0.3 V each at the TIA outputs, both modes, and a 1 MHz tone whose envelope rises to 3 V in 20 us | amplifier DC gain and gain-bandwidth, virtual-ground admittance, cubic, output range |
 | biquad | bias block, biquad, 2 pF loads, voltage at the TIA outputs' nets | .ac, .noise at 1 MHz, two tones sized for 0.3 V each at the output, both modes, and the same ramp | amplifier DC gain and gain-bandwidth, admittances at node X and the virtual ground, cubic, output noise of each device group, output range |
 
@@ -412,6 +453,35 @@ summed at the input from the Gm bench's device groups, taken as currents at
 the virtual grounds, and from the biquad bench's groups at the output. A
 stage clips once the peaks of its tones add up to its output range, the
 differential output at which its 1 MHz gain has fallen by 1 dB.
+
+A 20 MHz blocker changes the in-band tones and the in-band cubic of the Gm
+cell and of the TIA. Both are measured in the Gm bench with the full-scale
+tones and a blocker of -11.5 dBVp at the pins, the TIA's from its outputs
+less its transimpedance times the probed Gm current, so that the real Gm cell
+drives it. At other blocker levels the model scales each change with the
+square of the blocker at that block, as third- and fifth-order terms grow,
+and beyond -11.5 dBVp it extrapolates. The biquad's response to the blocker
+is left out, because the blocker reaches its output 30 dB or more under the
+tones. The out-of-band intercept sweep keeps the Gm cell's cubic measured at
+20 and 38 MHz at every tone frequency, so only the chain's transfer follows
+the frequency there.
+
+The clip mark uses the 1 dB compression range rather than the plan's range
+for -60 dBc in the loop (0.2 V to VDD - 0.2 V per side, 0.68 V differential
+peak at slow_cold). That range is a design target, not a measured figure.
+The full-scale tones alone take 0.57 V of it at the TIA outputs at slow_cold,
+where those outputs measure -70.8 dBc rather than -60, so with it the mark
+would fall near the -23 dBVp that design review finding 14 reads, where the
+model's IM3 at slow_cold is still -72.6 dBc. The loss of linearity before
+the mark shows in the sweep's own IM3 instead, and the agreement bench checks
+it against the transistors 3 dB under the mark, where it has risen most.
+
+The Gm cell is AC-coupled, so a DC input cannot move its operating point.
+The gm_level run moves each side's gate bias instead, by half the
+differential peak of the full-scale tones, and keeps only the Gm cell's own
+devices, referred by the gain at that point. The TIA's share of that run is
+left out, because a static output puts its class-AB stage where no 1 MHz
+swing does (its quasi-floating gates hold their bias at DC).
 
 `signoff/crossed.toml` runs the ac, im3, noise, stability, op and cmstep
 benches at the crossings named in section 1.
@@ -454,13 +524,24 @@ holds every corner to the 10 mA that the specification states at typ, because
 a user budgets the worst case. The stability and loop benches print each
 loop's gain margin beside its phase margin, and no row holds it.
 
+Two own rows hold the chain model. `model_gain_narrow` holds the model's
+narrow passband gain to the specification's 18.5 to 21.5 dB, so that the
+planted `rgm_slip` fault (R_gm of the Gm's constant-gm loop at twice its
+length) fails it, and `model_blocker_im3` holds the model's narrow IM3 with a
+20 MHz blocker within 3 dB of the transistors' (design review, finding 14).
+Each fault reruns its row at every corner, so `rgm_slip` costs three model
+benches in CI.
+
 ## 6. Open items
 
 `signoff/pending` lists every row not met and every part not built yet. The
-chain model, its block benches and its agreement row are built (section 4).
-Its blocker sweeps and dynamic range with their plots and make target, the
-agreement bench's transistor point with a blocker near the TIA's clip level,
-the Gm cell's noise against input level and the planted R_b fault are not.
+chain model, its block benches, its sweeps and its agreement rows are built
+(section 4). The model's IM3 at the agreement bench's blocker point lies
+3.42 dB from the transistors' at fast_hot, against the 3 dB of its own row,
+and stands on the pending list. There the Gm cell's products dominate, and
+the Gm bench's own TIA outputs read -53.9 dBc with the blocker, close to the
+model's -54.4 dBc, against -57.8 dBc at the chain's output. What the chain
+has that the Gm bench lacks (the biquad's load on the TIA) was not traced.
 The RC time-constant calibration with its cell, logic, logic bench, reset
 test, flow and logic fault belongs to the next release.
 
@@ -481,9 +562,21 @@ These were seen and are not held by any row.
   bench), so the model's in-band IM3 is known to hold at full scale, where
   it is fitted, and reads low for weaker tones. The im3 plot shows the same
   slope in the chain.
-- The model and agreement benches take about 5 and 3 minutes of
-  single-thread ngspice at each corner, on top of the chain's own benches,
-  against the 12 minutes that the plan allows for a whole corner.
+- The model and agreement benches take about 12 and 10 minutes of
+  single-thread ngspice at each corner (a869290, two runs at a time), on top
+  of the chain's own benches, against the 12 minutes that the plan allows
+  for a whole corner. The agreement bench took about 3 minutes before its
+  blocker point: the output-range runs that set the point take 2.6 minutes,
+  the Gm bench's blocker run 1.5 and the chain's blocker run 2.1, both in
+  2 ns steps. Steps of 4 ns would halve the last two, once a run shows that
+  they leave the figures in place.
+- The blocker runs in 2 ns steps were not repeated at a tenfold tighter
+  tolerance or a second step, so their convergence is not shown.
+- The model's response to a blocker is measured at one level (-11.5 dBVp)
+  and scaled with the blocker's square elsewhere, so its sweeps past that
+  level are extrapolations. The biquad's response to a blocker is left out.
+- The out-of-band intercept sweep carries the Gm cell's cubic measured at 20
+  and 38 MHz to every tone pair from 12 to 40 MHz.
 - The narrow corner at the RC extremes scales every filter capacitor of the
   bench's corner and keeps the amplifiers as measured there, so only the typ
   figures stand for the extremes of the plan.
@@ -493,7 +586,7 @@ These were seen and are not held by any row.
   levels that the model prints are therefore those of hard clipping: a
   20 MHz blocker beside full-scale tones clips a stage at -8.5 dBVp at
   slow_cold, where design review finding 14 reads -23 dBVp for the linear
-  range.
+  range. Section 4 gives the reason for that choice.
 
 - During a supply ramp both stages' output common modes ring at several MHz
   while VDD passes through about 0.65 to 0.8 V (up to 0.6 V peak to peak at
@@ -522,7 +615,14 @@ These were seen and are not held by any row.
   1.27 dB (sigma) there, is mended by the constant-gm loop's larger gate shift
   (`doc/failures.rst`, section 1.11).
 - `tests/faults/rb_slip.patch` doubles the length of the core's R_b. It is
-  not yet in a configuration. At typ the core current falls to 0.4 of its
+  in no configuration, because it cannot move the gain: the model bench's
+  block benches without their noise, range and out-of-band runs, on a copy
+  of commit 1c8b188 with the patch, gave a model gain of 19.99 dB at typ and
+  19.94 dB at fast_hot (19.95 and 20.01 dB without it), and at slow_cold the
+  Gm bench found no operating point. The planted fault is therefore
+  `tests/faults/rgm_slip.patch`, R_gm of the Gm's constant-gm loop at twice
+  its length, which sets the gain (10 R_f / R_gm) and fails the model's own
+  gain row. At typ the core current falls to 0.4 of its
   value, and the Gm's constant-gm loop restores the Gm current within 3 %
   through its trim, so the passband gain falls by 0.13 dB (0.19 dB at
   fast_hot) and the narrow corner by 0.5 %. The start-up after a 1 us ramp
@@ -552,4 +652,5 @@ fix, and the convergence runs of the transient figures. `doc/crossings.rst`
 holds the figures at every crossing corner, and `doc/ota_layout.png` shows the
 drawn OTA. `doc/mismatch.rst`, once `make mismatch` has run, holds the spread
 over the mismatch samples, and the plots of `make plots` are kept in `doc/`
-for the datasheet.
+for the datasheet. `doc/sweeps.rst` and its three plots hold the model's
+blocker and intercept sweeps from `make sweeps`.
