@@ -38,6 +38,8 @@ ROWS = [
     ("pm_biquad_dm", "Biquad differential phase margin (deg)", ".1f"),
     ("pm_biquad_cm", "Biquad common-mode phase margin (deg)", ".1f"),
     ("startup", "Start-up settling, worst case (us)", ".1f"),
+    ("model_im3", "Model against transistors, in-band IM3 (dB)", ".2f", "model and extracted ota, rest schematic"),
+    ("sfdr", "SFDR in 100 kHz, narrow, stretch (dB)", ".1f", "model"),
 ]
 
 # the configuration's own rows, in a second table
@@ -113,12 +115,12 @@ def cell(values, row, corner, worst, form):
 def table(rows, values, netlists, rows_of_config, netlist_words):
     print("| Figure | Limit | Netlist | typ | slow_cold | fast_hot |")
     print("|---|---|---|---|---|---|")
-    for name, label, form in rows:
+    for name, label, form, *words in rows:
         row = rows_of_config[name]
         worst = min if "min" in row else max
         corners = row.get("corners", CORNERS)
         cells = [cell(values, name, corner, worst, form) if corner in corners else "" for corner in CORNERS]
-        netlist = netlist_words(netlists.get(name, set()))
+        netlist = words[0] if words else netlist_words(netlists.get(name, set()))
         print(f"| {label} | {limit(row)} | {netlist} | " + " | ".join(cells) + " |")
     print()
 
