@@ -60,7 +60,9 @@ mismatch: setup extracted
 # ==================================================================
 
 PLOTS   := build/plots
-RUN      = commit $(shell git describe --always --dirty --abbrev=7), make plots
+# the commit is read once, before any plot is rewritten; the plots themselves
+# do not make the tree dirty
+RUN     := commit $(shell git rev-parse --short=7 HEAD)$(shell git diff --quiet HEAD -- . ':!doc/*.png' || echo -dirty), make plots
 ONE     := --samples 0 -j 2
 # output level of each tone from -12 to +3 dB of full scale (0.3 Vp)
 LEVELS  := 0.0754,0.1065,0.1502,0.2121,0.3,0.4238
