@@ -60,6 +60,10 @@ OWN_ROWS = [
     ("icm_pm", "Input common-mode loop phase margin (deg)", ".1f"),
     ("cm_recovery", "Recovery after a common-mode step (us)", ".1f"),
     ("idd_corners", "Supply current at every corner (mA)", ".2f"),
+    ("model_gain_narrow", "Passband gain at 100 kHz, narrow, model (dB)", ".2f",
+     "model and extracted ota, rest schematic"),
+    ("model_blocker_im3", "Model against transistors, IM3 with a 20 MHz blocker (dB)", ".2f",
+     "model and extracted ota, rest schematic"),
 ]
 
 # rows of the drawn OTA's own configuration
