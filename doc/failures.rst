@@ -664,7 +664,7 @@ run at typ through ``signoff sim``, and in hand runs of the same decks.
      - the TIA's blocker response is taken from the Gm bench's own blocker run, as its outputs less its transimpedance times the probed Gm current, and the TIA bench's blocker run was dropped: 1.60 dB at slow_cold (agreement bench on a869290)
    * - The planted R_b slip (the core's R_b at twice its length) left the model's narrow gain at 19.99 dB at typ and 19.94 dB at fast_hot, against 19.95 and 20.01 dB without it, and at slow_cold the Gm bench found no operating point (the model's block benches without their noise, range and out-of-band runs, on a copy of 1c8b188 with the patch)
      - the gain is 10 R_f / R_gm, which the Gm's constant-gm loop holds whatever the core current, and R_b only sets the currents of that loop. At slow_cold the chain with the slip does not settle, as before
-     - the planted fault is a slip of R_gm in the same bias cell, drawn at twice its length on both gate shifts. The same kind of run with that slip gave a model gain of 15.82 dB at typ (Gm 2.78 against 4.47 mS). The Gm falls to 0.62 of its value rather than half, perhaps held by the trim's range (0.4 to 2.8 times the typical Gm current), which was not traced. The own row model_gain_narrow (18.5 to 21.5 dB) holds the model's gain
+     - the planted fault is a slip of R_gm in the same bias cell, drawn at twice its length on both gate shifts. The same kind of run with that slip gave a model gain of 15.82 dB at typ (Gm 2.78 against 4.47 mS). The Gm falls to 0.62 of its value rather than half, perhaps held by the trim's range (0.4 to 2.8 times the typical Gm current), which was not traced. The own row model_gain_narrow (18.5 to 21.5 dB) holds the model's gain, and the whole model bench at typ on a copy of a869290 with the patch missed it at 15.82 dB
    * - In the first Gm noise level run the input noise of the Gm bench's circuit less the source rose from 3.94 to 8.09 nV/rtHz at slow_cold with the gates moved to the tones' peak, and its gain fell by 0.66 dB (model bench on fdd2fd2)
      - the TIA's part rose from 2.16 to 7.37 nV/rtHz while the Gm cell's own rose from 3.30 to 3.35. A static differential output puts the TIA's class-AB stage where no 1 MHz swing does, because its quasi-floating gates hold their bias at DC, and the IM3 of -70.8 dBc at the TIA outputs rules out a 0.66 dB loss at the peak of the real swing
      - only the Gm cell's own devices are kept from that run, referred by the gain at each point, which cancels the TIA's share of the gain

@@ -530,7 +530,10 @@ planted `rgm_slip` fault (R_gm of the Gm's constant-gm loop at twice its
 length) fails it, and `model_blocker_im3` holds the model's narrow IM3 with a
 20 MHz blocker within 3 dB of the transistors' (design review, finding 14).
 Each fault reruns its row at every corner, so `rgm_slip` costs three model
-benches in CI.
+benches in CI. The fault was checked by hand, not with `signoff run --only
+faults`: `signoff sim signoff/binquad.toml model --corner typ --samples 0 -j 1`
+on a copy of commit a869290 with the patch applied gave a model gain of
+15.82 dB (Gm 2.78 against 4.47 mS), which misses the row.
 
 ## 6. Open items
 
