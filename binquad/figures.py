@@ -216,6 +216,16 @@ def chain_im3(corner):
     return figures
 
 
+def transfer_figures(found):
+    """Passband gain and corners of the model in both modes."""
+    figures = {}
+    for mode in blocks.MODES:
+        chain = Chain(found, mode)
+        figures[f"gain_{mode}_db"] = db(abs(chain.transfer(np.array([100e3]))[0]))
+        figures[f"f3db_{mode}_mhz"] = chain.corner() / 1e6
+    return figures
+
+
 # ==================================================================
 # Command line
 # ==================================================================
@@ -223,7 +233,7 @@ def chain_im3(corner):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m binquad.figures",
                                      description="Block benches, chain model and its agreement.")
-    parser.add_argument("bench", choices=["model", "agreement"])
+    parser.add_argument("bench", choices=["model", "transfer", "agreement"])
     args = parser.parse_args(argv)
     try:
         corner = Corner.from_environment()
@@ -231,6 +241,13 @@ def main(argv=None):
             found = blocks.measure(corner)
             show(block_figures(found))
             show(model_figures(found))
+            return 0
+
+        # the model's passband alone, from block benches with none of their
+        # optional runs
+        if args.bench == "transfer":
+            found = blocks.measure(corner, ())
+            show(transfer_figures(found))
             return 0
 
         # The agreement needs the in-band IM3, the output ranges and the
