@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------
 
 import math
-import re
 
 import numpy as np
 
@@ -38,23 +37,10 @@ CLIP_SOURCE = ["venvelope envelope 0 dc 0 pwl(0 0 1 0)"]
 # Gm cell's pins, or its current at the TIA's virtual grounds
 BLOCKER_PEAK = 10 ** (-11.5 / 20)
 
-BLOCKER_TRAN = "tran 2n 10u 0 2n"
-
-# The blocker runs take reltol 1e-5 and give the corner's own back after.
-# At the corner's 1e-4 the chain's blocker IM3 at fast_hot moved by 1.3 dB
-# from 2 to 1 ns steps, and at 1e-5 by 0.05 dB, because the products of a
-# blocker run follow the Newton tolerance more than the step.
-BLOCKER_RELTOL = 1e-5
-
-
-def blocker_tran(corner, write):
-    """Control lines of a blocker transient at BLOCKER_RELTOL, then the corner's reltol."""
-    found = re.search(r"^\.options?\b.*\breltol=(\S+)", corner.header.read_text(),
-                      re.IGNORECASE | re.MULTILINE)
-    if not found:
-        raise BenchError(f"{corner.header}: no reltol option to return to after a blocker run")
-    return [f"option reltol={BLOCKER_RELTOL:g}", BLOCKER_TRAN, write,
-            f"option reltol={found.group(1)}"]
+# The blocker runs take 1 ns steps, 50 a blocker period. In 2 ns steps the
+# chain's IM3 at fast_hot moved by 1.3 dB to 1 ns and by 0.7 dB to a tenfold
+# tighter reltol, while 0.5 ns left the 1 ns figure within 0.02 dB.
+BLOCKER_TRAN = "tran 1n 10u 0 1n"
 
 # what each bench runs beside the in-band tones
 PARTS = ("noise", "range", "oob", "blocker", "level")
@@ -341,7 +327,7 @@ def gm_bench(corner, elements, parts=PARTS):
         control += tone_lines(pairs) + [
             f"alter @vp3[sin] = [ 0 {BLOCKER_PEAK / 2} {BLOCKER_F:g} ]",
             f"alter @vn3[sin] = [ 0 {-BLOCKER_PEAK / 2} {BLOCKER_F:g} ]",
-            *blocker_tran(corner, f"write gm_blocker.raw {GM_SAVED}"),
+            BLOCKER_TRAN, f"write gm_blocker.raw {GM_SAVED}",
             f"alter @vp3[sin] = [ 0 0 {BLOCKER_F:g} ]", f"alter @vn3[sin] = [ 0 0 {BLOCKER_F:g} ]"]
 
     # The step is held at 0.25 ns, as in the oob bench, so that a varying

@@ -183,8 +183,7 @@ def chain_blocker(corner, level):
                         f"v{side}2   m{side}   b{side}  dc 0            sin(0 0 1.2meg)\n"
                         f"v{side}3   b{side}   cm dc 0            "
                         f"sin(0 {sign * level / 2:.6g} {BLOCKER_F:g})")
-    text = replaced(text, "tran 4n 10u 0 4n",
-                    f"option reltol={blocks.BLOCKER_RELTOL:g}\n    {blocks.BLOCKER_TRAN}")
+    text = replaced(text, "tran 4n 10u 0 4n", blocks.BLOCKER_TRAN)
     raws = run_deck(corner.folder / "chain_blocker", text, ["im3_narrow.raw"])
     plot = blocks.plot_of(raws, "im3_narrow.raw", "tran")
     signal = blocks.vector(plot, "v(outp),v(outn)")

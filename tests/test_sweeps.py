@@ -5,7 +5,6 @@
 import math
 import os
 import sys
-from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -96,21 +95,6 @@ def test_tia_blocker_without_the_current_fails(tmp_path):
     with pytest.raises(BenchError):
         blocks.tia_blocker(plain, read_raw(path)[0], found.elements, Amplifier(a0=1e12, gbw=1e18),
                            Admittance(g=0.0, c=0.0))
-
-
-def test_blocker_run_returns_to_the_corner_reltol(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* typ\n.option seed=1 method=gear reltol=2e-4 gminfactor=2\n")
-    lines = blocks.blocker_tran(SimpleNamespace(header=header), "write blocked.raw v(tp)")
-    assert lines == ["option reltol=1e-05", blocks.BLOCKER_TRAN, "write blocked.raw v(tp)",
-                     "option reltol=2e-4"]
-
-
-def test_blocker_run_without_a_corner_reltol_fails(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* typ\n.option seed=1 method=gear\n")
-    with pytest.raises(BenchError):
-        blocks.blocker_tran(SimpleNamespace(header=header), "write blocked.raw v(tp)")
 
 
 def test_unknown_block_bench_part_fails():
