@@ -37,9 +37,9 @@ CLIP_SOURCE = ["venvelope envelope 0 dc 0 pwl(0 0 1 0)"]
 # Gm cell's pins, or its current at the TIA's virtual grounds
 BLOCKER_PEAK = 10 ** (-11.5 / 20)
 
-# The blocker runs take 1 ns steps, 50 a blocker period. In 2 ns steps the
-# chain's IM3 at fast_hot moved by 1.3 dB to 1 ns and by 0.7 dB to a tenfold
-# tighter reltol, while 0.5 ns left the 1 ns figure within 0.02 dB.
+# The blocker runs take 1 ns steps, which ngspice holds at reltol 1e-4.
+# With 2 ns it varied the step, and a varying step leaves a numerical product
+# beside the real one. A tighter reltol varies the step as well.
 BLOCKER_TRAN = "tran 1n 10u 0 1n"
 
 # what each bench runs beside the in-band tones
