@@ -668,3 +668,6 @@ run at typ through ``signoff sim``, and in hand runs of the same decks.
    * - In the first Gm noise level run the input noise of the Gm bench's circuit less the source rose from 3.94 to 8.09 nV/rtHz at slow_cold with the gates moved to the tones' peak, and its gain fell by 0.66 dB (model bench on fdd2fd2)
      - the TIA's part rose from 2.16 to 7.37 nV/rtHz while the Gm cell's own rose from 3.30 to 3.35. A static differential output puts the TIA's class-AB stage where no 1 MHz swing does, because its quasi-floating gates hold their bias at DC, and the IM3 of -70.8 dBc at the TIA outputs rules out a 0.66 dB loss at the peak of the real swing
      - only the Gm cell's own devices are kept from that run, referred by the gain at each point, which cancels the TIA's share of the gain
+   * - At fast_hot the model's in-band IM3 at the agreement's blocker point (-11.7 dBVp at 20 MHz) was -54.4 dBc against -57.8 dBc from the transistors, 3.42 dB apart (agreement bench on 6cd9970)
+     - the blocker runs in 2 ns steps had not converged, in the chain or in the Gm bench. ngspice varied their step (7155 points in 10 us), and a varying step leaves a numerical product beside the real one (section 1.5). The chain's blocker deck of that run was rerun by hand at fast_hot with 0 V probes at the Gm cell's outputs and the TIA outputs saved. In 2 ns steps it read -53.9 dBc at the TIA outputs, as the Gm bench's own TIA outputs did, and -57.6 dBc at the output, as if the biquad added products half as large as the TIA's and opposed to them. In 1 ns and 0.5 ns steps, where the step stays uniform, it read -56.3 dBc at both, within 0.02 dB between the two steps, and the biquad's own products came to 2 % of those at the TIA outputs. The TIA's own products (its outputs less the transimpedance times the probed current) fell to a ninth, while the model held those of the Gm bench's 2 ns run. The biquad's response to the blocker and the TIA's load were not at fault. At reltol 1e-5 the deck read -56.8 dBc in 2 ns and in 1 ns steps alike, but the step varied there too (16330 points), and a run at that tolerance with a uniform step was not made
+     - the Gm bench's and the chain's blocker runs take 1 ns steps: 0.59 dB at typ, 0.51 dB at slow_cold and 0.44 dB at fast_hot (-56.7 against -56.3 dBc), agreement bench on b6b9f0a at each corner

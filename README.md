@@ -102,24 +102,28 @@ agreement bench. The model's other figures there equal those of the table
 above within 0.01 dB. The blocker point lies 3 dB under the level at which
 the model's first stage clips beside full-scale tones (section 4), and the
 Gm cell's noise is its own devices' alone, input-referred, with its gates
-held at the full-scale tones' peak (31 mV a side).
+held at the full-scale tones' peak (31 mV a side). The blocker rows were
+printed again on commit b6b9f0a by the same agreement command, after the
+blocker runs had moved from 2 ns to 1 ns steps (Design failures, section
+1.13).
 
 | Figure | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Passband gain at 100 kHz, narrow, model (dB) | 18.5 to 21.5, own row | 19.95 | 19.95 | 20.01 |
-| Model IM3 against the transistors with a 20 MHz blocker, narrow (dB) | at most 3, own row | 0.76 | 1.60 | 3.42, pending |
+| Model IM3 against the transistors with a 20 MHz blocker, narrow (dB) | at most 3, own row | 0.59 | 0.51 | 0.44 |
 | Blocker point (dBVp) |  | -11.4 | -11.5 | -11.7 |
-| In-band IM3 at the blocker point, model and transistors (dBc) |  | -54.9 and -54.1 | -67.8 and -66.2 | -54.4 and -57.8 |
-| Tone change at the blocker point, model and transistors (dB) |  | +0.01 and -0.00 | +0.31 and +0.30 | -0.11 and -0.12 |
+| In-band IM3 at the blocker point, model and transistors (dBc) |  | -63.5 and -62.9 | -66.5 and -67.1 | -56.7 and -56.3 |
+| Tone change at the blocker point, model and transistors (dB) |  | +0.04 and +0.04 | +0.34 and +0.34 | -0.11 and -0.11 |
 | Gm cell's own input noise at 1 MHz, idle and at the tones' peak (nV/rtHz) |  | 3.73 and 3.77 | 3.30 and 3.35 | 4.27 and 4.31 |
 
 The Gm cell's noise rises by 0.08 to 0.13 dB at the tones' peak, so the
-model keeps the idle .noise for its noise and its SFDR. With a blocker near
--11.5 dBVp the in-band IM3 of the transistors reaches -54.1 dBc at typ, over
-the -55 dBc that the specification asks without a blocker, and the model's
-blocker sweeps (`doc/sweeps.rst`, `doc/sweeps_blocker_im3.png`) put -55 dBc
-near -11.5 dBVp at typ and -12.1 dBVp at fast_hot, while at slow_cold the
-IM3 stays under -60 dBc up to the clip mark. The
+model keeps the idle .noise for its noise and its SFDR. At the blocker
+point the transistors' in-band IM3 is -62.9 dBc at typ, -67.1 dBc at
+slow_cold and -56.3 dBc at fast_hot, under the -55 dBc that the specification asks without a blocker.
+The model's blocker sweeps (`doc/sweeps.rst`, `doc/sweeps_blocker_im3.png`)
+were printed on a869290, when the Gm bench's blocker run still took 2 ns
+steps, and were not printed again. The model's IM3 at the blocker point has
+fallen since by 8.6 dB at typ and 2.3 dB at fast_hot. The
 out-of-band intercept sweep stays within 0.02 dB of its 20 MHz figure from
 12 to 40 MHz, because the Gm cell's cubic is measured at 20 and 38 MHz only.
 
@@ -435,7 +439,7 @@ with the top cell unchanged.
 | block bench | circuit | stimulus | figures |
 |---|---|---|---|
 | elements | bias block, one of each rppd and cap_bank instance of the TIA and the biquad, each terminal at its common mode in the chain | .ac from 10 kHz to 100 MHz, both modes | R_f, R1 to R3, and each bank's admittance |
-| gm | bias block, Gm cell through 0 V probes into the TIA, 100 ohm source | .ac from the pins and into the virtual grounds, .noise at 1 MHz, two tones at 1.0 and 1.2 MHz at full scale and 6 dB under, the full-scale tones with a 20 MHz blocker of -11.5 dBVp in 2 ns steps, tones of the oob bench | Gm and its output admittance, its cubic at each level and out of band, the Gm cell's and the TIA's tone change and cubic with the blocker, noise currents at the virtual grounds, TIA amplifier input noise |
+| gm | bias block, Gm cell through 0 V probes into the TIA, 100 ohm source | .ac from the pins and into the virtual grounds, .noise at 1 MHz, two tones at 1.0 and 1.2 MHz at full scale and 6 dB under, the full-scale tones with a 20 MHz blocker of -11.5 dBVp in 1 ns steps, tones of the oob bench | Gm and its output admittance, its cubic at each level and out of band, the Gm cell's and the TIA's tone change and cubic with the blocker, noise currents at the virtual grounds, TIA amplifier input noise |
 | gm_level | bias block, the Gm cell's devices placed one by one with each side's gate bias on its own DC source, TIA, 100 ohm source | .ac and .noise at 1 MHz with the gates moved by 0, half and all of the full-scale tones' peak, the p side up and the n side down | the Gm cell's own input-referred noise at each point |
 | tia | bias block, TIA, biquad, 2 pF loads, current into the virtual grounds | .ac, two tones sized for 0.3 V each at the TIA outputs, both modes, and a 1 MHz tone whose envelope rises to 3 V in 20 us | amplifier DC gain and gain-bandwidth, virtual-ground admittance, cubic, output range |
 | biquad | bias block, biquad, 2 pF loads, voltage at the TIA outputs' nets | .ac, .noise at 1 MHz, two tones sized for 0.3 V each at the output, both modes, and the same ramp | amplifier DC gain and gain-bandwidth, admittances at node X and the virtual ground, cubic, output noise of each device group, output range |
@@ -539,14 +543,9 @@ on a copy of commit a869290 with the patch applied gave a model gain of
 
 `signoff/pending` lists every row not met and every part not built yet. The
 chain model, its block benches, its sweeps and its agreement rows are built
-(section 4). The model's IM3 at the agreement bench's blocker point lies
-3.42 dB from the transistors' at fast_hot, against the 3 dB of its own row,
-and stands on the pending list. There the Gm cell's products dominate, and
-the Gm bench's own TIA outputs read -53.9 dBc with the blocker, close to the
-model's -54.4 dBc, against -57.8 dBc at the chain's output. What the chain
-has that the Gm bench lacks (the biquad's load on the TIA) was not traced.
-The RC time-constant calibration with its cell, logic, logic bench, reset
-test, flow and logic fault belongs to the next release.
+(section 4), and the model's blocker row is met at every corner since its blocker runs took 1 ns steps. The RC time-constant
+calibration with its cell, logic, logic bench, reset test, flow and logic
+fault belongs to the next release.
 
 At ss and ff with wcs passives, 1.32 V and -40 C the biquad OTA's CMFB trim
 integrator sits at VDD when `settle` falls after a 10 us supply ramp, and the
@@ -568,16 +567,20 @@ These were seen and are not held by any row.
 - The model and agreement benches take about 12 and 10 minutes of
   single-thread ngspice at each corner (a869290, two runs at a time), on top
   of the chain's own benches, against the 12 minutes that the plan allows
-  for a whole corner. The agreement bench took about 3 minutes before its
-  blocker point: the output-range runs that set the point take 2.6 minutes,
-  the Gm bench's blocker run 1.5 and the chain's blocker run 2.1, both in
-  2 ns steps. Steps of 4 ns would halve the last two, once a run shows that
-  they leave the figures in place.
-- The blocker runs in 2 ns steps were not repeated at a tenfold tighter
-  tolerance or a second step, so their convergence is not shown.
+  for a whole corner. With the blocker runs in 1 ns steps the agreement
+  bench took 6.5 minutes at fast_hot, 6.8 at typ and 7.0 at slow_cold
+  (b6b9f0a, two runs at a time), against 7.7 minutes at fast_hot in 2 ns steps (6cd9970).
+- The blocker runs take 1 ns steps at reltol 1e-4, which 0.5 ns steps leave
+  within 0.02 dB at fast_hot. At reltol 1e-5 ngspice varies the step and
+  the chain's blocker IM3 reads 0.5 dB lower, and a run at that tolerance
+  with a step that stays uniform was not made (Design failures, section
+  1.13).
 - The model's response to a blocker is measured at one level (-11.5 dBVp)
   and scaled with the blocker's square elsewhere, so its sweeps past that
   level are extrapolations. The biquad's response to a blocker is left out.
+  In the chain's hand run at fast_hot in 1 ns steps the biquad's own
+  products with the blocker came to 2 % of those that it passed on from
+  the TIA outputs.
 - The out-of-band intercept sweep carries the Gm cell's cubic measured at 20
   and 38 MHz to every tone pair from 12 to 40 MHz.
 - The narrow corner at the RC extremes scales every filter capacitor of the
