@@ -4,11 +4,12 @@
 
 """Print the README's tables of results from signoff's values.csv files.
 
-Usage: python3 tools/results_table.py CHAIN_VALUES OTA_VALUES "RUN"
+Usage: python3 tools/results_table.py [--rst] CHAIN_VALUES OTA_VALUES "RUN"
 CHAIN_VALUES and OTA_VALUES are build/signoff/binquad/spec/values.csv and
 build/signoff/ota/spec/values.csv. RUN names the run that made the figures;
 it is printed under the tables. The limits and corners of each row are read
-from the signoff configurations.
+from the signoff configurations. --rst prints the tables as reStructuredText
+list tables, for the datasheet.
 """
 
 import csv
@@ -116,16 +117,26 @@ def cell(values, row, corner, worst, form):
     return format(worst(found), form)
 
 
-def table(rows, values, netlists, rows_of_config, netlist_words):
-    print("| Figure | Limit | Netlist | typ | slow_cold | fast_hot |")
-    print("|---|---|---|---|---|---|")
+def table(rows, values, netlists, rows_of_config, netlist_words, rst=False):
+    lines = []
     for name, label, form, *words in rows:
         row = rows_of_config[name]
         worst = min if "min" in row else max
         corners = row.get("corners", CORNERS)
         cells = [cell(values, name, corner, worst, form) if corner in corners else "" for corner in CORNERS]
         netlist = words[0] if words else netlist_words(netlists.get(name, set()))
-        print(f"| {label} | {limit(row)} | {netlist} | " + " | ".join(cells) + " |")
+        lines.append([label, limit(row), netlist] + cells)
+    header = ["Figure", "Limit", "Netlist"] + CORNERS
+    if rst:
+        print(".. list-table::\n   :header-rows: 1\n")
+        for line in [header] + lines:
+            print("\n".join(("   * - " if index == 0 else "     - ") + text
+                            for index, text in enumerate(line)))
+    else:
+        print("| " + " | ".join(header) + " |")
+        print("|---" * len(header) + "|")
+        for line in lines:
+            print("| " + " | ".join(line) + " |")
     print()
 
 
@@ -149,6 +160,8 @@ def ota_netlist(found):
 
 
 def main(argv):
+    rst = "--rst" in argv
+    argv = [word for word in argv if word != "--rst"]
     if len(argv) != 4:
         sys.exit(__doc__)
     chain_path, ota_path, run = Path(argv[1]), Path(argv[2]), argv[3]
@@ -157,10 +170,10 @@ def main(argv):
             sys.exit(f"no values file at {path}")
     values, netlists = load(chain_path)
     rows_of_config = specification(CONFIG)
-    table(ROWS, values, netlists, rows_of_config, chain_netlist)
-    table(OWN_ROWS, values, netlists, rows_of_config, chain_netlist)
+    table(ROWS, values, netlists, rows_of_config, chain_netlist, rst)
+    table(OWN_ROWS, values, netlists, rows_of_config, chain_netlist, rst)
     ota_values, ota_netlists = load(ota_path)
-    table(OTA_ROWS, ota_values, ota_netlists, specification(OTA_CONFIG), ota_netlist)
+    table(OTA_ROWS, ota_values, ota_netlists, specification(OTA_CONFIG), ota_netlist, rst)
     print(f"Figures from {run}.")
 
 

@@ -26,50 +26,56 @@ bench simulates its extracted netlist in both positions.
    wide o---- cap_cmim banks in the TIA and the biquad (2.5 : 1)
 ```
 
+The datasheet, `doc/datasheet.rst`, describes the filter for its users. This
+file gives the results of the latest runs, how to set up and run the
+project, and its open items.
+
 ## 1. Results
 
 The tables below give the worst figure at each corner. They were printed by
 `tools/results_table.py` from the values of the run of `.ci/run` on a clean
-clone of commit 144c532 (2026-12-20). Every chain figure simulates the
+clone of commit 6cd9970 (2026-12-21). Every chain figure simulates the
 extracted OTA in both the TIA and the biquad, while the Gm cell, the bias
 block and the banks are schematics with estimated wire loads. The netlist
 column says so for each row.
 
 | Figure | Limit | Netlist | typ | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| Passband gain at 100 kHz, narrow (dB) | 18.5 to 21.5 | extracted ota, rest schematic | 20.06 | 20.09 | 20.02 |
-| Passband gain at 100 kHz, wide (dB) | 18.5 to 21.5 | extracted ota, rest schematic | 20.06 | 20.09 | 20.02 |
+| Passband gain at 100 kHz, narrow (dB) | 18.5 to 21.5 | extracted ota, rest schematic | 19.94 | 19.95 | 20.00 |
+| Passband gain at 100 kHz, wide (dB) | 18.5 to 21.5 | extracted ota, rest schematic | 19.94 | 19.95 | 20.00 |
 | -3 dB corner, narrow (MHz) | 3 to 5 | extracted ota, rest schematic | 3.82 | 3.16 | 4.66 |
 | Wide over narrow corner | 2.4 to 2.6 | extracted ota, rest schematic | 2.504 | 2.497 | 2.510 |
-| In-band IM3, narrow (dBc) | at most -55 | extracted ota, rest schematic | -73.6 | -72.2 | -67.6 |
-| In-band IM3, wide (dBc) | at most -55 | extracted ota, rest schematic | -72.3 | -71.2 | -66.8 |
-| Out-of-band IIP3 (dBVp) | at least -10 | extracted ota, rest schematic | 15.3 | 6.2 | 8.7 |
-| Input noise at 1 MHz (nV/rtHz) | at most 8 | extracted ota, rest schematic | 6.41 | 6.00 | 6.95 |
-| Supply current (mA) | at most 10, typ only | extracted ota, rest schematic | 5.51 |  |  |
+| In-band IM3, narrow (dBc) | at most -55 | extracted ota, rest schematic | -73.7 | -72.2 | -67.6 |
+| In-band IM3, wide (dBc) | at most -55 | extracted ota, rest schematic | -72.4 | -71.2 | -66.9 |
+| Out-of-band IIP3 (dBVp) | at least -10 | extracted ota, rest schematic | 14.6 | 6.0 | 8.7 |
+| Input noise at 1 MHz (nV/rtHz) | at most 8 | extracted ota, rest schematic | 6.47 | 6.08 | 6.95 |
+| Supply current (mA) | at most 10, typ only | extracted ota, rest schematic | 5.55 |  |  |
 | Selectivity, 1 MHz over 20 MHz (dB) | at least 30 | extracted ota, rest schematic | 42.3 | 46.9 | 37.3 |
 | TIA differential phase margin (deg) | at least 50 | extracted ota, rest schematic | 69.9 | 72.2 | 65.9 |
-| TIA common-mode phase margin (deg) | at least 50 | extracted ota, rest schematic | 70.5 | 71.7 | 67.2 |
+| TIA common-mode phase margin (deg) | at least 50 | extracted ota, rest schematic | 70.4 | 71.6 | 67.1 |
 | Biquad differential phase margin (deg) | at least 50 | extracted ota, rest schematic | 70.7 | 72.0 | 68.1 |
-| Biquad common-mode phase margin (deg) | at least 50 | extracted ota, rest schematic | 65.4 | 66.3 | 63.2 |
+| Biquad common-mode phase margin (deg) | at least 50 | extracted ota, rest schematic | 65.2 | 66.1 | 63.1 |
 | Start-up settling, worst case (us) | at most 100 | extracted ota, rest schematic | 18.7 | 43.2 | 10.6 |
+| Model against transistors, in-band IM3 (dB) | at most 3 | model and extracted ota, rest schematic | 0.80 | 0.33 | 0.36 |
+| SFDR in 100 kHz, narrow, stretch (dB) | at least 74 | model | 78.2 | 78.1 | 75.6 |
 
-Every row of the specification is met at every corner in that run except
-the model's agreement row, whose bench was not built yet. The model and
-agreement benches were run since, and their figures follow in the next
-table. The stretch rows for in-band IM3 at typ (-62 dBc) are met, at -73.6
-dBc narrow and -72.3 dBc wide. The gain lies within
-0.1 dB of 20 dB at the three corners, because the Gm's transconductance
-follows 1 / R_gm (section 3). The supply current is held at typ by the
-specification and runs from 3.43 mA (slow_cold) to 8.76 mA (fast_hot), as the
-own row below shows.
+Every row of the specification is met at every corner in that run,
+including the model's agreement with the transistors' in-band IM3 (at most
+0.80 dB apart). The stretch rows are met too: the in-band IM3 at typ
+(-62 dBc) at -73.7 dBc narrow and -72.4 dBc wide, and the model's SFDR
+(74 dB) at 75.6 dB at worst. The gain lies within 0.1 dB of 20 dB at the
+three corners, because the Gm's transconductance follows 1 / R_gm
+(section 3). The supply current is held at typ by the specification and runs
+from 3.45 mA (slow_cold) to 8.85 mA (fast_hot), as the own rows below show.
+Of the project's own rows only the model's agreement beside a 20 MHz blocker
+misses, at fast_hot, and stands on the pending list (section 6).
 
 The chain model gives the figures below, each from its block benches at the
 corner, beside the transistors' own figures. They were printed on commit
 b89bb09, with the extracted OTA and the rest schematic, by `signoff sim
 signoff/binquad.toml BENCH --corner C --samples 0 -j 2` for the model and
 agreement benches, and for the ac, noise and oob benches where a transistor
-figure stands beside the model's. That commit carries the Gm constant-gm
-loop's larger gate shift, so its gain lies about 0.1 dB under the CI run
+figure stands beside the model's. Its circuits are those of the CI run
 above. The SFDR is two thirds of the narrow in-band IIP3 less the input noise
 in 100 kHz, both in dBVp, with the noise taken at its density at 1 MHz.
 
@@ -146,20 +152,22 @@ supply current at every corner. They are described in section 5.
 |---|---|---|---|---|---|
 | OTA tail margin over saturation (mV) | at least 30 | extracted ota, rest schematic | 222 | 152 | 287 |
 | OTA pair margin over saturation (mV) | at least 30 | extracted ota, rest schematic | 407 | 490 | 287 |
-| QFG gate offset from its bias (mV) | at most 30 | extracted ota, rest schematic | 0.16 | 0.22 | 0.21 |
+| QFG gate offset from its bias (mV) | at most 30 | extracted ota, rest schematic | 0.13 | 0.15 | 0.20 |
 | Stage input common mode error (mV) | at most 15 | extracted ota, rest schematic | 0.7 | 0.9 | 0.8 |
-| Gm leftover current (uA) | at most 4.5 | extracted ota, rest schematic | 0.81 | 0.22 | 2.09 |
+| Gm leftover current (uA) | at most 4.5 | extracted ota, rest schematic | 0.94 | 0.19 | 2.55 |
 | TIA sink margin over saturation (mV) | at least 30 | extracted ota, rest schematic | 129 | 141 | 102 |
 | Biquad sink margin over saturation (mV) | at least 30 | extracted ota, rest schematic | 150 | 157 | 129 |
 | OTA folding sink margin over saturation (mV) | at least 30 | extracted ota, rest schematic | 96 | 93 | 104 |
 | OTA output NMOS margin over saturation (mV) | at least 30 | extracted ota, rest schematic | 443 | 419 | 465 |
 | OTA output PMOS margin over saturation (mV) | at least 30 | extracted ota, rest schematic | 388 | 378 | 394 |
 | Sink replica loop phase margin (deg) | at least 50 | extracted ota, rest schematic | 81.9 | 82.2 | 81.6 |
-| Gm bias loop phase margin (deg) | at least 50 | extracted ota, rest schematic | 86.0 | 88.1 | 85.7 |
-| Constant-gm loop phase margin (deg) | at least 50 | extracted ota, rest schematic | 89.9 | 89.6 | 91.9 |
-| Input common-mode loop phase margin (deg) | at least 50 | extracted ota, rest schematic | 72.4 | 68.4 | 78.2 |
-| Recovery after a common-mode step (us) | at most 20 | extracted ota, rest schematic | 4.1 | 6.5 | 2.9 |
-| Supply current at every corner (mA) | at most 10 | extracted ota, rest schematic | 5.51 | 3.43 | 8.76 |
+| Gm bias loop phase margin (deg) | at least 50 | extracted ota, rest schematic | 86.2 | 88.2 | 86.0 |
+| Constant-gm loop phase margin (deg) | at least 50 | extracted ota, rest schematic | 86.0 | 85.2 | 92.3 |
+| Input common-mode loop phase margin (deg) | at least 50 | extracted ota, rest schematic | 72.3 | 68.3 | 78.2 |
+| Recovery after a common-mode step (us) | at most 20 | extracted ota, rest schematic | 3.9 | 6.3 | 2.8 |
+| Supply current at every corner (mA) | at most 10 | extracted ota, rest schematic | 5.55 | 3.45 | 8.85 |
+| Passband gain at 100 kHz, narrow, model (dB) | 18.5 to 21.5 | model and extracted ota, rest schematic | 19.95 | 19.95 | 20.01 |
+| Model against transistors, IM3 with a 20 MHz blocker (dB) | at most 3 | model and extracted ota, rest schematic | 0.76 | 1.60 | 3.42 |
 
 The drawn OTA is judged on its own by `signoff/ota.toml`, which runs the
 kit's DRC and LVS on its layout, Tian's probe in the TIA's loops around its
@@ -182,24 +190,25 @@ sigma divided by the square root of m, in place of one for each finger.
 | Figure | Limit | Netlist | typ | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | Extracted OTA, TIA differential loop margin (deg) | at least 50 | layout | 69.9 | 72.2 | 65.9 |
-| Extracted OTA, TIA common-mode loop margin (deg) | at least 50 | layout | 70.5 | 71.7 | 67.2 |
-| Worst partner coupling imbalance (of its allowance) | at most 1 | layout | 0.89 | 0.89 | 0.89 |
+| Extracted OTA, TIA common-mode loop margin (deg) | at least 50 | layout | 70.4 | 71.6 | 67.1 |
+| Worst partner coupling imbalance (of its allowance) | at most 1 | layout | 0.88 | 0.88 | 0.88 |
 
 The allowance of a coupling is the larger of 10 % of its value and 0.5 fF.
 Each partner net (drive, fold, QFG gate, Miller node, output, sense input and
 input) is compared with its mirror against every third net, and the worst
 case is miller_p against miller_n to vdd (1.82 and 2.27 fF). In the same run
-`signoff/ota.toml` found zero DRC errors and an LVS match, an area of 23,672
-um2 (159.6 by 148.3 um), and the planted layout fault `pair_well_on_vdd`
+`signoff/ota.toml` found zero DRC errors and an LVS match, an area of 24,221
+um2 (163.3 by 148.3 um), and the planted layout fault `pair_well_on_vdd`
 caught by LVS.
 
 `make layout-rc` runs the op bench at typ twice, with the OTA extracted with
 capacitance only and with wiring resistance as well, and compares the
-currents of its devices. On the layout of commit dec0828, the one of the CI run
-above, the tail currents
-moved by -0.3 %, the folding sinks by -0.8 to -0.9 % and the output devices
+currents of its devices. Both runs take Magic's own extraction, finger by
+finger. On commit 6cd9970, the layout of the CI run above, the tail currents
+moved by -0.35 %, the folding sinks by -0.8 to -0.9 % and the output devices
 by -0.8 to -1.2 % in both amplifiers (out_np of the TIA from 554.6 to
-548.3 uA), within the 2 % that the layout must hold. The output devices had
+548.4 uA, 1.19 % at worst), within the 2 % that the layout must hold. It
+took 13 minutes beside a CI run. The output devices had
 moved by -4.4 to -5.9 %: their sources sat 2.3 mV above the QFG diode's,
 behind one strap at the finger's end with three vias, and their drains 62 mV
 below the output PMOS drains, behind single vias and a riser 45 um from them.
@@ -224,52 +233,46 @@ joins theirs. The `_p` and
 ones lie between supply shields.
 
 Mismatch is drawn with signoff's fixed seeds at typ, eight samples, in the
-same run. The narrow IM3 of the eight samples lies from -75.4 to -72.0 dBc,
-and the corner ratio from 2.502 to 2.506. In the extracted OTA every finger is
-a device of its own with its own draw. The bank units are one instance each
-with `m`, and such copies share one draw, so a bank's capacitance error is
-that of a single unit rather than the average over its units. The ratio's
-mismatch figure is therefore pessimistic.
+same run. The narrow IM3 of the eight samples lies from -76.0 to -71.1 dBc,
+and the corner ratio from 2.502 to 2.507. Thirty samples of the narrow IM3,
+the ac bench and the op bench are recorded in `doc/mismatch.rst`
+(`make mismatch` on commit bf825bc): IM3 -71.1 dBc at worst, gain 19.96 dB
+mean with 0.30 dB sigma (20.54 dB at worst), ratio 2.504 with 0.0014 sigma. Each merged OTA device draws once,
+with the kit's sigma divided by the square root of its finger count. The
+bank units are one instance each with `m`, and such copies share one draw,
+so a bank's capacitance error is that of a single unit rather than the
+average over its units. The ratio's mismatch figure is therefore
+pessimistic.
 
 The crossings of process, passives, supply and temperature that the
 specification allows beyond the sign-off corners are recorded in
-`doc/crossings.rst`, from `make crossings` on commit 6c7de02 (the circuits
-and benches of the CI run; later commits change comments and documents only).
-It runs the ac, noise, op, stability, narrow im3, cmstep and startup benches
-at all sixteen combinations of ss and ff, wcs and bcs passives, 1.08 and
-1.32 V, -40 and 105 C, less the two sign-off corners, and at sf and fs. At
-fourteen of them every row is met: gain 19.91 to 20.11 dB, narrow corner
-3.11 to 4.73 MHz, ratio 2.494 to 2.515, narrow IM3 -58.3 dBc at worst (ss,
-bcs, 1.08 V, 105 C), noise 7.83 nV/rtHz at worst (ss, wcs, 1.08 V, 105 C),
-stage margins 55.8 deg and bias loop margins 60.4 deg at worst, start-up
-38.8 us and recovery 6.2 us at worst, and every headroom row 44.6 mV or
-more. At ss and ff with wcs passives, 1.32 V and -40 C every bench stopped in
-its operating point, because the start-up transient that gives it ends before
-the biquad's common mode has recovered (Design failures, section 1.11). Run
-from a 150 us start-up through `signoff/crossed_cold.toml`, the same benches
-give there 20.10 and 20.11 dB, 5.82 and 5.95 nV/rtHz, narrow IM3 of -74.3 and
--75.9 dBc, stage margins of 68.8
-deg and bias loop margins of 60.4 deg at worst, and headroom of 100 mV or
-more (`signoff sim` on 144c532). A 10 us supply ramp at ss, wcs, 1.32 V,
--40 C leaves the output common mode unsettled after 110 us, which stands on
-the pending list.
+`doc/crossings.rst`, from `make crossings` on commit 1c8b188 (the circuits
+and benches of the CI run; later commits add the model's benches and change
+records and documents). It runs the ac, noise, op, stability, narrow im3,
+cmstep and startup benches at all sixteen combinations of ss and ff, wcs and
+bcs passives, 1.08 and 1.32 V, -40 and 105 C, less the two sign-off corners,
+and at sf and fs. Every bench gives its figures at every crossing, and every
+row is met: gain 19.82 to 20.09 dB, narrow corner 3.11 to 4.73 MHz, ratio
+2.494 to 2.515, narrow IM3 -58.2 dBc at worst (ss, bcs, 1.08 V, 105 C), noise
+7.81 nV/rtHz at worst (ss, wcs, 1.08 V, 105 C), stage margins 55.6 deg and
+bias loop margins 60.3 deg at worst, start-up 38.8 us and recovery 5.9 us at
+worst, and every headroom row 44.2 mV or more.
 
-The crossings where a run stopped or a row missed keep the bench that failed
-there in CI, through `signoff/crossed.toml` and `signoff/crossed_cold.toml`.
-In the CI run above they gave the figures below (worst over the crossings
-named).
+The crossings where a run had stopped or a row had missed keep the bench that
+failed there in CI, through `signoff/crossed.toml`. In the CI run above they
+gave the figures below (worst over the crossings named).
 
 | Figure | Limit | Crossings | Worst |
 |---|---|---|---|
-| Passband gain, both modes (dB) | 18.5 to 21.5 | ss bcs 1.08 V 105 C, ss bcs 1.32 V -40 C, ss and ff wcs 1.32 V -40 C | 19.91 to 20.11 |
+| Passband gain, both modes (dB) | 18.5 to 21.5 | ss bcs 1.08 V 105 C, ss bcs 1.32 V -40 C, ss and ff wcs 1.32 V -40 C | 19.87 to 20.02 |
 | -3 dB corner, narrow (MHz), and ratio | 3 to 5, 2.4 to 2.6 | the same | 3.17 to 4.73, 2.498 to 2.511 |
-| In-band IM3, both modes (dBc) | at most -55 | ss wcs 1.08 V 105 C, ss bcs 1.32 V -40 C | -63.6 (wide, ss wcs 1.08 V 105 C) |
-| Input noise at 1 MHz (nV/rtHz) | at most 8 | ss wcs and bcs 1.08 V 105 C, ss wcs 1.32 V 105 C, ff wcs 1.08 V 105 C | 7.83 (ss wcs 1.08 V 105 C) |
-| Stage loop margins, four loops, both modes (deg) | at least 50 | ss bcs 1.08 V -40 C, ff bcs 1.08 V 105 C, ff bcs 1.32 V -40 C, ss bcs 1.32 V -40 C | 60.1 (biquad common mode, ff bcs 1.08 V 105 C) |
-| Bias loop margins, four loops (deg) | at least 50 | the same | 65.6 (input common mode, ff bcs 1.32 V -40 C) |
-| TIA sink margin over saturation (mV) | at least 30 | ss wcs 1.08 V 105 C, ff bcs 1.08 V 105 C | 51.0 (ff bcs 1.08 V 105 C) |
-| Recovery after a common-mode step (us) | at most 20 | ss bcs 1.08 V -40 C | 4.4 |
-| Start-up after a 10 us ramp (us) | at most 100 | ss wcs 1.32 V -40 C | not settled 110 us after the ramp, on the pending list |
+| In-band IM3, both modes (dBc) | at most -55 | ss wcs 1.08 V 105 C, ss bcs 1.32 V -40 C | -63.5 (wide, ss wcs 1.08 V 105 C) |
+| Input noise at 1 MHz (nV/rtHz) | at most 8 | ss wcs and bcs 1.08 V 105 C, ss wcs 1.32 V 105 C, ff wcs 1.08 V 105 C | 7.81 (ss wcs 1.08 V 105 C) |
+| Stage loop margins, four loops, both modes (deg) | at least 50 | ss bcs 1.08 V -40 C, ff bcs 1.08 V 105 C, ff bcs 1.32 V -40 C, ss bcs 1.32 V -40 C | 60.0 (biquad common mode, ff bcs 1.08 V 105 C) |
+| Bias loop margins, four loops (deg) | at least 50 | the same | 65.5 (input common mode, ff bcs 1.32 V -40 C) |
+| TIA sink margin over saturation (mV) | at least 30 | ss wcs 1.08 V 105 C, ff bcs 1.08 V 105 C | 51.1 (ff bcs 1.08 V 105 C) |
+| Recovery after a common-mode step (us) | at most 20 | ss bcs 1.08 V -40 C | 4.3 |
+| Start-up after a 10 us ramp (us) | at most 100 | ss wcs 1.32 V -40 C | 41.1 |
 
 ## 2. Setting up and running
 
@@ -291,17 +294,18 @@ make test
 
 `make signoff` runs the chain's whole sign-off (every corner, the mismatch
 samples and the planted faults), and `bash .ci/run` is what CI runs. It signs
-off four configurations: `signoff/binquad.toml` for the chain,
-`signoff/crossed.toml` and `signoff/crossed_cold.toml` for the crossings kept
-in CI and `signoff/ota.toml` for the drawn OTA. The chain's configuration may
-use every core, and the other three run beside it, one after the other, three
-runs at a time (`signoff run -j 3`); each log is printed whole when its run
-has ended. The run of `.ci/run` on a clean clone of commit 144c532
-took 52 minutes (3,136 s, 2026-12-20) on 8 cores, while `make crossings` and
-other bench runs shared the machine for its first 35 minutes: the chain's
-configuration took 2,625 s for its rows and 466 s for its planted faults.
-Whether CI keeps to its 30-minute aim on an unshared machine was not measured
-in that run.
+off three configurations: `signoff/binquad.toml` for the chain,
+`signoff/crossed.toml` for the crossings kept in CI and `signoff/ota.toml`
+for the drawn OTA. The chain's configuration may use every core, and the
+other two run beside it, one after the other, three runs at a time
+(`signoff run -j 3`); each log is printed whole when its run has ended. The
+run of `.ci/run` on a clean clone of commit 6cd9970 with an empty HOME took
+21 minutes (1,271 s, 2026-12-21) on 8 cores, while `make layout-rc` shared
+the machine for its first 13 minutes: the chain's configuration took 1,027 s
+for its rows and 214 s for its three planted faults, and the crossed
+configuration 525 s. The chain's runs simulate the OTA with its parallel
+fingers merged (section 1), which makes each run about 2.7 times faster. The
+CI run on 144c532, before the merge, took 52 minutes on a shared machine.
 
 `make crossings` runs the chain's shorter benches once at each crossing corner
 of `crossings/binquad.toml`, the combinations of process, passives, supply and
@@ -548,15 +552,13 @@ has that the Gm bench lacks (the biquad's load on the TIA) was not traced.
 The RC time-constant calibration with its cell, logic, logic bench, reset
 test, flow and logic fault belongs to the next release.
 
-At ss and ff with wcs passives, 1.32 V and -40 C the biquad OTA's CMFB trim
-integrator sits at VDD when `settle` falls after a 10 us supply ramp, and the
-output common mode needs about 60 us more. Ramps of 1 and 100 us settle in 41
-to 44 us there, but a 10 us ramp with the source common mode at VDD leaves
-the output common mode unsettled 110 us after the ramp, so that row stands on
-the pending list, and the benches of those two crossings run from a 150 us
-start-up in `signoff/crossed_cold.toml`. A settle-gated hold of the trim node
-or more current in the trim integrator is the likely mend, and both change
-the OTA and its layout.
+At ss and ff with wcs passives, 1.32 V and -40 C the biquad's common mode
+used to relax while `settle` was high, and after a 10 us supply ramp it was
+left unsettled 110 us after the ramp. The CMFB sense node's settle-gated
+return is now three long NMOS in series (1.6 to 4.0 Mohm over the corners),
+and the chain settles there in 41.1 us, set by the settle timer (Design
+failures, section 1.11). Both crossings now run from the chain's own 50 us
+start-up in `signoff/crossed.toml`.
 
 These were seen and are not held by any row.
 
@@ -611,12 +613,15 @@ These were seen and are not held by any row.
   1.6 in the TIA at typ, input-referred, on the first cut against 1.5 and
   0.9), which is why the Gm was raised to meet the noise row at the hot
   crossings.
-- In three mismatch samples at typ (`make mismatch SAMPLES=3` on commit
-  08f8555) the Gm leftover current reached 9.5 uA against its own row's
-  4.5 uA, which holds it at the corners only. No row holds the gain or the op
-  figures over mismatch samples. The gain's spread over the same samples,
-  1.27 dB (sigma) there, is mended by the constant-gm loop's larger gate shift
-  (`doc/failures.rst`, section 1.11).
+- Over 30 mismatch samples at typ (`make mismatch` on commit bf825bc,
+  `doc/mismatch.rst`) the Gm leftover current exceeds the 4.5 uA of its own
+  row, which holds it at the corners only, in 13 samples (12.0 uA at worst).
+  It comes from the threshold mismatch between the single-finger replica and
+  the ten-finger inverters. The input common-mode loop carries it, and the
+  stage input common mode stays within 9.8 mV of vicm (limit 15 mV). The
+  gain spreads by 0.30 dB (sigma, 19.96 dB mean, 20.54 dB at worst), after
+  the constant-gm loop's gate shift was raised from 10.4 to 41.7 mV (Design
+  failures, section 1.11).
 - `tests/faults/rb_slip.patch` doubles the length of the core's R_b. It is
   in no configuration, because it cannot move the gain: the model bench's
   block benches without their noise, range and out-of-band runs, on a copy
@@ -648,12 +653,15 @@ of this release.
 
 ## 7. Documents
 
+`doc/datasheet.rst` is the datasheet: description, ports, operation,
+electrical characteristics at the sign-off corners, crossings and mismatch,
+stability and start-up, the model's agreement and sweeps, and the layout.
 `doc/design_review.rst` keeps the faults found in the plan and in the reviews
 of each release, with their fixes and the runs that cover them.
 `doc/failures.rst` keeps each design failure met so far, with its cause and
 fix, and the convergence runs of the transient figures. `doc/crossings.rst`
-holds the figures at every crossing corner, and `doc/ota_layout.png` shows the
-drawn OTA. `doc/mismatch.rst`, once `make mismatch` has run, holds the spread
-over the mismatch samples, and the plots of `make plots` are kept in `doc/`
-for the datasheet. `doc/sweeps.rst` and its three plots hold the model's
-blocker and intercept sweeps from `make sweeps`.
+holds the figures at every crossing corner, `doc/mismatch.rst` the spread
+over 30 mismatch samples at typ, and `doc/sweeps.rst` the model's blocker and
+intercept sweeps. The plots of `make plots` and `make sweeps` and
+`doc/ota_layout.png` (`make layout-png`) are kept in `doc/` for the
+datasheet.
