@@ -515,6 +515,9 @@ the project, not kept), except where ``signoff sim`` is named.
    * - CI took 47 minutes (2,829 s) on 5cfe499 and 45 minutes (2,706 s) on 046d73b, against 30
      - 76 chain runs each began with the configuration's 100 us start-up transient in 50 ns steps (about 32 s of a cmstep run at typ, alone). The startup bench ran that start-up once more before its uic ramp, which does not use it, and a third time for its QFG reference. The startup and cmstep transients ran 150 us after the ramp and 200 us after the step in 30 ns steps where the rows judge 100 and 20 us, im3 ran 15 us a mode in 2 ns steps and function 6 us. The two other configurations waited for the chain's, whose fault reruns kept only four cores busy
      - every deck polishes the start-up point by Newton's method from its nodes (below), so the start-up runs 50 us; the startup bench runs Newton's method alone before its ramp (which returns at once under uic), takes its reference by Newton's method from the ramp's last point, and runs 110 us after the ramp in 100 ns steps; cmstep runs 100 us in 100 ns steps; im3 runs 10 us in 4 ns steps with a 5 us window; function 2.5 us with a 1 us window; ``.ci/run`` runs the chain's configuration on every core and the other two beside it on two. Figures, alone at typ: startup with a 100 us ramp 212 to 82 s (settling 15.119 to 15.116 us), im3 275 to 126 s, cmstep to 0 V 100 to 64 s (recovery 5.916 to 5.911 us). The CI run on c31387d took 18.5 minutes (1,113 s)
+   * - CI took 34 minutes (2,034 s) in the landing's run on b7b6907, against 30
+     - Magic writes each of the OTA's 297 MOS fingers as its own device, so every chain run evaluated about 600 PSP devices in its two OTAs. The configuration's start-up and operating point alone took 35.5 s of the op bench's 42.6 s at typ (a deck of the CI run on 144c532, by hand)
+     - ``binquad/fingers.py`` merges the parallel fingers of Magic's extraction into 57 devices with m and the mean of their junctions (``make extracted``), and every configuration simulates that netlist, which the OTA configuration's pex check holds to the schematic and to Magic's capacitance. The same op deck took 15.8 s with the same figures within 0.03 mV, and the im3 bench at typ 52 s through ``signoff sim`` with its IM3 within 0.003 dB. ``.ci/run`` on a clean clone of 6cd9970, with the model, agreement and transfer benches added, took 21 minutes (1,271 s) while ``make layout-rc`` shared the machine for 13 minutes
    * - The decks with one analysis (op, noise, function, cmstep) took the start-up transient's last point as their operating point, and the startup bench took its QFG reference from it, though slow nodes had not settled by 100 us
      - the pseudo-resistors and the 108 us input time constant
      - the polished point is the exact one. The op bench's QFG offset at typ is 0.16 mV there against 1.46 mV before, and its Gm leftover current 1.10 against 0.79 uA; cmstep's recovery after the step to 0 at ss, bcs, 1.08 V, -40 C is 3.84 us against 4.36 us; the startup bench's settling at fast_hot with the 1 us ramp is 10.88 us against 11.50 us (only the QFG group moved). The ac figures at slow_cold and the stability margins at ss, bcs, 1.08 V, -40 C did not move in the fourth digit with the 50 us start-up
