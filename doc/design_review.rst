@@ -61,7 +61,7 @@ The table below keeps the findings of the first review.
    * - The RC extremes (x1.226 and x0.801) are not CI corners
      - minor
      - the narrow corner is centred for the extremes, and the model reports them
-     - the model bench, not built yet (on the pending list)
+     - the model bench's ``f3db_narrow_slow_rc_mhz`` and ``f3db_narrow_fast_rc_mhz``: 3.12 and 4.75 MHz at typ (model bench on b89bb09)
    * - The linearity budget missed the stretch rows
      - minor
      - budget re-centred at -61.4 dBc and 6.1 nV/rtHz, stretch rows stated as at risk
@@ -164,7 +164,7 @@ plan. Each holds for the first release as it stood.
    * - A cubic model prints smooth blocker sweeps up to -5 dBVp, while a 20 MHz blocker above about -23 dBVp fills the TIA's output range at slow_cold beside full-scale tones
      - serious
      - the model limits each stage's output to its range from a block bench, and the agreement bench adds one transistor point with a blocker near that level
-     - the model and its agreement bench, not built yet (on the pending list)
+     - the model's sweeps mark the first stage's clip, at -8.4 to -8.7 dBVp beside full-scale tones with the range taken at 1 dB compression (``make sweeps`` on a869290); the agreement bench's blocker point, 3 dB under it, is held by the own row ``model_blocker_im3``, met at typ and slow_cold and missed at fast_hot (3.42 dB against 3, CI run on 6cd9970, on the pending list)
 
 1.5 Crossings
 =============
