@@ -533,11 +533,13 @@ narrow passband gain to the specification's 18.5 to 21.5 dB, so that the
 planted `rgm_slip` fault (R_gm of the Gm's constant-gm loop at twice its
 length) fails it, and `model_blocker_im3` holds the model's narrow IM3 with a
 20 MHz blocker within 3 dB of the transistors' (design review, finding 14).
-Each fault reruns its row at every corner, so `rgm_slip` costs three model
-benches in CI. The fault was checked by hand, not with `signoff run --only
-faults`: `signoff sim signoff/binquad.toml model --corner typ --samples 0 -j 1`
-on a copy of commit a869290 with the patch applied gave a model gain of
-15.82 dB (Gm 2.78 against 4.47 mS), which misses the row.
+The gain row reads the `transfer` bench, the model's passband from the
+block benches without their optional runs (about 1.5 minutes a corner),
+because each fault reruns its row at every corner. Before that bench,
+`signoff sim signoff/binquad.toml model --corner typ --samples 0 -j 1` on a
+copy of commit a869290 with the patch applied gave a model gain of 15.82 dB
+(Gm 2.78 against 4.47 mS), which misses the row, and the CI run on 6cd9970
+caught the fault through the transfer bench.
 
 ## 6. Open items
 
@@ -622,8 +624,8 @@ These were seen and are not held by any row.
   gain spreads by 0.30 dB (sigma, 19.96 dB mean, 20.54 dB at worst), after
   the constant-gm loop's gate shift was raised from 10.4 to 41.7 mV (Design
   failures, section 1.11).
-- `tests/faults/rb_slip.patch` doubles the length of the core's R_b. It is
-  in no configuration, because it cannot move the gain: the model bench's
+- A slip that doubles the length of the core's R_b, tried on copies and not
+  kept as a fault, cannot move the gain: the model bench's
   block benches without their noise, range and out-of-band runs, on a copy
   of commit 1c8b188 with the patch, gave a model gain of 19.99 dB at typ and
   19.94 dB at fast_hot (19.95 and 20.01 dB without it), and at slow_cold the
