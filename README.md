@@ -632,16 +632,16 @@ These were seen and are not held by any row.
   Gm bench found no operating point. The planted fault is therefore
   `tests/faults/rgm_slip.patch`, R_gm of the Gm's constant-gm loop at twice
   its length, which sets the gain (10 R_f / R_gm) and fails the model's own
-  gain row. At typ the core current falls to 0.4 of its
-  value, and the Gm's constant-gm loop restores the Gm current within 3 %
+  gain row. In the transistors, the R_b slip brings the core current at typ
+  to 0.4 of its value, and the Gm's constant-gm loop restores the Gm current within 3 %
   through its trim, so the passband gain falls by 0.13 dB (0.19 dB at
   fast_hot) and the narrow corner by 0.5 %. The start-up after a 1 us ramp
   takes 45.1 us at typ. At slow_cold the output common modes swing between 0
   and 0.89 V with a period of about 7 us while settle stays high, so the
   startup bench gives no figure and the ac bench finds no operating point.
   These come from `signoff sim` of the ac and startup benches on a copy of
-  commit 03fa324 with the patch applied, the currents from the same ac decks
-  run by hand with current probes added.
+  commit 03fa324 with the R_b slip applied, the currents from the same ac
+  decks run by hand with current probes added.
 
 Some block targets of the plan are not reached. No row holds them. They were
 measured while the blocks were designed, with block benches that are not part
