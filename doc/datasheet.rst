@@ -694,6 +694,10 @@ layout must hold.
 The calibration of the RC time constant (its cell, logic, logic bench, reset
 test, flow and logic fault) is not built yet and belongs to the next
 release. The agreement of the model with the transistors beside a 20 MHz
-blocker misses its own row at fast_hot (3.42 dB against 3 dB in the run of
-section 4), and stands on the pending list. ``signoff/pending`` lists every
-open row and part.
+blocker missed its own row at fast_hot in the run of section 4 (3.42 dB
+against 3 dB). With the blocker runs in 1 ns steps it read 0.59, 0.51 and
+0.44 dB at typ, slow_cold and fast_hot (``signoff sim signoff/binquad.toml
+agreement --corner C --samples 0 -j 1`` on commit b6b9f0a), and it has left
+the pending list. The blocker sweeps of section 7.2 come from the 2 ns
+runs and were not printed again. ``signoff/pending`` lists every open row
+and part.

@@ -68,7 +68,8 @@ three corners, because the Gm's transconductance follows 1 / R_gm
 (section 3). The supply current is held at typ by the specification and runs
 from 3.45 mA (slow_cold) to 8.85 mA (fast_hot), as the own rows below show.
 Of the project's own rows only the model's agreement beside a 20 MHz blocker
-misses, at fast_hot, and stands on the pending list (section 6).
+misses, at fast_hot. With its blocker runs in 1 ns steps it was met at
+every corner since (section 4).
 
 The chain model gives the figures below, each from its block benches at the
 corner, beside the transistors' own figures. They were printed on commit
