@@ -574,7 +574,8 @@ These were seen and are not held by any row.
   of the chain's own benches, against the 12 minutes that the plan allows
   for a whole corner. With the blocker runs in 1 ns steps the agreement
   bench took 6.5 minutes at fast_hot, 6.8 at typ and 7.0 at slow_cold
-  (b6b9f0a, two runs at a time), against 7.7 minutes at fast_hot in 2 ns steps (6cd9970).
+  (b6b9f0a, two runs at a time), against 7.7 minutes at fast_hot in 2 ns
+  steps (6cd9970).
 - The blocker runs take 1 ns steps at reltol 1e-4, which 0.5 ns steps leave
   within 0.02 dB at fast_hot. At reltol 1e-5 ngspice varies the step and
   the chain's blocker IM3 reads 0.5 dB lower, and a run at that tolerance
