@@ -151,7 +151,7 @@ amplifiers' finite gain-bandwidth.
 =============================
 
 The figures below come from the run of ``.ci/run`` on a clean clone of
-commit 6cd9970 (2026-12-21), printed by ``tools/results_table.py``. Each is
+commit ee9a71e (2026-12-21), printed by ``tools/results_table.py``. Each is
 the worst at its corner: typ (tt, 1.20 V, 27 C), slow_cold (ss, wcs passives,
 1.08 V, -40 C) and fast_hot (ff, bcs passives, 1.32 V, 105 C). The source is
 100 ohm differential and each output carries 2 pF. The netlist column gives
@@ -600,7 +600,7 @@ extremes, 3.12 to 4.75 MHz, inside the 3 to 5 MHz of the narrow corner.
 -----------
 
 The model's in-band IM3 and tone change against a 20 MHz blocker beside the
-full-scale tones (narrow, ``make sweeps`` on commit a869290, record in
+full-scale tones (narrow, ``make sweeps`` on commit ee9a71e, record in
 ``doc/sweeps.rst``) are below. The first stage reaches its output range,
 where its 1 MHz gain is compressed by 1 dB, at -8.4, -8.5 and -8.7 dBVp at
 typ, slow_cold and fast_hot.
@@ -614,36 +614,37 @@ typ, slow_cold and fast_hot.
      - fast_hot IM3 (dBc)
      - slow_cold tone change (dB)
    * - -30
-     - -73.3
-     - -72.3
-     - -67.1
-     - 0.004
+     - -73.7
+     - -72.4
+     - -67.2
+     - 0.005
    * - -20
-     - -68.6
      - -72.8
-     - -64.1
-     - 0.045
+     - -73.0
+     - -65.4
+     - 0.049
    * - -15
+     - -69.3
+     - -72.0
      - -61.5
-     - -72.3
-     - -59.2
-     - 0.141
+     - 0.155
    * - -12
-     - -56.1
-     - -69.0
-     - -54.9
-     - 0.279
+     - -64.6
+     - -67.8
+     - -57.2
+     - 0.306
    * - -10
-     - -52.1
-     - -64.0
-     - -51.5
-     - 0.437
+     - -60.8
+     - -62.9
+     - -53.7
+     - 0.480
 
-A blocker above about -12 dBVp beside full-scale tones raises the in-band IM3
-past -55 dBc at typ and fast_hot. The agreement bench checks one point of
-this curve on the transistors, 3 dB under the first stage's clip, in a row
-of the project's own (model_blocker_im3, at most 3 dB). It is met at typ and
-slow_cold and missed at fast_hot (section 9).
+At fast_hot a blocker above about -11 dBVp beside full-scale tones raises the
+in-band IM3 past -55 dBc, at typ and slow_cold one above about -9 dBVp. The
+agreement bench checks one point of this curve on the transistors, 3 dB
+under the first stage's clip, in a row of the project's own
+(model_blocker_im3, at most 3 dB), met at every corner in the run of
+section 4.
 
 .. image:: sweeps_blocker_im3.png
 
@@ -676,7 +677,7 @@ axis and are fed down it through straps and via arrays.
 
 The OTA's own configuration (``signoff/ota.toml``) found zero DRC errors and
 an LVS match, and its two locked loop rows and the coupling balance were met
-in the run of section 4 (``.ci/run`` on commit 6cd9970). The coupling of
+in the run of section 4 (``.ci/run`` on commit ee9a71e). The coupling of
 every partner net pair (drive, folding, QFG gate, Miller node, output, sense
 input and input) to every third net differs by 0.88 of its allowance at
 worst (miller_p and miller_n to vdd, 1.82 and 2.27 fF), the allowance being
@@ -693,11 +694,4 @@ layout must hold.
 
 The calibration of the RC time constant (its cell, logic, logic bench, reset
 test, flow and logic fault) is not built yet and belongs to the next
-release. The agreement of the model with the transistors beside a 20 MHz
-blocker missed its own row at fast_hot in the run of section 4 (3.42 dB
-against 3 dB). With the blocker runs in 1 ns steps it read 0.59, 0.51 and
-0.44 dB at typ, slow_cold and fast_hot (``signoff sim signoff/binquad.toml
-agreement --corner C --samples 0 -j 1`` on commit b6b9f0a), and it has left
-the pending list. The blocker sweeps of section 7.2 come from the 2 ns
-runs and were not printed again. ``signoff/pending`` lists every open row
-and part.
+release. ``signoff/pending`` lists every open row and part.

@@ -8,7 +8,7 @@
 1. Model blocker sweeps
 =========================
 
-The figures below come from the chain model in the narrow mode, run by commit a869290, ``signoff sim signoff/binquad.toml model --corner C --samples 0 -j 1`` at each corner (make sweeps).
+The figures below come from the chain model in the narrow mode, run by commit ee9a71e, ``signoff sim signoff/binquad.toml model --corner C --samples 0 -j 1`` at each corner (make sweeps).
 Each corner's model is fitted from its own block benches, the OTA extracted
 and the rest schematic. The tones sit at 1.0 and 1.2 MHz, sized for 0.3 V
 peak each at the output, and the blocker at 20 MHz.
@@ -46,187 +46,187 @@ The tones' change and the in-band IM3 against the blocker's level are below.
      - fast_hot tone change (dB)
      - fast_hot IM3 (dBc)
    * - -30
-     - 0.000
-     - -73.3
-     - 0.004
-     - -72.3
-     - -0.002
-     - -67.1
-   * - -29
-     - 0.000
-     - -73.2
-     - 0.006
-     - -72.4
-     - -0.002
-     - -67.0
-   * - -28
-     - 0.000
-     - -73.0
-     - 0.007
-     - -72.4
-     - -0.003
-     - -66.8
-   * - -27
-     - 0.000
-     - -72.8
-     - 0.009
-     - -72.4
-     - -0.003
-     - -66.7
-   * - -26
      - 0.001
-     - -72.5
-     - 0.011
-     - -72.4
-     - -0.004
-     - -66.5
-   * - -25
-     - 0.001
-     - -72.2
-     - 0.014
-     - -72.5
-     - -0.005
-     - -66.3
-   * - -24
-     - 0.001
-     - -71.7
-     - 0.018
-     - -72.5
-     - -0.007
-     - -66.0
-   * - -23
-     - 0.001
-     - -71.2
-     - 0.023
-     - -72.6
-     - -0.008
-     - -65.7
-   * - -22
-     - 0.001
-     - -70.5
-     - 0.028
-     - -72.6
-     - -0.011
-     - -65.2
-   * - -21
-     - 0.002
-     - -69.6
-     - 0.036
-     - -72.7
-     - -0.013
-     - -64.7
-   * - -20
-     - 0.002
-     - -68.6
-     - 0.045
-     - -72.8
-     - -0.017
-     - -64.1
-   * - -19
-     - 0.003
-     - -67.4
-     - 0.057
-     - -72.8
-     - -0.021
-     - -63.4
-   * - -18
-     - 0.003
-     - -66.1
-     - 0.071
-     - -72.9
-     - -0.026
-     - -62.5
-   * - -17
-     - 0.004
-     - -64.7
-     - 0.089
-     - -72.8
-     - -0.033
-     - -61.6
-   * - -16
+     - -73.7
      - 0.005
-     - -63.1
-     - 0.112
-     - -72.7
-     - -0.042
-     - -60.4
-   * - -15
+     - -72.4
+     - -0.002
+     - -67.2
+   * - -29
+     - 0.001
+     - -73.7
      - 0.006
-     - -61.5
-     - 0.141
-     - -72.3
-     - -0.053
-     - -59.2
-   * - -14
+     - -72.4
+     - -0.002
+     - -67.2
+   * - -28
+     - 0.001
+     - -73.7
      - 0.008
-     - -59.7
-     - 0.177
-     - -71.7
-     - -0.067
-     - -57.9
-   * - -13
+     - -72.4
+     - -0.003
+     - -67.1
+   * - -27
+     - 0.001
+     - -73.7
      - 0.010
-     - -57.9
-     - 0.222
-     - -70.7
-     - -0.084
-     - -56.4
-   * - -12
-     - 0.013
-     - -56.1
-     - 0.279
-     - -69.0
-     - -0.106
-     - -54.9
-   * - -11
+     - -72.5
+     - -0.003
+     - -67.0
+   * - -26
+     - 0.002
+     - -73.6
+     - 0.012
+     - -72.5
+     - -0.004
+     - -66.9
+   * - -25
+     - 0.002
+     - -73.6
      - 0.016
-     - -54.1
-     - 0.349
-     - -66.5
-     - -0.133
-     - -53.2
-   * - -10
+     - -72.6
+     - -0.005
+     - -66.8
+   * - -24
+     - 0.003
+     - -73.5
      - 0.020
-     - -52.1
-     - 0.437
-     - -64.0
-     - -0.168
-     - -51.5
-   * - -9
+     - -72.6
+     - -0.006
+     - -66.6
+   * - -23
+     - 0.003
+     - -73.4
      - 0.025
-     - -50.2
-     - 0.546
-     - -61.7
-     - -0.212
-     - -49.6
+     - -72.7
+     - -0.008
+     - -66.4
+   * - -22
+     - 0.004
+     - -73.3
+     - 0.031
+     - -72.8
+     - -0.010
+     - -66.1
+   * - -21
+     - 0.005
+     - -73.1
+     - 0.039
+     - -72.9
+     - -0.013
+     - -65.8
+   * - -20
+     - 0.006
+     - -72.8
+     - 0.049
+     - -73.0
+     - -0.016
+     - -65.4
+   * - -19
+     - 0.008
+     - -72.5
+     - 0.062
+     - -73.0
+     - -0.020
+     - -64.9
+   * - -18
+     - 0.010
+     - -72.0
+     - 0.078
+     - -73.0
+     - -0.025
+     - -64.2
+   * - -17
+     - 0.012
+     - -71.3
+     - 0.098
+     - -72.9
+     - -0.032
+     - -63.5
+   * - -16
+     - 0.016
+     - -70.4
+     - 0.123
+     - -72.6
+     - -0.040
+     - -62.6
+   * - -15
+     - 0.020
+     - -69.3
+     - 0.155
+     - -72.0
+     - -0.051
+     - -61.5
+   * - -14
+     - 0.025
+     - -68.1
+     - 0.194
+     - -71.0
+     - -0.064
+     - -60.3
+   * - -13
+     - 0.031
+     - -66.4
+     - 0.244
+     - -69.7
+     - -0.081
+     - -58.9
+   * - -12
+     - 0.039
+     - -64.6
+     - 0.306
+     - -67.8
+     - -0.102
+     - -57.2
+   * - -11
+     - 0.049
+     - -62.7
+     - 0.384
+     - -65.3
+     - -0.128
+     - -55.5
+   * - -10
+     - 0.062
+     - -60.8
+     - 0.480
+     - -62.9
+     - -0.162
+     - -53.7
+   * - -9
+     - 0.078
+     - -58.8
+     - 0.600
+     - -60.6
+     - -0.204
+     - -51.8
    * - -8
-     - 0.031 *
-     - -48.2 *
-     - 0.680 *
-     - -59.5 *
-     - -0.268 *
-     - -47.7 *
+     - 0.098 *
+     - -56.9 *
+     - 0.749 *
+     - -58.3 *
+     - -0.257 *
+     - -49.9 *
    * - -7
-     - 0.039 *
-     - -46.2 *
-     - 0.846 *
-     - -57.3 *
-     - -0.338 *
-     - -45.8 *
+     - 0.123 *
+     - -54.9 *
+     - 0.933 *
+     - -56.0 *
+     - -0.325 *
+     - -48.0 *
    * - -6
-     - 0.049 *
-     - -44.2 *
-     - 1.049 *
-     - -55.1 *
-     - -0.427 *
-     - -43.8 *
-   * - -5
-     - 0.061 *
-     - -42.2 *
-     - 1.297 *
+     - 0.155 *
      - -53.0 *
-     - -0.541 *
-     - -41.8 *
+     - 1.158 *
+     - -53.7 *
+     - -0.411 *
+     - -46.0 *
+   * - -5
+     - 0.195 *
+     - -51.1 *
+     - 1.434 *
+     - -51.4 *
+     - -0.520 *
+     - -44.0 *
 
 1.2 Out-of-band intercept
 =========================

@@ -34,7 +34,7 @@ project, and its open items.
 
 The tables below give the worst figure at each corner. They were printed by
 `tools/results_table.py` from the values of the run of `.ci/run` on a clean
-clone of commit 6cd9970 (2026-12-21). Every chain figure simulates the
+clone of commit ee9a71e (2026-12-21). Every chain figure simulates the
 extracted OTA in both the TIA and the biquad, while the Gm cell, the bias
 block and the banks are schematics with estimated wire loads. The netlist
 column says so for each row.
@@ -67,9 +67,8 @@ including the model's agreement with the transistors' in-band IM3 (at most
 three corners, because the Gm's transconductance follows 1 / R_gm
 (section 3). The supply current is held at typ by the specification and runs
 from 3.45 mA (slow_cold) to 8.85 mA (fast_hot), as the own rows below show.
-Of the project's own rows only the model's agreement beside a 20 MHz blocker
-misses, at fast_hot. With its blocker runs in 1 ns steps it was met at
-every corner since (section 4).
+Every row of the project's own is met too, and every configuration ended
+with `SIGNOFF PASS`.
 
 The chain model gives the figures below, each from its block benches at the
 corner, beside the transistors' own figures. They were printed on commit
@@ -126,11 +125,11 @@ blocker runs had moved from 2 ns to 1 ns steps (Design failures, section
 The Gm cell's noise rises by 0.08 to 0.13 dB at the tones' peak, so the
 model keeps the idle .noise for its noise and its SFDR. At the blocker
 point the transistors' in-band IM3 is -62.9 dBc at typ, -67.1 dBc at
-slow_cold and -56.3 dBc at fast_hot, under the -55 dBc that the specification asks without a blocker.
-The model's blocker sweeps (`doc/sweeps.rst`, `doc/sweeps_blocker_im3.png`)
-were printed on a869290, when the Gm bench's blocker run still took 2 ns
-steps, and were not printed again. The model's IM3 at the blocker point has
-fallen since by 8.6 dB at typ and 2.3 dB at fast_hot. The
+slow_cold and -56.3 dBc at fast_hot, under the -55 dBc that the
+specification asks without a blocker. The model's blocker sweeps
+(`doc/sweeps.rst`, `doc/sweeps_blocker_im3.png`, `make sweeps` on ee9a71e)
+put -55 dBc near -11 dBVp at fast_hot and near -9 dBVp at typ and
+slow_cold, while the first stage clips at -8.4 to -8.7 dBVp. The
 out-of-band intercept sweep stays within 0.02 dB of its 20 MHz figure from
 12 to 40 MHz, because the Gm cell's cubic is measured at 20 and 38 MHz only.
 
@@ -172,7 +171,7 @@ supply current at every corner. They are described in section 5.
 | Recovery after a common-mode step (us) | at most 20 | extracted ota, rest schematic | 3.9 | 6.3 | 2.8 |
 | Supply current at every corner (mA) | at most 10 | extracted ota, rest schematic | 5.55 | 3.45 | 8.85 |
 | Passband gain at 100 kHz, narrow, model (dB) | 18.5 to 21.5 | model and extracted ota, rest schematic | 19.95 | 19.95 | 20.01 |
-| Model against transistors, IM3 with a 20 MHz blocker (dB) | at most 3 | model and extracted ota, rest schematic | 0.76 | 1.60 | 3.42 |
+| Model against transistors, IM3 with a 20 MHz blocker (dB) | at most 3 | model and extracted ota, rest schematic | 0.59 | 0.51 | 0.44 |
 
 The drawn OTA is judged on its own by `signoff/ota.toml`, which runs the
 kit's DRC and LVS on its layout, Tian's probe in the TIA's loops around its
@@ -209,7 +208,7 @@ caught by LVS.
 `make layout-rc` runs the op bench at typ twice, with the OTA extracted with
 capacitance only and with wiring resistance as well, and compares the
 currents of its devices. Both runs take Magic's own extraction, finger by
-finger. On commit 6cd9970, the layout of the CI run above, the tail currents
+finger. On commit 6cd9970, whose layout is that of the CI run above, the tail currents
 moved by -0.35 %, the folding sinks by -0.8 to -0.9 % and the output devices
 by -0.8 to -1.2 % in both amplifiers (out_np of the TIA from 554.6 to
 548.4 uA, 1.19 % at worst), within the 2 % that the layout must hold. It
@@ -304,11 +303,11 @@ off three configurations: `signoff/binquad.toml` for the chain,
 for the drawn OTA. The chain's configuration may use every core, and the
 other two run beside it, one after the other, three runs at a time
 (`signoff run -j 3`); each log is printed whole when its run has ended. The
-run of `.ci/run` on a clean clone of commit 6cd9970 with an empty HOME took
-21 minutes (1,271 s, 2026-12-21) on 8 cores, while `make layout-rc` shared
-the machine for its first 13 minutes: the chain's configuration took 1,027 s
-for its rows and 214 s for its three planted faults, and the crossed
-configuration 525 s. The chain's runs simulate the OTA with its parallel
+run of `.ci/run` on a clean clone of commit ee9a71e with an empty HOME took
+20 minutes (1,213 s, 2026-12-21) on 8 cores with nothing else running: the
+chain's configuration took 986 s for its rows and 203 s for its three
+planted faults, and the crossed configuration 436 s. All three ended with
+`SIGNOFF PASS`. The chain's runs simulate the OTA with its parallel
 fingers merged (section 1), which makes each run about 2.7 times faster. The
 CI run on 144c532, before the merge, took 52 minutes on a shared machine.
 
@@ -543,8 +542,8 @@ block benches without their optional runs (about 1.5 minutes a corner),
 because each fault reruns its row at every corner. Before that bench,
 `signoff sim signoff/binquad.toml model --corner typ --samples 0 -j 1` on a
 copy of commit a869290 with the patch applied gave a model gain of 15.82 dB
-(Gm 2.78 against 4.47 mS), which misses the row, and the CI run on 6cd9970
-caught the fault through the transfer bench.
+(Gm 2.78 against 4.47 mS), which misses the row, and the CI runs on 6cd9970
+and ee9a71e caught the fault through the transfer bench.
 
 ## 6. Open items
 
