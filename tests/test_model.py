@@ -3,8 +3,6 @@
 # ------------------------------------------------------------------
 
 import math
-import os
-import shutil
 
 import numpy as np
 import pytest
@@ -14,9 +12,8 @@ from binquad.model import (F1, F2, Admittance, Amplifier, Blocks, Capacitor, Cha
                            Elements, GmCell, Stage, products)
 from binquad.rawfile import RawFileError
 from binquad.spice import BenchError, Corner, run_deck
-from conftest import REPO, uneven_time
+from conftest import uneven_time
 
-CASES = os.path.join(REPO, "tests", "cases")
 
 R_F, R_Q, C_F, C_1, C_2, GM = 2.2e3, 3.3e3, 18e-12, 36e-12, 4e-12, -4.5e-3
 
@@ -136,9 +133,18 @@ def test_missing_block_output_fails(tmp_path):
         blocks.gm_cubic(read_raw(tmp_path / "gm_inband.raw")[0], GM, Admittance(g=0.0, c=0.0))
 
 
-def test_garbled_block_output_fails():
+def test_garbled_block_output_fails(tmp_path):
+    path = tmp_path / "gm_tones.raw"
+    time = np.arange(11) * 1e-6
+    write_raw(path, ["time", "v(inp)", "v(inn)"], {"time": time, "v(inp)": np.sin(time * 1e6),
+                                                   "v(inn)": np.cos(time * 1e6)}, binary=False)
+    # the time of point 5 loses its exponent's letter
+    lines = path.read_text().split("\n")
+    point = next(index for index, line in enumerate(lines) if line.startswith(" 5\t"))
+    lines[point] = lines[point].replace("e-06", "x-06")
+    path.write_text("\n".join(lines))
     with pytest.raises(RawFileError):
-        read_raw(os.path.join(CASES, "gm_tones_garbled.raw"))
+        read_raw(path)
 
 
 def test_record_without_the_current_fails(tmp_path):
@@ -161,13 +167,17 @@ def test_short_record_fails(tmp_path):
         blocks.gm_cubic(plot, GM, Admittance(g=0.0, c=0.0))
 
 
-def test_noise_summaries_that_do_not_add_up_fail():
-    plot = read_raw(os.path.join(CASES, "noise_summary_short.raw"))[0]
+def test_noise_summaries_that_do_not_add_up_fail(tmp_path):
+    # 40 nV/rtHz in all, but the only group gives 30
+    path = tmp_path / "noise.raw"
+    write_raw(path, ["frequency", "onoise_spectrum", "onoise_r.r1", "onoise_r.r1_thermal"],
+              {"frequency": [1e6], "onoise_spectrum": [4e-8], "onoise_r.r1": [3e-8],
+               "onoise_r.r1_thermal": [3e-8]}, plotname="Noise Spectral Density Curves", binary=False)
+    plot = read_raw(path)[0]
     with pytest.raises(BenchError):
         blocks.noise_groups(plot, {"resistor": ["r1"]})
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_deck_that_writes_nothing_fails(tmp_path):
     text = "\n".join(["divider", "v1 a 0 1", "r1 a b 1k", "r2 b 0 1k", ".control",
                       "op", ".endc", ".end", ""])
@@ -175,7 +185,6 @@ def test_deck_that_writes_nothing_fails(tmp_path):
         run_deck(tmp_path, text, ["missing.raw"])
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_deck_with_an_error_fails(tmp_path):
     text = "\n".join(["divider", "v1 a 0 1", "r1 a b 1k", "xr2 b 0 nosuchcell", ".control",
                       "op", "write out.raw v(b)", ".endc", ".end", ""])
