@@ -197,25 +197,25 @@ def cell(row, corner, results):
     return text
 
 
-def table(rows, crossings, results):
-    lines = [".. list-table::", "   :header-rows: 1", "", "   * - row", "     - limit", "     - unit"]
-    lines += [f"     - {corner['name']}" for corner in crossings]
-    for row in rows:
-        lines.append(f"   * - {row.get('about', row['name'])}")
-        lines.append(f"     - {limit_text(row)}")
-        lines.append(f"     - {row.get('unit', '')}")
-        lines += [f"     - {cell(row, corner['name'], results)}" for corner in crossings]
+def list_table(header, rows):
+    """A reStructuredText list table, its header row first."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + list(rows):
+        lines += [("   * - " if index == 0 else "     - ") + str(text) for index, text in enumerate(row)]
     return lines
+
+
+def table(rows, crossings, results):
+    header = ["row", "limit", "unit"] + [corner["name"] for corner in crossings]
+    return list_table(header, ([row.get("about", row["name"]), limit_text(row), row.get("unit", "")]
+                               + [cell(row, corner["name"], results) for corner in crossings]
+                               for row in rows))
 
 
 def crossing_table(crossings):
-    lines = [".. list-table::", "   :header-rows: 1", "",
-             "   * - crossing", "     - MOS", "     - res, cap, hbt", "     - VDD (V)", "     - temp (C)"]
-    for corner in crossings:
-        passives = corner.get("res", "typ")
-        lines += [f"   * - {corner['name']}", f"     - {corner['process']}", f"     - {passives}",
-                  f"     - {corner['vdd']:.2f}", f"     - {corner['temp']:g}"]
-    return lines
+    header = ["crossing", "MOS", "res, cap, hbt", "VDD (V)", "temp (C)"]
+    return list_table(header, ([corner["name"], corner["process"], corner.get("res", "typ"),
+                                f"{corner['vdd']:.2f}", f"{corner['temp']:g}"] for corner in crossings))
 
 
 def revision():
@@ -275,18 +275,14 @@ def datasheet(crossings, rows, benches, results, invocation, source, from_logs=F
     out += table(own, crossings, results)
     out += ["", "=" * 11, "4. Failures", "=" * 11, ""]
     if failures:
-        out += ["The runs below failed. Their logs are under ``build/crossings``, one a crossing and bench.", "",
-                ".. list-table::", "   :header-rows: 1", "",
-                "   * - crossing", "     - bench", "     - failure"]
-        for corner, bench, failure in failures:
-            out += [f"   * - {corner}", f"     - {bench}", f"     - {failure}"]
+        out += ["The runs below failed. Their logs are under ``build/crossings``, one a crossing and bench.", ""]
+        out += list_table(["crossing", "bench", "failure"], failures)
     else:
         out += ["No run failed."]
     out += ["", "=" * 21, "5. Rows not measured", "=" * 21, "",
-            "The rows below are not measured at the crossings, each for the reason given.", "",
-            ".. list-table::", "   :header-rows: 1", "", "   * - row", "     - figure", "     - reason"]
-    for row in left_out:
-        out += [f"   * - {row['name']}", f"     - {row['figure']}", f"     - {left_out_reason(row)}"]
+            "The rows below are not measured at the crossings, each for the reason given.", ""]
+    out += list_table(["row", "figure", "reason"],
+                      ([row["name"], row["figure"], left_out_reason(row)] for row in left_out))
     return "\n".join(out) + "\n"
 
 

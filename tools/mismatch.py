@@ -20,7 +20,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from crossings import ROOT, limit_text, misses, read_config, revision, trouble  # noqa: E402
+from crossings import ROOT, limit_text, list_table, misses, read_config, revision, trouble  # noqa: E402
 
 CONFIG = "signoff/binquad.toml"
 OUTPUT = "doc/mismatch.rst"
@@ -188,14 +188,11 @@ def record(results, commands, samples, invocation, source, when):
             "sample is the one nearest its limit or furthest beyond it, and sigma is the",
             "sample standard deviation.", "",
             "=" * 10, "2. Figures", "=" * 10, "",
-            "The figures of the three benches over the samples are below.", "",
-            ".. list-table::", "   :header-rows: 1", "",
-            "   * - figure", "     - description", "     - limit", "     - unit",
-            "     - worst", "     - mean", "     - sigma", "     - outside the limit"]
-    for result in results:
-        out += [f"   * - ``{result['figure']}``", f"     - {result['about']}", f"     - {result['limit']}",
-                f"     - {result['unit']}", f"     - {number(result['worst'])}", f"     - {number(result['mean'])}",
-                f"     - {number(result['sigma'])}", f"     - {result['outside']} of {samples}"]
+            "The figures of the three benches over the samples are below.", ""]
+    header = ["figure", "description", "limit", "unit", "worst", "mean", "sigma", "outside the limit"]
+    out += list_table(header, ([f"``{result['figure']}``", result["about"], result["limit"], result["unit"],
+                                number(result["worst"]), number(result["mean"]), number(result["sigma"]),
+                                f"{result['outside']} of {samples}"] for result in results))
     out.append("")
     return "\n".join(out)
 

@@ -17,6 +17,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from crossings import list_table
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "binquad.toml"
 OTA_CONFIG = ROOT / "signoff" / "ota.toml"
@@ -128,10 +130,7 @@ def table(rows, values, netlists, rows_of_config, netlist_words, rst=False):
         lines.append([label, limit(row), netlist] + cells)
     header = ["Figure", "Limit", "Netlist"] + CORNERS
     if rst:
-        print(".. list-table::\n   :header-rows: 1\n")
-        for line in [header] + lines:
-            print("\n".join(("   * - " if index == 0 else "     - ") + text
-                            for index, text in enumerate(line)))
+        print("\n".join(list_table(header, lines)))
     else:
         print("| " + " | ".join(header) + " |")
         print("|---" * len(header) + "|")

@@ -12,8 +12,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tools"))
 
 from binquad.figures import BLOCKER_LEVELS, INTERCEPT_F1, level_name  # noqa: E402
+from crossings import list_table  # noqa: E402
 
 CONFIG = "signoff/binquad.toml"
 CORNERS = ("typ", "slow_cold", "fast_hot")
@@ -103,6 +105,20 @@ def cell(value, digits=1):
     return "" if not math.isfinite(value) else f"{value:.{digits}f}"
 
 
+def blocker_cells(found, index, level):
+    """Tone change and IM3 at one blocker level, marked past the first stage's clip."""
+    row = found["blocker"][index]
+    mark = " *" if level > found["clip"] else ""
+    return [f"{cell(row['gain'], 3)}{mark}", f"{cell(row['im3'])}{mark}"]
+
+
+def corner_table(first, columns, keys, cells):
+    """A list table with one row a key and the columns of every corner side by side."""
+    header = [first] + [f"{corner} {column}" for corner in CORNERS for column in columns]
+    return list_table(header, ([f"{key:g}"] + [text for corner in CORNERS for text in cells(corner, index, key)]
+                               for index, key in enumerate(keys)))
+
+
 def record(found, run):
     """doc/sweeps.rst text."""
     lines = [".. " + "-" * 66,
@@ -127,38 +143,21 @@ def record(found, run):
              "1 dB compressed) beside the full-scale tones is given first for each corner.",
              "Rows past that level are marked with an asterisk, and the model does not",
              "hold there.",
-             "",
-             ".. list-table::",
-             "   :header-rows: 1",
-             "",
-             "   * - corner",
-             "     - first stage clip (dBVp)"]
-    for corner in CORNERS:
-        lines += [f"   * - {corner}", f"     - {cell(found[corner]['clip'])}"]
-    lines += ["", "The tones' change and the in-band IM3 against the blocker's level are below.",
-              "", ".. list-table::", "   :header-rows: 1", "", "   * - blocker (dBVp)"]
-    for corner in CORNERS:
-        lines += [f"     - {corner} tone change (dB)", f"     - {corner} IM3 (dBc)"]
-    for index, level in enumerate(BLOCKER_LEVELS):
-        lines.append(f"   * - {level}")
-        for corner in CORNERS:
-            row = found[corner]["blocker"][index]
-            mark = " *" if level > found[corner]["clip"] else ""
-            lines += [f"     - {cell(row['gain'], 3)}{mark}", f"     - {cell(row['im3'])}{mark}"]
+             ""]
+    lines += list_table(["corner", "first stage clip (dBVp)"],
+                        ([corner, cell(found[corner]["clip"])] for corner in CORNERS))
+    lines += ["", "The tones' change and the in-band IM3 against the blocker's level are below.", ""]
+    lines += corner_table("blocker (dBVp)", ["tone change (dB)", "IM3 (dBc)"], BLOCKER_LEVELS,
+                          lambda corner, index, level: blocker_cells(found[corner], index, level))
     lines += ["", "1.2 Out-of-band intercept", "=========================", "",
               "The two tones lie at f1 and 2 f1 - 2 MHz, -30 dBVp each, so the product",
               "falls at 2 MHz, and the intercept is referred to the input. The level at",
               "which the first stage clips with both tones at equal level is given beside",
               "it. The Gm cell's cubic is the one measured at 20 and 38 MHz, so away from",
-              "those tones only the transfer of the chain follows the frequency.",
-              "", ".. list-table::", "   :header-rows: 1", "", "   * - f1 (MHz)"]
-    for corner in CORNERS:
-        lines += [f"     - {corner} IIP3 (dBVp)", f"     - {corner} clip (dBVp)"]
-    for index, frequency in enumerate(INTERCEPT_F1):
-        lines.append(f"   * - {frequency / 1e6:g}")
-        for corner in CORNERS:
-            row = found[corner]["intercept"][index]
-            lines += [f"     - {cell(row['iip3'])}", f"     - {cell(row['clip'])}"]
+              "those tones only the transfer of the chain follows the frequency.", ""]
+    lines += corner_table("f1 (MHz)", ["IIP3 (dBVp)", "clip (dBVp)"], [f / 1e6 for f in INTERCEPT_F1],
+                          lambda corner, index, _: [cell(found[corner]["intercept"][index][key])
+                                                    for key in ("iip3", "clip")])
     return "\n".join(lines) + "\n"
 
 
@@ -217,9 +216,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out, doc = ROOT / args.out, ROOT / args.doc
     try:
-        version = commit()
-        if not args.logs:
+        # the logs keep the commit that ran them
+        if args.logs:
+            if not (out / "revision").is_file():
+                raise SweepError(f"{out / 'revision'}: no such file")
+            version = (out / "revision").read_text().strip()
+        else:
+            version = commit()
             out.mkdir(parents=True, exist_ok=True)
+            (out / "revision").write_text(version + "\n")
             run_corners(out, args.jobs)
         found = {corner: sweeps(read_figures(out / corner / "spec" / "model" / corner
                                              / "command.log"), corner)
