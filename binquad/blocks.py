@@ -516,6 +516,12 @@ def tia_from_inject(plot, elements, mode, injected):
 TIA_SAVED = "v(vgp) v(vgn) v(tp) v(tn) v(outp) v(outn)"
 
 
+def run_stage(corner, stage, title, body, control, extra):
+    """A stage bench's deck, with its ac and two-tone records in both modes and the extra ones."""
+    outputs = [f"{stage}_{mode}_{kind}.raw" for mode in MODES for kind in ("ac", "tones")] + extra
+    return run_deck(corner.folder / stage, deck_text(title, corner, body, control, [TIMER_HINT]), outputs)
+
+
 def tia_bench(corner, elements, parts=PARTS):
     body = supplies() + [
         top_instance("xbias"),
@@ -546,11 +552,7 @@ def tia_bench(corner, elements, parts=PARTS):
                         *clip_lines("v(tp) - v(tn)", f"{CLIP_TOP / 2} / h[0]",
                                     f"tia_clip.raw {TIA_SAVED} v(envelope)"),
                         "alter @iinj[acmag] = 0"]
-    outputs = [f"tia_{mode}_{kind}.raw" for mode in MODES for kind in ("ac", "tones")]
-    if "range" in parts:
-        outputs.append("tia_clip.raw")
-    raws = run_deck(corner.folder / "tia", deck_text("TIA bench", corner, body, control,
-                                                     [TIMER_HINT]), outputs)
+    raws = run_stage(corner, "tia", "TIA bench", body, control, ["tia_clip.raw"] if "range" in parts else [])
     amplifier, nodes, cubic = {}, {}, {}
     low, high = products()
     for mode in MODES:
@@ -638,13 +640,8 @@ def biquad_bench(corner, elements, parts=PARTS):
         if mode == "narrow" and "range" in parts:
             control += clip_lines("(v(outp) - v(outn)) / (v(tp) - v(tn))", f"{CLIP_TOP} / h[0]",
                                   f"biquad_clip.raw {BIQUAD_SAVED} v(envelope)")
-    outputs = [f"biquad_{mode}_{kind}.raw" for mode in MODES for kind in ("ac", "tones")]
-    if "noise" in parts:
-        outputs.append("biquad_noise.raw")
-    if "range" in parts:
-        outputs.append("biquad_clip.raw")
-    raws = run_deck(corner.folder / "biquad", deck_text("biquad bench", corner, body, control,
-                                                        [TIMER_HINT]), outputs)
+    extra = [f"biquad_{name}.raw" for name, part in (("noise", "noise"), ("clip", "range")) if part in parts]
+    raws = run_stage(corner, "biquad", "biquad bench", body, control, extra)
     amplifier, nodes, cubic = {}, {}, {}
     low, high = products()
     for mode in MODES:
