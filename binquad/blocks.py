@@ -10,8 +10,8 @@ from .measure import split_pair
 from .model import (BLOCKER_F, F1, F2, TONE_PEAK, WINDOW, Admittance, Amplifier, Blocker,
                     Blocks, Capacitor, Cubic, Elements, GmCell, Stage, biquad_admittances,
                     biquad_error_gain, feedback_admittance, products, tia_error_gain, tia_terms)
-from .spice import (CELLS, KEEP_OP, BenchError, deck_text, instances, logical_lines,
-                    node_count, place, run_deck, top_instance, wire_loads)
+from .spice import (CELLS, KEEP_OP, BenchError, deck_text, instances, node_count, place,
+                    run_deck, subckt_ports, top_instance, wire_loads)
 from .tones import MeasureError, tone_phasors
 
 TRAN = "tran 4n 10u 0 4n"
@@ -432,14 +432,6 @@ def gm_blocker(plain, blocked, gm, output):
 LEVEL_SHARES = {"idle": 0.0, "half": 0.5, "peak": 1.0}
 
 
-def subckt_ports(path, name):
-    for line in logical_lines(path.read_text()):
-        words = line.split()
-        if words[0].lower() == ".subckt" and words[1] == name:
-            return words[2:]
-    raise BenchError(f"{path}: no subcircuit {name}")
-
-
 def gm_placed(sides):
     """The Gm cell's devices at the top level, each side's gate bias on its own nets."""
     path = CELLS / "gm_cell.spice"
@@ -452,7 +444,6 @@ def gm_placed(sides):
         for side, gates in sides.items():
             if any(node in gates for node in nodes):
                 rename.update({"vbn": f"vbn_{side}", "vbp": f"vbp_{side}"})
-        rename["vss"] = "0"
         lines.append(place(words, rename))
     return lines
 

@@ -74,7 +74,7 @@ def logical_lines(text):
 
 
 def subckt_lines(path, name):
-    """Every line inside one subcircuit, in file order."""
+    """The header and every line inside one subcircuit, in file order."""
     inside, body = False, []
     for line in logical_lines(Path(path).read_text()):
         words = line.split()
@@ -82,9 +82,13 @@ def subckt_lines(path, name):
             inside = True
         elif words[0].lower() == ".ends" and inside:
             return body
-        elif inside:
+        if inside:
             body.append(line)
     raise BenchError(f"{path}: no subcircuit {name}")
+
+
+def subckt_ports(path, name):
+    return subckt_lines(path, name)[0].split()[2:]
 
 
 def subckt_text(path, name):
