@@ -307,9 +307,10 @@ run of `.ci/run` on a clean clone of commit ee9a71e with an empty HOME took
 20 minutes (1,213 s, 2026-12-21) on 8 cores with nothing else running: the
 chain's configuration took 986 s for its rows and 203 s for its three
 planted faults, and the crossed configuration 436 s. All three ended with
-`SIGNOFF PASS`. The same run on a clean clone of f93eea9, whose later
-commits change tests, record tools and documents, took 1,234 s with every
-figure the same. The chain's runs simulate the OTA with its parallel
+`SIGNOFF PASS`. The same run on a clean clone of f93eea9 (since ee9a71e:
+the model tests write their own raw files, the records share one table
+writer, the block benches share two helpers, and documents) took 1,234 s
+with every figure the same. The chain's runs simulate the OTA with its parallel
 fingers merged (section 1), which makes each run about 2.7 times faster. The
 CI run on 144c532, before the merge, took 52 minutes on a shared machine.
 
