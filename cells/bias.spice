@@ -175,7 +175,7 @@ xcicm    vsink_tia_drv vss     cap_cmim   w=58u   l=58u                         
 * ================================================================
 
 * supply slope detector
-* While VDD still rises, the current through xcslope is mirrored onto the timer and holds it at zero, so settle outlasts a slow ramp.
+* While VDD still rises, the current through xcslope is mirrored onto the timer and holds it at zero, so settle outlasts a supply ramp of up to 100 us.
 xcslope  vdd        ramp_sense cap_cmim   w=58u   l=58u                                  $ 5 pF, 54 nA at 11 mV/us
 xmsdio   ramp_sense ramp_sense vss        vss        sg13_lv_nmos  w=0.5u  l=1u    ng=1
 xmsclr   timer      ramp_sense vss        vss        sg13_lv_nmos  w=10u   l=1u    ng=2  $ 20 times the slope current

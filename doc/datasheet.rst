@@ -132,7 +132,9 @@ common-mode loop in the bias block holds the TIA's virtual grounds at vicm.
 ----------------------------------
 
 A timer in the bias block holds ``settle`` high for about 19 us at typ after
-the supply has risen (longer while it still rises). While it is high, the
+the supply has risen, and longer during a supply ramp of up to 100 us. A
+slower ramp ends the timer before the supply is up, and after a 1 ms ramp the
+chain fails the start-up row at typ. While it is high, the
 Gm gates are pre-charged to their bias nodes, the OTAs' quasi-floating gates
 are tied to their bias, and each CMFB sense node returns through a resistive
 path of 1.6 to 4 Mohm. A common-mode alarm restarts the timer when the TIA's
@@ -250,7 +252,7 @@ what was simulated. Every row of the specification is met at every corner.
      - 65.2
      - 66.1
      - 63.1
-   * - Start-up settling, worst case (us)
+   * - Start-up settling after a 1 or 100 us supply ramp, worst case (us)
      - at most 100
      - extracted ota, rest schematic
      - 18.7
@@ -451,7 +453,7 @@ below (extracted).
    * - bias loop margins (deg)
      - at least 50
      - 60.3 at worst
-   * - start-up settling (us)
+   * - start-up settling after a 100 us supply ramp (us)
      - at most 100
      - 38.8 at worst
    * - recovery after a common-mode step (us)
@@ -535,7 +537,9 @@ The startup bench ramps the supply from zero in 1 and 100 us with the
 source common mode at 0 and at VDD, and times the settling from the end of
 the ramp until every Gm gate is within 3 mV of its bias node, every QFG gate
 within 10 mV, each stage's input common mode within 30 mV of vicm and each
-output common mode within 10 mV of VDD / 2. The settle timer sets the time at
+output common mode within 10 mV of VDD / 2. The row holds for supply ramps of
+100 us or faster. With a 1 ms ramp, ``settle`` falls before the supply is up,
+and the settling fails the row at typ. The settle timer sets the time at
 every corner. A start-up at typ is shown below (``make plots`` on commit
 63d2f56).
 

@@ -79,7 +79,7 @@ These were met in the Gm cell and bias benches at the three corners.
      - 3.5 pF
    * - ``settle`` released the gates in the middle of a slow ramp
      - a timer alone does not see the supply still rising
-     - a supply-slope detector holds the timer at zero while VDD rises
+     - a supply-slope detector holds the timer at zero while VDD rises, and covers ramps of up to 100 us. A 1 ms ramp (1.2 mV/us) gives it about 0.12 uA, less than the timer's 0.5 uA, so ``settle`` falls at 0.54 V and the chain settles 188 us after the ramp at typ, beyond the start-up row (a run by hand of the chain with the extracted OTA and the source common mode at 0, on the circuits of commits ee9a71e to 424d24f, which do not differ). Not mended: the datasheet holds the start-up row to ramps of 100 us or faster
 
 1.3 OTA
 =======

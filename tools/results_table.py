@@ -40,7 +40,7 @@ ROWS = [
     ("pm_tia_cm", "TIA common-mode phase margin (deg)", ".1f"),
     ("pm_biquad_dm", "Biquad differential phase margin (deg)", ".1f"),
     ("pm_biquad_cm", "Biquad common-mode phase margin (deg)", ".1f"),
-    ("startup", "Start-up settling, worst case (us)", ".1f"),
+    ("startup", "Start-up settling after a 1 or 100 us supply ramp, worst case (us)", ".1f"),
     ("model_im3", "Model against transistors, in-band IM3 (dB)", ".2f", "model and extracted ota, rest schematic"),
     ("sfdr", "SFDR in 100 kHz, narrow, stretch (dB)", ".1f", "model"),
 ]

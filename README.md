@@ -55,7 +55,7 @@ column says so for each row.
 | TIA common-mode phase margin (deg) | at least 50 | extracted ota, rest schematic | 70.4 | 71.6 | 67.1 |
 | Biquad differential phase margin (deg) | at least 50 | extracted ota, rest schematic | 70.7 | 72.0 | 68.1 |
 | Biquad common-mode phase margin (deg) | at least 50 | extracted ota, rest schematic | 65.2 | 66.1 | 63.1 |
-| Start-up settling, worst case (us) | at most 100 | extracted ota, rest schematic | 18.7 | 43.2 | 10.6 |
+| Start-up settling after a 1 or 100 us supply ramp, worst case (us) | at most 100 | extracted ota, rest schematic | 18.7 | 43.2 | 10.6 |
 | Model against transistors, in-band IM3 (dB) | at most 3 | model and extracted ota, rest schematic | 0.80 | 0.33 | 0.36 |
 | SFDR in 100 kHz, narrow, stretch (dB) | at least 74 | model | 78.2 | 78.1 | 75.6 |
 
@@ -259,8 +259,8 @@ and at sf and fs. Every bench gives its figures at every crossing, and every
 row is met: gain 19.82 to 20.09 dB, narrow corner 3.11 to 4.73 MHz, ratio
 2.494 to 2.515, narrow IM3 -58.2 dBc at worst (ss, bcs, 1.08 V, 105 C), noise
 7.81 nV/rtHz at worst (ss, wcs, 1.08 V, 105 C), stage margins 55.6 deg and
-bias loop margins 60.3 deg at worst, start-up 38.8 us and recovery 5.9 us at
-worst, and every headroom row 44.2 mV or more.
+bias loop margins 60.3 deg at worst, start-up 38.8 us after a 100 us supply
+ramp and recovery 5.9 us at worst, and every headroom row 44.2 mV or more.
 
 The crossings where a run had stopped or a row had missed keep the bench that
 failed there in CI, through `signoff/crossed.toml`. In the CI run above they
@@ -276,7 +276,7 @@ gave the figures below (worst over the crossings named).
 | Bias loop margins, four loops (deg) | at least 50 | the same | 65.5 (input common mode, ff bcs 1.32 V -40 C) |
 | TIA sink margin over saturation (mV) | at least 30 | ss wcs 1.08 V 105 C, ff bcs 1.08 V 105 C | 51.1 (ff bcs 1.08 V 105 C) |
 | Recovery after a common-mode step (us) | at most 20 | ss bcs 1.08 V -40 C | 4.3 |
-| Start-up after a 10 us ramp (us) | at most 100 | ss wcs 1.32 V -40 C | 41.1 |
+| Start-up settling after a 10 us supply ramp (us) | at most 100 | ss wcs 1.32 V -40 C | 41.1 |
 
 ## 2. Setting up and running
 
